@@ -1,0 +1,241 @@
+* tdl: 16-tap delay line with sampling flip-flops, replica stop path and ring mode
+
+.subckt tdl_inv VDD VSS A Y wn=0.5u wp=0.8u ng=1
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} $ width from the instance
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} $ width from the instance
+.ends tdl_inv
+
+.subckt tdl_nand2 VDD VSS A B Y
+XNA Y A mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 2-stack, twice the inverter n
+XNB mid B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 2-stack, twice the inverter n
+XPA Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ single device pull-up
+XPB Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ single device pull-up
+.ends tdl_nand2
+
+* line entry, Y = !(A | B | C)
+.subckt tdl_nor3 VDD VSS A B C Y
+XNA Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ pulls the closing gate input low fast
+XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static mode input
+XNC Y C VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static mode input
+XPB x1 B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack, edges of A falling only
+XPC x2 C x1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack
+XPA Y A x2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack, next to the output
+.ends tdl_nor3
+
+* closing gate, L = !(R8 & T8 | R16 & T16 | SB)
+* the pull-up is folded into two mirrored branches so that T8 and T16 see the
+* same stack position, because the tap delay is taken from the period difference
+.subckt tdl_close VDD VSS SB R8 T8 R16 T16 L
+XNS L SB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ start path, line reset edge
+XNR8 L R8 a8 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static enable, 2-stack
+XNT8 a8 T8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, tap 8 load near one flop input
+XNR16 L R16 a16 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ static enable, 2-stack
+XNT16 a16 T16 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, same as tap 8
+XPS L SB u VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ start path, in series with the enables
+XPR8A ya R8 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 $ static enable, wide for the start edge
+XPT8A ya T8 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ ring return, small input load
+XPR16A u R16 ya VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 $ static enable
+XPT16A u T16 ya VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ ring return
+XPR16B yb R16 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 $ mirrored branch
+XPT16B yb T16 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ mirrored branch
+XPR8B u R8 yb VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 $ mirrored branch
+XPT8B u T8 yb VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ mirrored branch
+.ends tdl_close
+
+* same gate input as a flop d pin
+.subckt tdl_dload VDD VSS D
+XN x D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ copy of the flop input inverter
+XP x D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ copy of the flop input inverter
+XW x VSS cparasitic c=2f
+.ends tdl_dload
+
+* same gate input as a flop clock pin
+.subckt tdl_ckload VDD VSS CK
+XN x CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ copy of the flop clock inverter
+XP x CK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ copy of the flop clock inverter
+XW x VSS cparasitic c=3f
+.ends tdl_ckload
+
+* one tap, an inverter pair; the inner node carries a flop input copy
+.subckt tdl_tap VDD VSS IN OUT
+XA VDD VSS IN mid tdl_inv wn=2u wp=3.5u ng=2
+XB VDD VSS mid OUT tdl_inv wn=2u wp=3.5u ng=2
+XD VDD VSS mid tdl_dload
+XWM mid VSS cparasitic c=1.5f
+XWO OUT VSS cparasitic c=1.5f
+.ends tdl_tap
+
+* static master-slave flip-flop, rising edge
+.subckt tdl_dff VDD VSS CLK D Q
+XNI di D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small d load on the tap
+XPI di D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small d load on the tap
+XNC1 ckb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clock pin load
+XPC1 ckb CLK VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ clock pin load
+XNC2 ck ckb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drives four gates
+XPC2 ck ckb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives four gates
+
+XNT1 di ckb m VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ master pass gate
+XPT1 di ck m VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ master pass gate
+XNM mb m VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ master inverter
+XPM mb m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ master inverter
+XNMF mf mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak keeper
+XPMF mf mb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak keeper
+XNT2 mf ck m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper gate
+XPT2 mf ckb m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper gate
+
+XNT3 mb ck s VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ slave pass gate
+XPT3 mb ckb s VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ slave pass gate
+XNS sb s VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ slave inverter
+XPS sb s VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ slave inverter
+XNSF sf sb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak keeper
+XPSF sf sb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak keeper
+XNT4 sf ckb s VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper gate
+XPT4 sf ck s VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper gate
+
+XNO Q sb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drives a 5 ff digital input
+XPO Q sb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives a 5 ff digital input
+.ends tdl_dff
+
+* prescaler stage, divide by two
+.subckt tdl_tff VDD VSS CLK Q
+XF VDD VSS CLK d Q tdl_dff
+XI VDD VSS Q d tdl_inv wn=0.3u wp=0.5u
+.ends tdl_tff
+
+.subckt tdl VDD VSS START STOP RING8 RING16 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE RING_DIV
+
+* start entry and closing gate
+XSE VDD VSS START RING8 RING16 sb tdl_nor3
+XCL VDD VSS sb RING8 t8 RING16 t16 line tdl_close
+XWL line VSS cparasitic c=1.5f
+XW8 t8 VSS cparasitic c=2f
+XW16 t16 VSS cparasitic c=2f
+XPB VDD VSS line pb tdl_inv wn=0.3u wp=0.5u
+
+* copy of the first two clock tree stages; with the flop setup time the rest of
+* the tree puts the start edge half a tap past tap 8 at zero time
+XS1 VDD VSS line s1 tdl_inv wn=2u wp=3.5u ng=2
+XWS1 s1 VSS cparasitic c=1f
+XS2 VDD VSS s1 t0 tdl_inv wn=3u wp=5u ng=2
+XWS2 t0 VSS cparasitic c=10f
+XS3A VDD VSS t0 s3a tdl_inv wn=1u wp=1.6u
+XS3B VDD VSS t0 s3b tdl_inv wn=1u wp=1.6u
+XS3C VDD VSS t0 s3c tdl_inv wn=1u wp=1.6u
+XWS3A s3a VSS cparasitic c=9f
+XWS3B s3b VSS cparasitic c=9f
+XWS3C s3c VSS cparasitic c=9f
+
+* line
+XT1 VDD VSS t0 t1 tdl_tap
+XT2 VDD VSS t1 t2 tdl_tap
+XT3 VDD VSS t2 t3 tdl_tap
+XT4 VDD VSS t3 t4 tdl_tap
+XT5 VDD VSS t4 t5 tdl_tap
+XT6 VDD VSS t5 t6 tdl_tap
+XT7 VDD VSS t6 t7 tdl_tap
+XT8 VDD VSS t7 t8 tdl_tap
+XT9 VDD VSS t8 t9 tdl_tap
+XT10 VDD VSS t9 t10 tdl_tap
+XT11 VDD VSS t10 t11 tdl_tap
+XT12 VDD VSS t11 t12 tdl_tap
+XT13 VDD VSS t12 t13 tdl_tap
+XT14 VDD VSS t13 t14 tdl_tap
+XT15 VDD VSS t14 t15 tdl_tap
+XT16 VDD VSS t15 t16 tdl_tap
+XT17 VDD VSS t16 t17 tdl_inv wn=2u wp=3.5u ng=2
+XWT17 t17 VSS cparasitic c=6f
+
+* stop entry and replica line, loaded as the start side
+XPE VDD VSS STOP VSS VSS rsb tdl_nor3
+XRC VDD VSS rsb VSS VSS VSS VSS rline tdl_close
+XWRL rline VSS cparasitic c=1.5f
+XRPB VDD VSS rline rpb tdl_inv wn=0.3u wp=0.5u
+XWRPB rpb VSS cparasitic c=3f
+XR1 VDD VSS rline r1 tdl_tap
+XR2 VDD VSS r1 r2 tdl_tap
+XR3 VDD VSS r2 r3 tdl_tap
+XR4 VDD VSS r3 r4 tdl_tap
+XR5 VDD VSS r4 r5 tdl_tap
+XR6 VDD VSS r5 r6 tdl_tap
+XR7 VDD VSS r6 r7 tdl_tap
+XR8 VDD VSS r7 r8 tdl_tap
+XRD1 VDD VSS r1 tdl_dload
+XRD2 VDD VSS r2 tdl_dload
+XRD3 VDD VSS r3 tdl_dload
+XRD4 VDD VSS r4 tdl_dload
+XRD5 VDD VSS r5 tdl_dload
+XRD6 VDD VSS r6 tdl_dload
+XRD7 VDD VSS r7 tdl_dload
+XRD8 VDD VSS r8 tdl_dload
+XRX8 VDD VSS VSS VSS r8 VSS VSS rx8 tdl_close
+XWR8 r8 VSS cparasitic c=2f
+
+* clock tree, four flop branches and one for done
+XK1 VDD VSS r8 k1 tdl_inv wn=2u wp=3.5u ng=2
+XWK1 k1 VSS cparasitic c=1f
+XK2 VDD VSS k1 k2 tdl_inv wn=3u wp=5u ng=2
+XWK2 k2 VSS cparasitic c=10f
+XK3A VDD VSS k2 k3a tdl_inv wn=1u wp=1.6u
+XK3B VDD VSS k2 k3b tdl_inv wn=1u wp=1.6u
+XK3C VDD VSS k2 k3c tdl_inv wn=1u wp=1.6u
+XK3D VDD VSS k2 k3d tdl_inv wn=1u wp=1.6u
+XK3E VDD VSS k2 k3e tdl_inv wn=1u wp=1.6u
+XWK3A k3a VSS cparasitic c=1f
+XWK3B k3b VSS cparasitic c=1f
+XWK3C k3c VSS cparasitic c=1f
+XWK3D k3d VSS cparasitic c=1f
+XWK3E k3e VSS cparasitic c=1f
+XK4A VDD VSS k3a cka tdl_inv wn=1.5u wp=2.5u
+XK4B VDD VSS k3b ckb tdl_inv wn=1.5u wp=2.5u
+XK4C VDD VSS k3c ckc tdl_inv wn=1.5u wp=2.5u
+XK4D VDD VSS k3d ckd tdl_inv wn=1.5u wp=2.5u
+XK4E VDD VSS k3e cke tdl_inv wn=1.5u wp=2.5u
+XWCKA cka VSS cparasitic c=4f
+XWCKB ckb VSS cparasitic c=4f
+XWCKC ckc VSS cparasitic c=4f
+XWCKD ckd VSS cparasitic c=4f
+XWCKE cke VSS cparasitic c=4f
+
+* sampling flops
+XF0 VDD VSS cka t1 Q0 tdl_dff
+XF1 VDD VSS cka t2 Q1 tdl_dff
+XF2 VDD VSS cka t3 Q2 tdl_dff
+XF3 VDD VSS cka t4 Q3 tdl_dff
+XF4 VDD VSS ckb t5 Q4 tdl_dff
+XF5 VDD VSS ckb t6 Q5 tdl_dff
+XF6 VDD VSS ckb t7 Q6 tdl_dff
+XF7 VDD VSS ckb t8 Q7 tdl_dff
+XF8 VDD VSS ckc t9 Q8 tdl_dff
+XF9 VDD VSS ckc t10 Q9 tdl_dff
+XF10 VDD VSS ckc t11 Q10 tdl_dff
+XF11 VDD VSS ckc t12 Q11 tdl_dff
+XF12 VDD VSS ckd t13 Q12 tdl_dff
+XF13 VDD VSS ckd t14 Q13 tdl_dff
+XF14 VDD VSS ckd t15 Q14 tdl_dff
+XF15 VDD VSS ckd t16 Q15 tdl_dff
+
+* done, set one clock-to-q after the flop clock, cleared when the line input falls
+XCE1 VDD VSS cke tdl_ckload
+XCE2 VDD VSS cke tdl_ckload
+XCE3 VDD VSS cke tdl_ckload
+XDL1 VDD VSS cke dl1 tdl_inv wn=0.5u wp=0.8u
+XDL2 VDD VSS dl1 dl2 tdl_inv wn=0.5u wp=0.8u
+XDL3 VDD VSS dl2 dl3 tdl_inv wn=0.5u wp=0.8u
+XDL4 VDD VSS dl3 dl4 tdl_inv wn=0.5u wp=0.8u
+XWDL1 dl1 VSS cparasitic c=2f
+XWDL2 dl2 VSS cparasitic c=2f
+XWDL3 dl3 VSS cparasitic c=2f
+XLS VDD VSS pb ls tdl_inv wn=0.3u wp=0.5u
+XDS VDD VSS dl4 ls setn tdl_nand2
+XDQ VDD VSS setn qn doneq tdl_nand2
+XDR VDD VSS ls doneq qn tdl_nand2
+XDO VDD VSS qn DONE tdl_inv wn=0.6u wp=1u
+
+* prescaler, divide by 32
+XP1 VDD VSS pb p1 tdl_tff
+XP2 VDD VSS p1 p2 tdl_tff
+XP3 VDD VSS p2 p3 tdl_tff
+XP4 VDD VSS p3 p4 tdl_tff
+XP5 VDD VSS p4 RING_DIV tdl_tff
+
+.ends tdl
