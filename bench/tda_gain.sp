@@ -30,7 +30,7 @@ XL2 ls2 stop vdda 0 tda_out_drv
 CLW wina 0 3f
 CLB winb 0 3f
 
-.save v(in1) v(in2) v(start) v(stop) v(wina) v(winb)
+.save v(in1) v(in2) v(start) v(stop) v(wina) v(winb) v(vdda)
 .control
 set num_threads=1
 foreach t -2e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 2e-12
@@ -43,9 +43,10 @@ foreach t -2e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 2e-12
   meas tran t2 when v(in2)=0.6 rise=1
   meas tran wa find v(wina) at=5.9n
   meas tran wb find v(winb) at=5.9n
+  meas tran vd find v(vdda) at=5.9n
   let tinr = t2 - t1
   let tout = tstop - tstart
-  echo "point tin=$&tinr tout=$&tout wina=$&wa winb=$&wb"
+  echo "point tin=$&tinr tout=$&tout wina=$&wa winb=$&wb vdd=$&vd"
 end
 .endc
 .end

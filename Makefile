@@ -1,0 +1,52 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/lanta.toml
+CORNERS := typ slow fast slow_cold
+VDD ?= 1.08
+SAMPLES ?= 10
+PYTHON ?= python3
+
+COSIM := build/ctrl/lanta_ctrl_cosim.so
+
+.PHONY: all build typ corners mc check test layout cal datasheet clean
+
+all: build
+
+build: $(COSIM)
+
+# vlnggen names the model after a .v file, so the wrapper is linked under that name
+$(COSIM): rtl/lanta_ctrl.sv rtl/lanta_ctrl_cosim.sv
+	mkdir -p build/ctrl
+	cd build/ctrl && ln -sfn ../../rtl/lanta_ctrl_cosim.sv lanta_ctrl_cosim.v && \
+	  ngspice vlnggen -- --x-initial-edge lanta_ctrl_cosim.v ../../rtl/lanta_ctrl.sv
+	test -f $(COSIM)
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) macro --corner typ
+
+corners: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) macro --corner $$corner || exit 1; done
+
+mc: build
+	$(SIGNOFF) sim $(CONFIG) macro --corner typ --samples $(SAMPLES) --at vdd=$(VDD)
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	sh tests/ctrl/run.sh
+
+check: build test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+layout:
+	@echo "make layout: the drawn amplifier core is not built yet (see signoff/pending)" >&2; exit 1
+
+cal:
+	@echo "make cal: the model and its start-up calibration are not built yet (see signoff/pending)" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Figures of the LANTA benches, taken from the lines that the decks echo into run.log."""
+
+import math
+import os
+import sys
+
+PS = 1e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_points(text, tag):
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        point = {}
+        for word in words[1:]:
+            key, sep, value = word.partition("=")
+            if not sep or not key:
+                raise MeasureError(f"unreadable field {word!r} in {line.strip()!r}")
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasureError(f"{key} is not a number in {line.strip()!r}") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{key} is not finite in {line.strip()!r}")
+            point[key] = number
+        points.append(point)
+    if not points:
+        raise MeasureError(f"no '{tag}' lines")
+    return points
+
+
+def _column(points, key):
+    try:
+        return [point[key] for point in points]
+    except KeyError:
+        raise MeasureError(f"a point has no {key}") from None
+
+
+def _sorted_curve(points):
+    curve = sorted(zip(_column(points, "tin"), _column(points, "tout")))
+    for (x0, _), (x1, _) in zip(curve, curve[1:]):
+        if x1 - x0 <= 0.01 * PS:
+            raise MeasureError("two points share one input skew")
+    return curve
+
+
+def gain_min(points, span):
+    """Least secant gain between neighbouring input skews within +-span."""
+    curve = [(x, y) for x, y in _sorted_curve(points) if abs(x) <= span * (1 + 1e-6)]
+    if len(curve) < 3:
+        raise MeasureError("fewer than three points within the span")
+    slopes = [(y1 - y0) / (x1 - x0) for (x0, y0), (x1, y1) in zip(curve, curve[1:])]
+    return min(slopes)
+
+
+def races_lost(points):
+    """Latch decisions against the built-in offset: latch A must pick IN2, latch B IN1."""
+    lost = 0
+    for point in points:
+        for key in ("wina", "winb", "vdd"):
+            if key not in point:
+                raise MeasureError(f"a point has no {key}")
+        half = point["vdd"] / 2
+        if point["wina"] > half or point["winb"] < half:
+            lost += 1
+    return lost
+
+
+def small_signal_gain(points):
+    """Slope through the two points that bracket zero input most closely."""
+    curve = _sorted_curve(points)
+    below = [p for p in curve if p[0] < 0]
+    above = [p for p in curve if p[0] > 0]
+    if not below or not above:
+        raise MeasureError("no points on both sides of zero")
+    (x0, y0), (x1, y1) = below[-1], above[0]
+    return (y1 - y0) / (x1 - x0)
+
+
+def output_at_zero(points):
+    curve = _sorted_curve(points)
+    for x, y in curve:
+        if abs(x) < 0.01 * PS:
+            return y
+    raise MeasureError("no point at zero input")
+
+
+def ratio_deviation_pct(points, span):
+    """Worst |ratio / small-signal gain - 1| over +-span, ratio = (tout(x) - tout(0)) / x."""
+    gain = small_signal_gain(points)
+    if gain <= 0:
+        raise MeasureError("small-signal gain is not positive")
+    zero = output_at_zero(points)
+    ratios = [(y - zero) / x for x, y in _sorted_curve(points)
+              if abs(x) >= 0.01 * PS and abs(x) <= span * (1 + 1e-6)]
+    if not any(abs(x) >= span * 0.999 for x, _ in _sorted_curve(points)):
+        raise MeasureError("no point at the edge of the span")
+    return max(abs(ratio / gain - 1) for ratio in ratios) * 100
+
+
+def input_offset(points):
+    """Input skew at which the output skew crosses zero, by interpolation."""
+    curve = _sorted_curve(points)
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if y0 == 0:
+            return x0
+        if (y0 < 0) != (y1 < 0):
+            return x0 - y0 * (x1 - x0) / (y1 - y0)
+    if curve[-1][1] == 0:
+        return curve[-1][0]
+    raise MeasureError("the output never crosses zero")
+
+
+def thermometer_ones(bits):
+    """Number of ones of a thermometer word Q0 first, or None for any other word."""
+    if len(bits) != 16 or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("a word needs 16 bits of 0 or 1")
+    ones = sum(bits)
+    if bits != [1] * ones + [0] * (16 - ones):
+        return None
+    return ones
+
+
+def code_error(bits, tout, tap):
+    """Distance in codes between a reading and 8 + tout/tap; a broken word counts as 16."""
+    if tap <= 0:
+        raise MeasureError("tap delay is not positive")
+    ones = thermometer_ones(bits)
+    if ones is None:
+        return 16.0
+    return abs(ones - (8 + tout / tap))
+
+
+def word_bits(point, vdd):
+    bits = []
+    for index in range(16):
+        key = f"q{index}"
+        if key not in point:
+            raise MeasureError(f"a reading has no {key}")
+        bits.append(1 if point[key] > vdd / 2 else 0)
+    return bits
+
+
+def bench_gain(text):
+    points = read_points(text, "point")
+    return {"gain_min": gain_min(points, 2 * PS), "races_lost": races_lost(points)}
+
+
+def bench_lin4(text):
+    points = read_points(text, "lin")
+    setting = read_points(text, "trim")[-1]
+    return {
+        "ratio_dev_pct": ratio_deviation_pct(points, 8 * PS),
+        "ratio_dev12_pct": ratio_deviation_pct(points, 12 * PS),
+        "gain4_small_signal": small_signal_gain(points),
+        "gain4_setting": setting["setting"],
+    }
+
+
+def bench_offset(text):
+    points = read_points(text, "point")
+    return {"offset_ps": input_offset(points) / PS}
+
+
+def bench_macro(text):
+    tap = read_points(text, "tap")[-1]["tap"]
+    reading = read_points(text, "reading")
+    main = [r for r in reading if r.get("case") == 5]
+    if len(main) != 1:
+        raise MeasureError("exactly one reading of the 5 ps case is needed")
+    point = main[0]
+    bits = word_bits(point, point["vdd"])
+    ones = thermometer_ones(bits)
+    figures = {
+        "code_error": code_error(bits, point["tout"], tap),
+        "word_ones": -1 if ones is None else ones,
+        "tout_ps": point["tout"] / PS,
+        "tap_ps": tap / PS,
+    }
+    return figures
+
+
+BENCHES = {"gain": bench_gain, "lin4": bench_lin4, "offset": bench_offset, "macro": bench_macro}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {'|'.join(BENCHES)} [run.log]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+        figures = BENCHES[argv[1]](text)
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,147 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import lanta_measure as lm  # noqa: E402
+
+PS = 1e-12
+HERE = os.path.dirname(__file__)
+SCRIPT = os.path.join(HERE, "..", "bench", "lanta_measure.py")
+
+
+def tda_log(gain, offset_out=0.0, skews=(-2, -1, -0.5, 0, 0.5, 1, 2), wina=0.0, winb=1.2, law=None):
+    lines = ["some ngspice chatter", "tstart = 1e-9"]
+    for skew in skews:
+        x = skew * PS
+        y = law(x) if law else gain * x + offset_out
+        lines.append(f"point tin={x:.6e} tout={y:.6e} wina={wina} winb={winb} vdd=1.2")
+    return "\n".join(lines) + "\n"
+
+
+def log_law(tau, toff):
+    import math
+    return lambda x: tau * math.log((toff + x) / (toff - x))
+
+
+# known answers
+
+def test_gain_of_a_straight_line():
+    figures = lm.bench_gain(tda_log(40.0, offset_out=3 * PS))
+    assert figures["gain_min"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["races_lost"] == 0
+
+
+def test_gain_catches_a_factor_of_two():
+    assert lm.bench_gain(tda_log(20.0))["gain_min"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_swapped_edges_give_negative_gain():
+    assert lm.bench_gain(tda_log(-40.0))["gain_min"] == pytest.approx(-40.0, rel=1e-6)
+
+
+def test_gain_min_takes_the_flattest_secant_in_either_order():
+    # log law: slope grows away from zero, so the least secant is the one through zero
+    text = tda_log(0, law=log_law(100 * PS, 5 * PS))
+    g = lm.bench_gain(text)["gain_min"]
+    assert g == pytest.approx(2 * 100 / 5, rel=0.01)
+    reordered = "\n".join(reversed(text.splitlines()))
+    assert lm.bench_gain(reordered)["gain_min"] == pytest.approx(g, rel=1e-9)
+
+
+def test_gain_ignores_points_beyond_two_ps():
+    text = tda_log(40.0, skews=(-8, -2, -1, 0, 1, 2, 8))
+    text = text.replace("tin=8.000000e-12 tout=3.200000e-10", "tin=8.000000e-12 tout=1.000000e-11")
+    assert lm.bench_gain(text)["gain_min"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_races_lost_counts_each_latch():
+    assert lm.bench_gain(tda_log(40.0, wina=1.2))["races_lost"] == 7
+    assert lm.bench_gain(tda_log(40.0, winb=0.0))["races_lost"] == 7
+
+
+def test_linearity_of_the_log_law():
+    # tau ln((T+x)/(T-x)) over +-8 ps with T = 22 ps
+    tau, toff = 44 * PS, 22 * PS
+    skews = (-12, -8, -4, -0.5, 0, 0.5, 4, 8, 12)
+    text = tda_log(0, skews=skews, law=log_law(tau, toff)).replace("point", "lin")
+    text += "trim setting=3 gain=4.01\n"
+    figures = lm.bench_lin4(text)
+    import math
+    small = 2 * tau * math.log((toff + 0.5 * PS) / (toff - 0.5 * PS)) / PS
+    expect8 = (tau * math.log((toff + 8 * PS) / (toff - 8 * PS)) / (8 * PS)) / small - 1
+    assert figures["ratio_dev_pct"] == pytest.approx(abs(expect8) * 100, rel=1e-4)
+    assert figures["ratio_dev12_pct"] > figures["ratio_dev_pct"]
+    assert figures["gain4_setting"] == 3
+
+
+def test_linearity_needs_the_edge_of_the_span():
+    text = tda_log(4.0, skews=(-4, -0.5, 0, 0.5, 4)).replace("point", "lin") + "trim setting=3 gain=4\n"
+    with pytest.raises(lm.MeasureError):
+        lm.bench_lin4(text)
+
+
+def test_offset_sign_and_size():
+    # output is zero where gain * (x - 0.3 ps) = 0
+    text = tda_log(0, skews=(-1, 1), law=lambda x: 40 * (x - 0.3 * PS))
+    assert lm.bench_offset(text)["offset_ps"] == pytest.approx(0.3, rel=1e-6)
+    text = tda_log(0, skews=(-1, 1), law=lambda x: 40 * (x + 0.3 * PS))
+    assert lm.bench_offset(text)["offset_ps"] == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_offset_without_a_crossing_fails():
+    text = tda_log(0, skews=(-1, 1), law=lambda x: 40 * (x + 3 * PS))
+    with pytest.raises(lm.MeasureError):
+        lm.bench_offset(text)
+
+
+def macro_log(bits, tout_ps, tap_ps):
+    fields = " ".join(f"q{i}={1.2 * b}" for i, b in enumerate(bits))
+    return (f"tap tap={tap_ps * PS:.6e}\n"
+            f"reading case=0 tout=0 vdd=1.2 {fields}\n"
+            f"reading case=5 tout={tout_ps * PS:.6e} vdd=1.2 {fields}\n")
+
+
+def test_code_error_of_a_good_reading():
+    bits = [1] * 9 + [0] * 7
+    figures = lm.bench_macro(macro_log(bits, 20.0, 25.0))
+    assert figures["code_error"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["word_ones"] == 9
+
+
+def test_code_error_sees_a_swapped_sign_and_a_wrong_tap():
+    bits = [1] * 9 + [0] * 7
+    assert lm.bench_macro(macro_log(bits, -20.0, 25.0))["code_error"] == pytest.approx(1.8, abs=1e-6)
+    assert lm.bench_macro(macro_log(bits, 20.0, 12.5))["code_error"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_a_broken_word_counts_as_sixteen():
+    bits = [1] * 7 + [0, 1] + [0] * 7
+    assert lm.bench_macro(macro_log(bits, 20.0, 25.0))["code_error"] == 16
+
+
+def test_garbled_and_missing_input_fail():
+    with pytest.raises(lm.MeasureError):
+        lm.bench_gain("point tin=1e-12 tout=oops wina=0 winb=1.2 vdd=1.2\n")
+    with pytest.raises(lm.MeasureError):
+        lm.bench_gain("nothing here\n")
+    with pytest.raises(lm.MeasureError):
+        lm.bench_gain("point tin=1e-12 tout=2e-11 winb=1.2 vdd=1.2\n" * 3)
+    with pytest.raises(lm.MeasureError):
+        lm.bench_macro("tap tap=2.5e-11\n")
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "gain", str(tmp_path / "none.log")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_line_prints_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(tda_log(40.0))
+    result = subprocess.run([sys.executable, SCRIPT, "gain", str(log)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "gain_min = 40" in result.stdout
