@@ -170,21 +170,75 @@ def bench_offset(text):
 
 
 def bench_macro(text):
-    tap = read_points(text, "tap")[-1]["tap"]
-    reading = read_points(text, "reading")
-    main = [r for r in reading if r.get("case") == 5]
-    if len(main) != 1:
-        raise MeasureError("exactly one reading of the 5 ps case is needed")
-    point = main[0]
-    bits = word_bits(point, point["vdd"])
+    readings = {}
+    for reading in read_points(text, "reading"):
+        if "case" not in reading:
+            raise MeasureError("a reading has no case")
+        readings[reading["case"]] = reading
+    for case in (5, 50, -50, 200, -200):
+        if case not in readings:
+            raise MeasureError(f"no reading of the {case} ps case")
+    main = readings[5]
+    for key in ("tout", "tap", "vdd", "code", "over", "valid"):
+        if key not in main:
+            raise MeasureError(f"the 5 ps reading has no {key}")
+    bits = word_bits(main, main["vdd"])
     ones = thermometer_ones(bits)
-    figures = {
-        "code_error": code_error(bits, point["tout"], tap),
+    return {
+        "code_error": code_error(bits, main["tout"], main["tap"]),
+        "word": int("".join(str(bit) for bit in reversed(bits)), 2),
         "word_ones": -1 if ones is None else ones,
-        "tout_ps": point["tout"] / PS,
-        "tap_ps": tap / PS,
+        "code": main["code"],
+        "valid": main["valid"],
+        "over": main["over"],
+        "tout_ps": main["tout"] / PS,
+        "tap_ps": main["tap"] / PS,
+        "code_p50": readings[50]["code"],
+        "over_p50": readings[50]["over"],
+        "code_m50": readings[-50]["code"],
+        "over_m50": readings[-50]["over"],
+        "code_p200": readings[200]["code"],
+        "over_p200": readings[200]["over"],
+        "code_m200": readings[-200]["code"],
+        "over_m200": readings[-200]["over"],
     }
-    return figures
+
+
+def trim_read(text, target, skew, step):
+    """Setting whose gain is closest to target, and its reading of a skew against the tap delay."""
+    settings = {}
+    for read in read_points(text, "read"):
+        for key in ("setting", "skew", "tout", "tap", "vdd"):
+            if key not in read:
+                raise MeasureError(f"a read has no {key}")
+        settings.setdefault(read["setting"], []).append(read)
+    trials = []
+    for setting, reads in settings.items():
+        by_skew = {round(read["skew"] / PS, 3): read for read in reads}
+        keys = (0.0, round(step / PS, 3), round(skew / PS, 3))
+        if any(key not in by_skew for key in keys):
+            raise MeasureError(f"setting {setting:g} lacks a read")
+        zero, small, main = (by_skew[key] for key in keys)
+        gain = (small["tout"] - zero["tout"]) / step
+        trials.append((abs(gain - target), setting, gain, zero, main))
+    if not trials:
+        raise MeasureError("no settings")
+    trials.sort(key=lambda trial: (trial[0], trial[1]))
+    _, setting, gain, zero, main = trials[0]
+    if main["tap"] <= 0:
+        raise MeasureError("tap delay is not positive")
+    bits = word_bits(main, main["vdd"])
+    ones = thermometer_ones(bits)
+    expected = 8 + (zero["tout"] + target * skew) / main["tap"]
+    error = 16.0 if ones is None else abs(ones - expected)
+    return {
+        "code_error": error,
+        "trim_setting": setting,
+        "trim_gain": gain,
+        "word_ones": -1 if ones is None else ones,
+        "expected_code": expected,
+        "tap_ps": main["tap"] / PS,
+    }
 
 
 BENCHES = {"gain": bench_gain, "lin4": bench_lin4, "offset": bench_offset, "macro": bench_macro}

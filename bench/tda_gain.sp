@@ -36,7 +36,7 @@ set num_threads=1
 foreach t -2e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 2e-12
   alterparam tin=$t
   reset
-  tran 1p 6n
+  tran 50p 6n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

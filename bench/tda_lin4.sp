@@ -45,14 +45,14 @@ while $setting le 62
   alterparam setting = $setting
   alterparam tin = -0.5e-12
   reset
-  tran 1p 6n
+  tran 50p 6n
   meas tran sa when v(start)=0.6 rise=1
   meas tran sb when v(stop)=0.6 rise=1
   let lowout = sb - sa
   set low = "$&lowout"
   alterparam tin = 0.5e-12
   reset
-  tran 1p 6n
+  tran 50p 6n
   meas tran sa when v(start)=0.6 rise=1
   meas tran sb when v(stop)=0.6 rise=1
   let gain = (sb - sa - $low) / 1e-12
@@ -83,7 +83,7 @@ alterparam setting = $best
 foreach t -12e-12 -10e-12 -8e-12 -6e-12 -4e-12 -2e-12 -0.5e-12 0 0.5e-12 2e-12 4e-12 6e-12 8e-12 10e-12 12e-12
   alterparam tin = $t
   reset
-  tran 1p 6n
+  tran 50p 6n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

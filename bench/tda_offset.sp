@@ -43,7 +43,7 @@ while $count lt 11
   set tin = "$&middle"
   alterparam tin = $tin
   reset
-  tran 1p 8n
+  tran 50p 8n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

@@ -1,5 +1,5 @@
 module lanta_ctrl #(
-  parameter int SETTLE   = 100,
+  parameter int SETTLE   = 8,  // transmission-gate banks settle within nanoseconds
   parameter int TIMEOUT  = 64,
   parameter int FLUSH    = 4,
   parameter int LAUNCHES = 4

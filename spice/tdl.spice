@@ -1,5 +1,3 @@
-* tdl: 16-tap delay line with sampling flip-flops, replica stop path and ring mode
-
 .subckt tdl_inv VDD VSS A Y wn=0.5u wp=0.8u ng=1
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ng} $ width from the instance
 XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ng} $ width from the instance
@@ -17,10 +15,17 @@ XPB Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ single device pull-up
 XNA Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 $ pulls the closing gate input low fast
 XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static mode input
 XNC Y C VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static mode input
-XPB x1 B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack, edges of A falling only
+XPB x1 B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack, used on the line reset edge only
 XPC x2 C x1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack
 XPA Y A x2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 3-stack, next to the output
 .ends tdl_nor3
+
+.subckt tdl_nor2 VDD VSS A B Y
+XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ latch feedback, fast enough for a 150 ps stop
+XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as XNA
+XPB x B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2-stack
+XPA Y A x VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2-stack
+.ends tdl_nor2
 
 * closing gate, L = !(R8 & T8 | R16 & T16 | SB)
 * the pull-up is folded into two mirrored branches so that T8 and T16 see the
@@ -58,14 +63,14 @@ XW x VSS cparasitic c=3f
 
 * one tap, an inverter pair; the inner node carries a flop input copy
 .subckt tdl_tap VDD VSS IN OUT
-XA VDD VSS IN mid tdl_inv wn=2u wp=3.5u ng=2
-XB VDD VSS mid OUT tdl_inv wn=2u wp=3.5u ng=2
+XA VDD VSS IN mid tdl_inv wn=2u wp=3.5u ng=2 $ wider gains little over the fixed loads
+XB VDD VSS mid OUT tdl_inv wn=2u wp=3.5u ng=2 $ same as XA, equal rise and fall delay
 XD VDD VSS mid tdl_dload
 XWM mid VSS cparasitic c=1.5f
 XWO OUT VSS cparasitic c=1.5f
 .ends tdl_tap
 
-* static master-slave flip-flop, rising edge
+* static master-slave flip-flop, rising edge, pass gate master
 .subckt tdl_dff VDD VSS CLK D Q
 XNI di D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small d load on the tap
 XPI di D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small d load on the tap
@@ -83,8 +88,12 @@ XPMF mf mb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak keeper
 XNT2 mf ck m VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper gate
 XPT2 mf ckb m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper gate
 
-XNT3 mb ck s VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ slave pass gate
-XPT3 mb ckb s VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ slave pass gate
+* clocked inverter slave, so that the old slave state cannot pull the
+* master node while it resolves a late d edge
+XPC3 x1 m VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ 2-stack slave input
+XPC4 s ckb x1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ 2-stack slave clock
+XNC4 s ck x2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 2-stack slave clock
+XNC3 x2 m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 2-stack slave input
 XNS sb s VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 $ slave inverter
 XPS sb s VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ slave inverter
 XNSF sf sb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak keeper
@@ -99,28 +108,30 @@ XPO Q sb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives a 5 ff digital input
 * prescaler stage, divide by two
 .subckt tdl_tff VDD VSS CLK Q
 XF VDD VSS CLK d Q tdl_dff
-XI VDD VSS Q d tdl_inv wn=0.3u wp=0.5u
+XI VDD VSS Q d tdl_inv wn=0.3u wp=0.5u $ feedback only
 .ends tdl_tff
 
 .subckt tdl VDD VSS START STOP RING8 RING16 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE RING_DIV
 
 * start entry and closing gate
 XSE VDD VSS START RING8 RING16 sb tdl_nor3
+XSH VDD VSS sb VSS sbx tdl_nor2 $ copy of the stop latch feedback load
 XCL VDD VSS sb RING8 t8 RING16 t16 line tdl_close
 XWL line VSS cparasitic c=1.5f
+* return wires, equal for both ring lengths
 XW8 t8 VSS cparasitic c=2f
 XW16 t16 VSS cparasitic c=2f
-XPB VDD VSS line pb tdl_inv wn=0.3u wp=0.5u
+XPB VDD VSS line pb tdl_inv wn=0.3u wp=0.5u $ small load on the line input
 
-* copy of the first two clock tree stages; with the flop setup time the rest of
-* the tree puts the start edge half a tap past tap 8 at zero time
-XS1 VDD VSS line s1 tdl_inv wn=2u wp=3.5u ng=2
+* copy of the first two clock tree stages; the last two stages less the flop
+* setup time leave the start edge half a tap past tap 8 at zero time
+XS1 VDD VSS line s1 tdl_inv wn=2u wp=3.5u ng=2 $ same as k1
 XWS1 s1 VSS cparasitic c=1f
-XS2 VDD VSS s1 t0 tdl_inv wn=3u wp=5u ng=2
+XS2 VDD VSS s1 t0 tdl_inv wn=3u wp=5u ng=2 $ same as k2
 XWS2 t0 VSS cparasitic c=10f
-XS3A VDD VSS t0 s3a tdl_inv wn=1u wp=1.6u
-XS3B VDD VSS t0 s3b tdl_inv wn=1u wp=1.6u
-XS3C VDD VSS t0 s3c tdl_inv wn=1u wp=1.6u
+XS3A VDD VSS t0 s3a tdl_inv wn=1u wp=1.6u $ with tap 1, loads t0 as k2 is loaded
+XS3B VDD VSS t0 s3b tdl_inv wn=1u wp=1.6u $ branch input copy
+XS3C VDD VSS t0 s3c tdl_inv wn=1u wp=1.6u $ branch input copy
 XWS3A s3a VSS cparasitic c=9f
 XWS3B s3b VSS cparasitic c=9f
 XWS3C s3c VSS cparasitic c=9f
@@ -142,14 +153,24 @@ XT13 VDD VSS t12 t13 tdl_tap
 XT14 VDD VSS t13 t14 tdl_tap
 XT15 VDD VSS t14 t15 tdl_tap
 XT16 VDD VSS t15 t16 tdl_tap
-XT17 VDD VSS t16 t17 tdl_inv wn=2u wp=3.5u ng=2
-XWT17 t17 VSS cparasitic c=6f
+XT17 VDD VSS t16 t17 tdl_inv wn=2u wp=3.5u ng=2 $ next tap input, so t16 is loaded as t8
+XWT17 t17 VSS cparasitic c=12f
 
 * stop entry and replica line, loaded as the start side
-XPE VDD VSS STOP VSS VSS rsb tdl_nor3
+* the entry gate is one half of a set-reset latch, so the replica line and the
+* flop clocks stay high from the stop edge until start falls; a short stop pulse
+* would otherwise shrink away in the tree at the slow corner
+XPE VDD VSS STOP hold VSS rsb tdl_nor3
+XPH VDD VSS rsb rst hold tdl_nor2
+XRS1 VDD VSS ls rs1 tdl_inv wn=0.3u wp=0.5u $ reset pulse width
+XRS2 VDD VSS rs1 rs2 tdl_inv wn=0.3u wp=0.5u $ reset pulse width
+XRS3 VDD VSS rs2 rs3 tdl_inv wn=0.3u wp=0.5u $ reset pulse width
+XWRS1 rs1 VSS cparasitic c=2f
+XWRS2 rs2 VSS cparasitic c=2f
+XRST VDD VSS ls rs3 rst tdl_nor2
 XRC VDD VSS rsb VSS VSS VSS VSS rline tdl_close
 XWRL rline VSS cparasitic c=1.5f
-XRPB VDD VSS rline rpb tdl_inv wn=0.3u wp=0.5u
+XRPB VDD VSS rline rpb tdl_inv wn=0.3u wp=0.5u $ copy of the prescaler buffer
 XWRPB rpb VSS cparasitic c=3f
 XR1 VDD VSS rline r1 tdl_tap
 XR2 VDD VSS r1 r2 tdl_tap
@@ -167,15 +188,16 @@ XRD5 VDD VSS r5 tdl_dload
 XRD6 VDD VSS r6 tdl_dload
 XRD7 VDD VSS r7 tdl_dload
 XRD8 VDD VSS r8 tdl_dload
-XRX8 VDD VSS VSS VSS r8 VSS VSS rx8 tdl_close
+XRX8 VDD VSS VSS VSS r8 VSS VSS rx8 tdl_close $ closing gate input on tap 8
 XWR8 r8 VSS cparasitic c=2f
 
 * clock tree, four flop branches and one for done
-XK1 VDD VSS r8 k1 tdl_inv wn=2u wp=3.5u ng=2
-XWK1 k1 VSS cparasitic c=1f
-XK2 VDD VSS k1 k2 tdl_inv wn=3u wp=5u ng=2
+XK1 VDD VSS r8 k1 tdl_inv wn=2u wp=3.5u ng=2 $ tap inverter, so r8 is loaded as t8
+* trim, centers zero time on eight ones at typical
+XWK1 k1 VSS cparasitic c=8f
+XK2 VDD VSS k1 k2 tdl_inv wn=3u wp=5u ng=2 $ five branch inputs and the trunk wire
 XWK2 k2 VSS cparasitic c=10f
-XK3A VDD VSS k2 k3a tdl_inv wn=1u wp=1.6u
+XK3A VDD VSS k2 k3a tdl_inv wn=1u wp=1.6u $ branch input, fan-out of about two
 XK3B VDD VSS k2 k3b tdl_inv wn=1u wp=1.6u
 XK3C VDD VSS k2 k3c tdl_inv wn=1u wp=1.6u
 XK3D VDD VSS k2 k3d tdl_inv wn=1u wp=1.6u
@@ -185,7 +207,7 @@ XWK3B k3b VSS cparasitic c=1f
 XWK3C k3c VSS cparasitic c=1f
 XWK3D k3d VSS cparasitic c=1f
 XWK3E k3e VSS cparasitic c=1f
-XK4A VDD VSS k3a cka tdl_inv wn=1.5u wp=2.5u
+XK4A VDD VSS k3a cka tdl_inv wn=1.5u wp=2.5u $ four flop clocks and the branch wire
 XK4B VDD VSS k3b ckb tdl_inv wn=1.5u wp=2.5u
 XK4C VDD VSS k3c ckc tdl_inv wn=1.5u wp=2.5u
 XK4D VDD VSS k3d ckd tdl_inv wn=1.5u wp=2.5u
@@ -214,22 +236,24 @@ XF13 VDD VSS ckd t14 Q13 tdl_dff
 XF14 VDD VSS ckd t15 Q14 tdl_dff
 XF15 VDD VSS ckd t16 Q15 tdl_dff
 
-* done, set one clock-to-q after the flop clock, cleared when the line input falls
+* done, latched from the flop clock while the line input is high, then delayed
+* past the clock-to-q of the flops
 XCE1 VDD VSS cke tdl_ckload
 XCE2 VDD VSS cke tdl_ckload
 XCE3 VDD VSS cke tdl_ckload
-XDL1 VDD VSS cke dl1 tdl_inv wn=0.5u wp=0.8u
-XDL2 VDD VSS dl1 dl2 tdl_inv wn=0.5u wp=0.8u
-XDL3 VDD VSS dl2 dl3 tdl_inv wn=0.5u wp=0.8u
-XDL4 VDD VSS dl3 dl4 tdl_inv wn=0.5u wp=0.8u
+XLS VDD VSS pb ls tdl_inv wn=0.3u wp=0.5u $ minimum
+XDS VDD VSS cke ls setn tdl_nand2
+XDQ VDD VSS setn qn doneq tdl_nand2
+XDR VDD VSS ls doneq qn tdl_nand2
+XDL1 VDD VSS qn dl1 tdl_inv wn=0.3u wp=0.5u $ delay chain
+XDL2 VDD VSS dl1 dl2 tdl_inv wn=0.3u wp=0.5u $ delay chain
+XDL3 VDD VSS dl2 dl3 tdl_inv wn=0.3u wp=0.5u $ delay chain
+XDL4 VDD VSS dl3 dl4 tdl_inv wn=0.3u wp=0.5u $ delay chain
 XWDL1 dl1 VSS cparasitic c=2f
 XWDL2 dl2 VSS cparasitic c=2f
 XWDL3 dl3 VSS cparasitic c=2f
-XLS VDD VSS pb ls tdl_inv wn=0.3u wp=0.5u
-XDS VDD VSS dl4 ls setn tdl_nand2
-XDQ VDD VSS setn qn doneq tdl_nand2
-XDR VDD VSS ls doneq qn tdl_nand2
-XDO VDD VSS qn DONE tdl_inv wn=0.6u wp=1u
+XWDL4 dl4 VSS cparasitic c=2f
+XDO VDD VSS dl4 DONE tdl_inv wn=0.6u wp=1u $ drives a 5 ff digital input
 
 * prescaler, divide by 32
 XP1 VDD VSS pb p1 tdl_tff

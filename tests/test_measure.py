@@ -99,9 +99,14 @@ def test_offset_without_a_crossing_fails():
 
 def macro_log(bits, tout_ps, tap_ps):
     fields = " ".join(f"q{i}={1.2 * b}" for i, b in enumerate(bits))
-    return (f"tap tap={tap_ps * PS:.6e}\n"
-            f"reading case=0 tout=0 vdd=1.2 {fields}\n"
-            f"reading case=5 tout={tout_ps * PS:.6e} vdd=1.2 {fields}\n")
+    common = f"tap={tap_ps * PS:.6e} vdd=1.2 wina=0 winb=1.2 valid=1"
+    far = " ".join(f"q{i}=0" for i in range(16))
+    return (f"reading case=0 tout=0 {common} code=0 over=0 {fields}\n"
+            f"reading case=5 tout={tout_ps * PS:.6e} {common} code=2 over=0 {fields}\n"
+            f"reading case=50 tout=0 {common} code=31 over=1 {far}\n"
+            f"reading case=-50 tout=0 {common} code=-32 over=1 {far}\n"
+            f"reading case=200 tout=0 {common} code=31 over=1 {far}\n"
+            f"reading case=-200 tout=0 {common} code=-32 over=1 {far}\n")
 
 
 def test_code_error_of_a_good_reading():
@@ -131,6 +136,8 @@ def test_garbled_and_missing_input_fail():
         lm.bench_gain("point tin=1e-12 tout=2e-11 winb=1.2 vdd=1.2\n" * 3)
     with pytest.raises(lm.MeasureError):
         lm.bench_macro("tap tap=2.5e-11\n")
+    with pytest.raises(lm.MeasureError):
+        lm.bench_macro(macro_log([1] * 8 + [0] * 8, 0, 25).replace("case=50", "case=49"))
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path):
@@ -145,3 +152,34 @@ def test_command_line_prints_figures(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, "gain", str(log)], capture_output=True, text=True)
     assert result.returncode == 0
     assert "gain_min = 40" in result.stdout
+
+
+def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0):
+    lines = []
+    for setting, gain in gains.items():
+        for skew in (0.0, 1.0, 2.0):
+            tout = (zero_ps + gain * skew) * PS
+            bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(16))
+            lines.append(f"read setting={setting} skew={skew * PS:.3e} tout={tout:.6e} "
+                         f"tap={tap_ps * PS:.6e} vdd=1.2 {bits}")
+    return lines
+
+
+def test_trim_picks_the_gain_closest_to_target_in_either_order():
+    gains = {50: 28.0, 52: 31.0, 54: 34.5}
+    lines = trim_log(gains, 10)
+    for text in ("\n".join(lines), "\n".join(reversed(lines))):
+        figures = lm.trim_read(text, 32.0, 2 * PS, 1 * PS)
+        assert figures["trim_setting"] == 52
+        assert figures["trim_gain"] == pytest.approx(31.0, rel=1e-6)
+        # expected 8 + (10 + 64) / 50 = 9.48, reading 10
+        assert figures["expected_code"] == pytest.approx(9.48, rel=1e-6)
+        assert figures["code_error"] == pytest.approx(0.52, abs=1e-6)
+
+
+def test_trim_sees_a_halved_tap_and_a_missing_read():
+    text = "\n".join(trim_log({52: 31.0}, 10, tap_ps=25.0))
+    assert lm.trim_read(text, 32.0, 2 * PS, 1 * PS)["expected_code"] == pytest.approx(10.96, rel=1e-6)
+    lines = trim_log({52: 31.0}, 10)
+    with pytest.raises(lm.MeasureError):
+        lm.trim_read("\n".join(lines[:2]), 32.0, 2 * PS, 1 * PS)

@@ -48,7 +48,7 @@ module lanta_ctrl_tb;
     launches++;
   end
 
-  lanta_ctrl dut (
+  lanta_ctrl #(.SETTLE(100)) dut (
     .CLK_REF  (clk),
     .RST_N    (rst_n),
     .GAIN_SEL (gain_sel),

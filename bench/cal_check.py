@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Gain-32 read check on the whole macro: a transistor trim sweep, then a 2 ps skew at the chosen setting.
+
+The sweep stands in for the model's calibration until the model exists. Every setting is
+reached through the register port and the controller's safe sequence, in one transient of
+one netlist, so that a mismatch sample keeps one draw.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanta_measure as lm  # noqa: E402
+
+SETTINGS = list(range(38, 63, 2))
+TARGET_GAIN = 32.0
+SKEW = 2e-12
+STEP = 1e-12
+
+START = 300e-9
+PERIOD = 680e-9
+WRITE_SETTING = 0
+WRITE_CONTROL = 40e-9
+READINGS = (300e-9, 420e-9, 540e-9)
+SKEWS = (0.0, STEP, SKEW)
+HIGH = 80e-9
+RAMP = 15e-12
+EDGE = 0.1e-9
+
+
+def digital_pwl(intervals):
+    """PWL of a logic pin that is high over the given (start, stop) intervals."""
+    points = ["0 0"]
+    for start, stop in intervals:
+        points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vdd_logic}}")
+        points.append(f"{stop:.6e} {{vdd_logic}} {stop + EDGE:.6e} 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def edge_pwl(events):
+    points = ["0 0"]
+    for start in events:
+        points.append(f"{start:.6e} 0 {start + RAMP:.6e} {{vdd}}")
+        points.append(f"{start + HIGH:.6e} {{vdd}} {start + HIGH + RAMP:.6e} 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def schedule():
+    writes = []
+    in1, in2, reads = [], [], []
+    for index, setting in enumerate(SETTINGS):
+        base = START + index * PERIOD
+        writes.append((base + WRITE_SETTING, 7, setting))
+        writes.append((base + WRITE_CONTROL, 0, 4))
+        for offset, skew in zip(READINGS, SKEWS):
+            at = base + offset
+            in1.append(at)
+            in2.append(at + skew)
+            reads.append((setting, skew, at))
+    stop = START + len(SETTINGS) * PERIOD
+    return writes, in1, in2, reads, stop
+
+
+def deck(header, netlist, root):
+    writes, in1, in2, reads, stop = schedule()
+    lines = ["cal_check: gain-32 trim sweep and 2 ps read on the whole macro"]
+    lines.append(f".include {header}")
+    lines.append(f".include {netlist}")
+    lines.append(".model adc_logic adc_bridge in_low={0.3*vdd_logic} in_high={0.7*vdd_logic} rise_delay=10p fall_delay=10p")
+    lines.append(".model dac_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p")
+    lines.append(f'.model ctrl_model d_cosim simulation="{root}/build/ctrl/lanta_ctrl_cosim.so" delay=100p')
+    lines.append(f".include {root}/spice/lanta.spice")
+    lines.append("VDDA vdda 0 {vdd}")
+    lines.append("VDDD vddd 0 {vdd_logic}")
+    lines.append("VLO lo 0 0")
+    lines.append("VHI hi 0 {vdd_logic}")
+    lines.append("VCK ckr 0 PULSE(0 {vdd_logic} 10n 100p 100p 9.9n 20n)")
+    lines.append("RCK ckr clk_ref 50")
+    lines.append("VRST rstr 0 PWL(0 0 100n 0 100.1n {vdd_logic})")
+    lines.append("RRST rstr rst_n 50")
+
+    # register port: one write window of 20 ns around a rising clock edge
+    we = [(at - 10e-9, at + 10e-9) for at, _, _ in writes]
+    lines.append(f"VWE we 0 {digital_pwl(we)}")
+    for bit in range(4):
+        high = [(at - 20e-9, at + 20e-9) for at, address, _ in writes if address >> bit & 1]
+        lines.append(f"VA{bit} addr{bit} 0 {digital_pwl(high)}")
+    for bit in range(16):
+        high = [(at - 20e-9, at + 20e-9) for at, _, data in writes if data >> bit & 1]
+        lines.append(f"VW{bit} wdata{bit} 0 {digital_pwl(high)}")
+
+    lines.append(f"VS1 src1 0 {edge_pwl(in1)}")
+    lines.append(f"VS2 src2 0 {edge_pwl(in2)}")
+    lines.append("RS1 src1 in1 50")
+    lines.append("RS2 src2 in2 50")
+    pins = " ".join(f"wdata{bit}" for bit in range(16))
+    qs = " ".join(f"q{bit}" for bit in range(16))
+    rds = " ".join(f"rd{bit}" for bit in range(16))
+    lines.append(f"XLANTA vdda vddd 0 in1 in2 clk_ref rst_n hi hi addr0 addr1 addr2 addr3 {pins} we")
+    lines.append(f"+ {qs} code0 code1 code2 code3 code4 code5 over valid cal_done cal_fail {rds} lanta")
+    for bit in range(16):
+        lines.append(f"CQ{bit} q{bit} 0 5f")
+    saves = " ".join(f"v(q{bit})" for bit in range(16))
+    lines.append(f".save v(vdda) v(xlanta.start) v(xlanta.stop) v(xlanta.xtdl.t4) v(xlanta.xtdl.t12) {saves}")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append(f"tran 2n {stop:.6e}")
+    lines.append("meas tran vd find v(vdda) at=50n")
+    lines.append("let half = vd / 2")
+    for setting, skew, at in reads:
+        td = f"{at - 1e-9:.6e}"
+        sample = f"{at + 60e-9:.6e}"
+        lines.append(f"meas tran tstart when v(xlanta.start)=$&half rise=1 td={td}")
+        lines.append(f"meas tran tstop when v(xlanta.stop)=$&half rise=1 td={td}")
+        lines.append(f"meas tran ta when v(xlanta.xtdl.t4)=$&half rise=1 td={td}")
+        lines.append(f"meas tran tb when v(xlanta.xtdl.t12)=$&half rise=1 td={td}")
+        lines.append("let tout = tstop - tstart")
+        lines.append("let tap = (tb - ta) / 8")
+        fields = []
+        for bit in range(16):
+            lines.append(f"meas tran q{bit}v find v(q{bit}) at={sample}")
+            fields.append(f"q{bit}=$&q{bit}v")
+        lines.append(f'echo "read setting={setting} skew={skew:.3e} tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder or not header or not netlist:
+        print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    if not os.path.isfile(os.path.join(root, "build/ctrl/lanta_ctrl_cosim.so")):
+        print("error: build/ctrl/lanta_ctrl_cosim.so is missing; run make build", file=sys.stderr)
+        return 2
+    path = os.path.join(folder, "cal_check.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist, root))
+    log = os.path.join(folder, "cal_check.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        print(f"error: ngspice exited with {result.returncode}; see {log}", file=sys.stderr)
+        return 1
+    try:
+        figures = lm.trim_read(text, TARGET_GAIN, SKEW, STEP)
+    except lm.MeasureError as error:
+        print(f"error: {error}; see {log}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
