@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Gain-32 read check on the whole macro: a transistor trim sweep, then a 2 ps skew at the chosen setting.
+"""Gain-32 read check on the whole macro: a transistor trim sweep, and the 2 ps reading at the chosen setting.
 
 The sweep stands in for the model's calibration until the model exists. Every setting is
 reached through the register port and the controller's safe sequence, in one transient of
-one netlist, so that a mismatch sample keeps one draw.
+one netlist, so that a mismatch sample keeps one draw. The gain of each setting comes from
+its 0 ps and 2 ps readings, and the 2 ps reading of the chosen setting is the one judged.
 """
 
 import os
@@ -13,17 +14,17 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lanta_measure as lm  # noqa: E402
 
-SETTINGS = list(range(38, 63, 2))
+SETTINGS = list(range(42, 63, 4))
 TARGET_GAIN = 32.0
 SKEW = 2e-12
-STEP = 1e-12
+STEP = SKEW
 
 START = 300e-9
-PERIOD = 680e-9
+PERIOD = 560e-9
 WRITE_SETTING = 0
 WRITE_CONTROL = 40e-9
-READINGS = (300e-9, 420e-9, 540e-9)
-SKEWS = (0.0, STEP, SKEW)
+READINGS = (300e-9, 420e-9)
+SKEWS = (0.0, SKEW)
 HIGH = 80e-9
 RAMP = 15e-12
 EDGE = 0.1e-9

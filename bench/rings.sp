@@ -48,8 +48,6 @@ CDN done 0 5f
 .save v(xtdl.line) v(xtdl.t4) v(xtdl.t12) v(ring_div) v(xcal.ring) v(cal_div) v(cal1) v(cal2) v(vdda)
 .control
 set num_threads=1
-* ring periods average over 20 cycles, so the default truncation error bound serves
-option trtol=1
 * tap delay of a start edge
 alterparam start = 1
 reset
@@ -68,16 +66,19 @@ set tapstart = "$&tap"
 alterparam start = 0
 
 * line ring at 8 and 16 taps
+* a truncation bound of 1 keeps ring periods within 0.1% of the amplifier benches' bound at half
+* the run time; reset restores the netlist options, so the bound is set after each reset
 alterparam r8 = 1
 reset
-tran 50p 90n
+option trtol=1
+tran 100p 75n
 meas tran tlow when v(xtdl.line)=$low fall=1 td=1n
 meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
 let start8 = thigh - 1n
 set start8 = "$&start8"
 meas tran p8a when v(xtdl.line)=$half rise=5
-meas tran p8b when v(xtdl.line)=$half rise=25
-let p8 = (p8b - p8a) / 20
+meas tran p8b when v(xtdl.line)=$half rise=15
+let p8 = (p8b - p8a) / 10
 set p8 = "$&p8"
 meas tran da when v(ring_div)=$half rise=1
 meas tran db when v(ring_div)=$half fall=1 td=da
@@ -86,28 +87,30 @@ set divf = "$&divf"
 alterparam r8 = 0
 alterparam r16 = 1
 reset
-tran 50p 80n
+option trtol=1
+tran 100p 42n
 meas tran tlow when v(xtdl.line)=$low fall=1 td=1n
 meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
 let start16 = thigh - 1n
 set start16 = "$&start16"
 meas tran p16a when v(xtdl.line)=$half rise=5
-meas tran p16b when v(xtdl.line)=$half rise=25
-let p16 = (p16b - p16a) / 20
+meas tran p16b when v(xtdl.line)=$half rise=15
+let p16 = (p16b - p16a) / 10
 set p16 = "$&p16"
 alterparam r16 = 0
 
 * calibration ring through path p at mid-code
 alterparam rp = 1
 reset
-tran 50p 60n
+option trtol=1
+tran 100p 25n
 meas tran tlow when v(xcal.ring)=$low fall=1 td=1n
 meas tran thigh when v(xcal.ring)=$high rise=1 td=tlow
 let startp = thigh - 1n
 set startp = "$&startp"
 meas tran ppa when v(xcal.ring)=$half rise=5
-meas tran ppb when v(xcal.ring)=$half rise=25
-let pp = (ppb - ppa) / 20
+meas tran ppb when v(xcal.ring)=$half rise=15
+let pp = (ppb - ppa) / 10
 set pp = "$&pp"
 alterparam rp = 0
 

@@ -154,10 +154,10 @@ def test_command_line_prints_figures(tmp_path):
     assert "gain_min = 40" in result.stdout
 
 
-def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0):
+def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0, skews=(0.0, 1.0, 2.0)):
     lines = []
     for setting, gain in gains.items():
-        for skew in (0.0, 1.0, 2.0):
+        for skew in skews:
             tout = (zero_ps + gain * skew) * PS
             bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(16))
             lines.append(f"read setting={setting} skew={skew * PS:.3e} tout={tout:.6e} "
@@ -183,3 +183,10 @@ def test_trim_sees_a_halved_tap_and_a_missing_read():
     lines = trim_log({52: 31.0}, 10)
     with pytest.raises(lm.MeasureError):
         lm.trim_read("\n".join(lines[:2]), 32.0, 2 * PS, 1 * PS)
+
+
+def test_trim_with_the_gain_taken_from_the_read_itself():
+    lines = trim_log({46: 26.0, 50: 30.5, 54: 35.0}, 10, skews=(0.0, 2.0))
+    figures = lm.trim_read("\n".join(lines), 32.0, 2 * PS, 2 * PS)
+    assert figures["trim_setting"] == 50
+    assert figures["trim_gain"] == pytest.approx(30.5, rel=1e-6)

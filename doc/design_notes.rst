@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and its fix. Figures
+name the run that gave them. Unless stated otherwise the runs are ``signoff sim
+signoff/lanta.toml BENCH --corner typ`` on the schematic.
+
+Output stage skewed by 23 ps
+----------------------------
+
+The first output stage read a systematic output skew of -25 ps at setting 62 (tda_gain). START
+came 23 ps late because the winning filter of latch B drove the outer PMOS of the NOR stack while
+the winning filter of latch A drove the inner one. The outer device has to discharge the stack's
+middle node as well. Both in-range winners (FA2 and FB1) now sit next to the output, and the
+systematic output skew is +4.4 ps.
+
+Bank keepers loaded the nodes in the off state
+----------------------------------------------
+
+The plan's unit cell (a MIM capacitor with an NMOS switch at the bottom plate and a weak PMOS
+keeper) gave a gain range of only 9.8 to 35 from setting 0 to 62. An AC probe of the core at 1 GHz
+showed 97 fF on the light node at setting 0 against about 30 fF expected. The keeper's channel
+couples the floating plate to its gate, so an open unit still loaded the node, and a shorter keeper
+sources enough current during the race to do the same. The unit now hangs its capacitor on the node
+through a transmission gate with the bottom plate grounded. An open unit leaves only the gate's
+junctions on the node, and no plate floats outside the rails. The gain now runs from 3.44 at
+setting 0 to 41.5 at setting 62. With no keeper left, the setting change needs only a few
+nanoseconds, so the controller's settle count is 8 cycles instead of 100.
+
+Timestep error in the amplifier benches
+---------------------------------------
+
+The gain at setting 62 read 45.0 with a 10 ps maximum step and 41.4 with 0.5 ps, because the
+resolution time of a nearly balanced latch is sensitive to the integration error. A forced small
+step made the whole-macro run time out after 20 minutes. The benches now keep a coarse step and set
+``trtol=0.1``, which gives 41.5 at setting 62 in 18 s (against 41.4 in 110 s with a 0.5 ps step).
+
+Latch offset at 1.08 V and -40 C
+--------------------------------
+
+Three mismatch samples of tda_offset at 1.08 V and -40 C gave an input-referred offset of -0.74 ps
+in one sample and offsets beyond 8 ps in the other two, where one latch sat close to its tie at
+zero input. The NAND devices (NMOS 2 um by 0.13 um) have about 7.6 mV of threshold mismatch, and
+the heavily loaded nodes slew slowly, so the latch offset is a sizeable fraction of tau. The
+offset_sigma row is therefore unmet. The fix is larger-area latch devices (a sigma near 1 mV needs
+about 15 um2 per device), retuned against the load banks.
+
+Tap delay of an inverter pair
+-----------------------------
+
+One tap of two inverters, with its flip-flop input, a dummy load and wire, measures 55 ps at
+typical, 87 ps at slow and 37 ps at fast (tdl development bench). A bare pair of this kit's
+inverters is already 44 to 47 ps at typical, so the 30 ps tap budget cannot be met with
+inverter-pair taps. Single-inverter taps, with every other flip-flop sampling the inverted sense,
+are estimated at 26 to 28 ps at typical.
+
+Delay line offset and memory
+----------------------------
+
+Zero time first read 7 ones, because the flip-flops sample about 45 ps before their clock pin and
+the START side copied all four clock-tree stages. The START side now copies two stages, and 8 fF on
+the first tree node centres the reading. A pass-gate slave pushed its old charge into the master
+while the master resolved a late edge, which gave about 6 ps of hysteresis; a clocked-inverter
+slave removed it. A 150 ps STOP pulse shrank to a 0.95 V runt at the slow corner and set nothing,
+so the STOP entry is now a set-reset latch cleared when START falls.
+
+Ring tap against start tap
+--------------------------
+
+The ring gave a tap of 52.8 ps against 54.7 ps from a START edge, because tap 16 had no next-stage
+load and returned a faster edge than tap 8. A dummy tap-17 input on tap 16 brought the two to
+55.12 ps and 55.05 ps.
+
+Wide co-simulation vectors
+--------------------------
+
+The d_cosim bridge of ngspice 45 builds its bit masks on an int, so a 46-bit input vector came
+back with wrong bits. The controller's co-simulation wrapper splits each vector into two halves of
+at most 32 bits, in the same node order.

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had only the
+requirements and the plan and who worked concrete cases through it. The table keeps every
+finding that held, its severity, the fix, the test or run that covers it, and the result where
+that part exists. Results name the run that made them (``signoff sim signoff/lanta.toml BENCH
+--corner typ``, schematic, unless stated).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - The whole-macro run never reached the offset step, because calibration began with twelve
+       ring counts of 65536 CLK_REF cycles (about 16 ms) and holding reset left no setting.
+     - blocks function rows
+     - Register port with write access. The bench loads a setting and starts the offset step alone.
+     - macro bench
+     - Offset step completes at 2.9 us in the macro bench at typical, offset code 0.
+   * - R2
+     - Every calibration skew had one sign, because path F had no bank.
+     - blocks calibration rows
+     - Path F carries banks identical to path P, wired at mid-code.
+     - rings bench (skew at the lowest, middle and highest code)
+     - See the rings figures in the README.
+   * - R3
+     - At the slow corners the gain-4 sweep saw one transition in 37 to 58% of offset phases.
+     - blocks calibration_converges
+     - Coarse range of +-16 ps, sweep of +-48/G ps, tap of at most 40 ps at the slow corners, gain-4
+       setting linear within 10% over +-12 ps.
+     - tda_lin4 prints the ratio over +-12 ps; cal_mc at slow_cold
+     - tda_lin4 at typical: 0.59% over +-8 ps and 1.76% over +-12 ps at setting 3. The tap is 55 ps
+       at typical (see the tap delay note), so the slow-corner tap budget is not met. cal_mc is not
+       built.
+   * - R4
+     - At gain 32 a 0.1 to 0.15 ps calibration step is 8 to 13% of the transition spacing, so the
+       landed gain can miss 5%.
+     - blocks calibration_gain_error
+     - Fine bank of at most 0.03 ps, step budget held at the ends of the gain law.
+     - cal_mc, cal_check
+     - Fine bank built in cal_delay. cal_mc is not built.
+   * - R5
+     - An offset budget of 0.72 ps left 10% margin against a 30-sample sigma with 13% standard
+       error.
+     - degrades offset_sigma
+     - Budget of 0.63 ps (buffers 0.40, latches 0.48, rest 0.10).
+     - offset_sigma row
+     - Not met. The first-cut latches give offsets of several ps at 1.08 V and -40 C.
+   * - R6
+     - The CPU estimate rested on a guessed time per corner.
+     - degrades CI
+     - Time one transient first, characterise in one process, count runs times measured time.
+     - CI time in the README
+     - Measured times per bench are in the README.
+   * - R7
+     - With a 12 ps tap the 8-tap ring divided by 16 ran above the counters' timing.
+     - degrades logic_setup_slack and the tap delay
+     - Prescalers divide by 32.
+     - rings bench prints the divided frequency
+     - Both prescalers divide by 32.
+   * - R8
+     - Characterisation and the transistor checks of a mismatch sample ran in different netlists.
+     - blocks code_read_g32 and model_agreement_g32 in samples
+     - One ngspice process on the whole-macro netlist per corner or sample.
+     - cal_check, cal_mc
+     - cal_check sweeps the settings and reads the 2 ps skew in one transient of the whole macro.
+   * - R9
+     - A longer return from tap 16 biased the ring-based tap delay by about 0.9 ps.
+     - degrades calibration rows
+     - One closing gate with matched return wires.
+     - rings bench prints (P16 - P8)/16 beside the tap of a START run
+     - See the rings figures in the README.
+   * - R10
+     - Skews beyond +-Toff folded back and read as small codes.
+     - degrades function
+     - WINA and WINB reach the controller, which forces full scale and sets OVER.
+     - macro bench, ctrl_bench
+     - At typical, setting 0 has a Toff of about 125 ps, so +-50 ps reads in range (codes 6 and -6)
+       and +-200 ps reads full scale with OVER set.
+   * - R11
+     - Measure mode had no safe moment to change a setting or the input mux.
+     - degrades function
+     - Safe sequence for every change, first reading discarded before VALID rises.
+     - ctrl_bench, macro bench
+     - Macro bench: VALID low on the discarded reading and high on the next one.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R12
+     - Ring periods average the rising and falling edges of a path, while a launch uses one edge,
+       so on a mismatched part the offset taken from launched skews carries half the difference of
+       the two edges' skews (0.28 to 0.57 ps sigma, up to 1.5 codes at gain 32).
+     - degrades offset_after_cal
+     - The offset step launches one common edge into both input buffers through identical output
+       muxes of the calibration delay (COM), with neither delay path in it. Rings serve for bit
+       weights only.
+     - macro bench (offset step with COM); launched skews to be characterised on transistors for
+       the model
+     - Built in cal_delay and the controller. The model is not built.
+   * - R13
+     - With running clocks at IN1 and IN2 every cycle fires STOP, so Q can change while the
+       controller reads it, and WINA and WINB are not held.
+     - degrades function
+     - Capture WINA and WINB with Q, block further STOP pulses until the controller re-arms with
+       both amplifier inputs low, and state a minimum high time.
+     - macro bench with a running clock (to be added)
+     - Open. The first cut holds Q and DONE while START is high and needs inputs held high until
+       VALID updates (about 80 ns).
+   * - R14
+     - Calibration uses single launches, so thermal noise can move the gain slope by about 5.7% rms
+       at slow_cold for gain 16.
+     - degrades calibration_gain_error
+     - Estimate the input-referred jitter from .noise, add it to the model's launches, and average
+       launches near each transition.
+     - cal_mc
+     - Open. The full calibration and the model are not built.
+   * - R15
+     - Rows stated on extracted transistors would be judged on the schematic core, because the only
+       configuration is of kind models.
+     - blocks gain_max_code, race_max_code, linearity_gain4, model_agreement_g32
+     - A configuration of kind analog for tda_core, whose extracted, LVS-clean netlist the benches
+       use, and which fails when it is missing.
+     - signoff/tda_core.toml (to be added with the drawn core)
+     - Open. The drawn core is not built, and the rows are marked schematic until it is.
