@@ -77,3 +77,37 @@ Wide co-simulation vectors
 The d_cosim bridge of ngspice 45 builds its bit masks on an int, so a 46-bit input vector came
 back with wrong bits. The controller's co-simulation wrapper splits each vector into two halves of
 at most 32 bits, in the same node order.
+
+Calibration delay first cut
+---------------------------
+
+The first path was 505 ps long, because short coarse units carried about as much off-state
+capacitance as switched capacitance and the fine bank needed three more strong stages. Both banks
+now sit on one pair of strong stages with long coarse units, and the launch gating is merged into
+one entry gate (229 ps at typical, cal_delay development bench).
+
+The step from code 63 to 64 was 7 LSB, because the bounce of each switch node added to its units'
+step and the bounce per unit differed between bits. Driver width and wire load now scale with the
+unit count, and each bank node has its own switch nodes.
+
+Rising and falling steps differed by 15 to 40%, because an NMOS gate capacitor adds more to a
+falling node. Every bit above the LSB mixes NMOS and PMOS units half and half, behind a bank driver,
+so both edges see the same step (0.250 and 0.252 ps at typical).
+
+The ring step was 10 to 20% off the launch step, because ring edges entered and left through other
+gates than launch edges. The ring now closes from the path output into a symmetric entry gate, so
+both modes share every stage up to the output. A 3% difference remains from the mux and the entry
+gate.
+
+In three mismatch samples at typical the P-to-F skew at mid-code spread from -0.6 to +7.5 ps,
+spread over the logic stages of the two paths rather than the banks. This is why the offset step
+launches one common edge (COM) with neither path in it. The cure for the launched skews themselves
+is a longer channel in the entry gate, bank driver and bank stages.
+
+Quantised times in the whole-macro runs
+---------------------------------------
+
+In the macro and cal_check benches, START and STOP times come out on a 1 ps grid, while the same
+measures in the amplifier benches, which have no XSPICE devices, do not. The figures of those
+benches are therefore good to about 1 ps of output skew (0.02 of a tap). The cause has not been
+traced.
