@@ -1,5 +1,3 @@
-* cal_delay: switched mos-capacitor calibration delay with ring mode and divide-by-32
-
 * load units
 * an nmos unit has its gate on the path node and source and drain on a switch node. with
 * the switch node low, a channel forms once the path node is a threshold above it and the

@@ -1,4 +1,3 @@
-* lanta macro: analog blocks and the controller's pins
 * the deck defines the models adc_logic, dac_logic and ctrl_model, because the library path is the deck's
 
 .subckt lanta VDDA VDDD VSS IN1 IN2 CLK_REF RST_N GAIN_SEL0 GAIN_SEL1

@@ -1,20 +1,18 @@
-* metastability time-difference amplifier core: two nand mutex latches with opposite built-in offsets
-
 .subckt tda_core VDD VSS A B SETA0 SETA1 SETA2 SETA3 SETA4 SETB0 SETB1 SETB2 SETB3 SETB4 QA1 QA2 QB1 QB2
 
 * latch a, heavy load on qa1, so it ties with IN1 leading by toff
 XNA1 QA1 A QA2 VDD VSS tda_core_nand
 XNA2 QA2 B QA1 VDD VSS tda_core_nand
-XCA1 QA1 VSS cap_cmim w=9.8u l=9.8u
-XCA2 QA2 VSS cap_cmim w=1.14u l=1.14u
+XCA1 QA1 VSS cap_cmim w=9.8u l=9.8u $ fixed heavy load, sets gain 3.4 at setting 0
+XCA2 QA2 VSS cap_cmim w=1.14u l=1.14u $ least mim, matches the heavy side's plate parasitics
 XBA1 QA1 VDD VSS SETA0 SETA1 SETA2 SETA3 SETA4 SETAN0 SETAN1 SETAN2 SETAN3 SETAN4 tda_core_bank_heavy
 XBA2 QA2 VDD VSS SETA0 SETA1 SETA2 SETA3 SETA4 SETAN0 SETAN1 SETAN2 SETAN3 SETAN4 tda_core_bank_light
 
 * latch b, mirror of latch a with the heavy load on qb2
 XNB1 QB1 A QB2 VDD VSS tda_core_nand
 XNB2 QB2 B QB1 VDD VSS tda_core_nand
-XCB1 QB1 VSS cap_cmim w=1.14u l=1.14u
-XCB2 QB2 VSS cap_cmim w=9.8u l=9.8u
+XCB1 QB1 VSS cap_cmim w=1.14u l=1.14u $ mirror of xca2
+XCB2 QB2 VSS cap_cmim w=9.8u l=9.8u $ mirror of xca1
 XBB1 QB1 VDD VSS SETB0 SETB1 SETB2 SETB3 SETB4 SETBN0 SETBN1 SETBN2 SETBN3 SETBN4 tda_core_bank_light
 XBB2 QB2 VDD VSS SETB0 SETB1 SETB2 SETB3 SETB4 SETBN0 SETBN1 SETBN2 SETBN3 SETBN4 tda_core_bank_heavy
 
@@ -31,36 +29,36 @@ XIB3 SETBN3 SETB3 VDD VSS tda_core_inv
 XIB4 SETBN4 SETB4 VDD VSS tda_core_inv
 
 * wiring of each output node to its loads and the output stage
-XWA1 QA1 VSS cparasitic c=3f
-XWA2 QA2 VSS cparasitic c=3f
-XWB1 QB1 VSS cparasitic c=3f
-XWB2 QB2 VSS cparasitic c=3f
+XWA1 QA1 VSS cparasitic c=3f $ estimated wire to the bank array and the output stage
+XWA2 QA2 VSS cparasitic c=3f $ same route length
+XWB1 QB1 VSS cparasitic c=3f $ same route length
+XWB2 QB2 VSS cparasitic c=3f $ same route length
 .ends tda_core
 
 * the edge input sits at the bottom of the stack, so the regenerative device is next to the output
 .subckt tda_core_nand Y EDGE CROSS VDD VSS
-XP1 Y EDGE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP2 Y CROSS VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN1 Y CROSS MID VSS sg13_lv_nmos w=2u l=0.13u
-XN2 MID EDGE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XP1 Y EDGE VDD VDD sg13_lv_pmos w=1u l=0.13u $ restores the node between measurements
+XP2 Y CROSS VDD VDD sg13_lv_pmos w=1u l=0.13u $ regenerative pull-up
+XN1 Y CROSS MID VSS sg13_lv_nmos w=2u l=0.13u $ regenerative gm against up to 330 ff
+XN2 MID EDGE VSS VSS sg13_lv_nmos w=2u l=0.13u $ same width, so the stack discharges evenly
 .ends tda_core_nand
 
 .subckt tda_core_inv Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ static enable inverter
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static enable inverter
 .ends tda_core_inv
 
 * load unit: mim cap to ground behind a transmission gate, so an open unit leaves only the gate's junctions on the node
 .subckt tda_core_unit_light NODE VSS VDD EN ENN
-XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u
-XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u
-XC PLATE VSS cap_cmim w=1.92u l=1.92u
+XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u $ 3 kohm with the pmos, under 20 ps with a unit
+XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos for a flat on-resistance
+XC PLATE VSS cap_cmim w=1.92u l=1.92u $ 5.8 ff, sets gain 41 at setting 62
 .ends tda_core_unit_light
 
 .subckt tda_core_unit_heavy NODE VSS VDD EN ENN
-XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u
-XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u
-XC PLATE VSS cap_cmim w=1.14u l=1.14u
+XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u $ 3 kohm with the pmos, under 20 ps with a unit
+XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos for a flat on-resistance
+XC PLATE VSS cap_cmim w=1.14u l=1.14u $ least mim, 2.1 ff
 .ends tda_core_unit_heavy
 
 * binary banks built from repeated units, bit k holding 2^k of them

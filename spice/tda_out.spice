@@ -1,5 +1,3 @@
-* edge-to-pulse output stage: metastability filters, winner or, start step, stop pulse, winner flags
-
 .subckt tda_out VDD VSS QA1 QA2 QB1 QB2 START STOP WINA WINB
 
 * filters, one per latch output, so each node sees the same load
@@ -35,43 +33,43 @@ XWDB WINBDN FB2 VDD VSS tda_out_inv
 XWA2 WINA WINAN VDD VSS tda_out_inv
 XWB2 WINB WINBN VDD VSS tda_out_inv
 
-XW1 START VSS cparasitic c=2f
-XW2 STOP VSS cparasitic c=2f
+XW1 START VSS cparasitic c=2f $ estimated wire to the line
+XW2 STOP VSS cparasitic c=2f $ estimated wire to the replica
 .ends tda_out
 
 * the pmos source hangs on the opposite output, so the filter stays low until the two outputs part by a threshold
 .subckt tda_out_filter Q QOTHER F VDD VSS
-XP F Q QOTHER VDD sg13_lv_pmos w=0.5u l=0.13u
-XN F Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP F Q QOTHER VDD sg13_lv_pmos w=0.5u l=0.13u $ small load on the latch node
+XN F Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the filter low while the outputs hover
 .ends tda_out_filter
 
 .subckt tda_out_inv Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ unit inverter
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit inverter
 .ends tda_out_inv
 
 * long channel for a slow, repeatable pulse width
 .subckt tda_out_slowinv Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long channel sets the pulse width
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ long channel sets the pulse width
 .ends tda_out_slowinv
 
 .subckt tda_out_nor Y A B VDD VSS
-XP1 MID A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XP2 Y B MID VDD sg13_lv_pmos w=1.2u l=0.13u
-XN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XN2 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP1 MID A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ two-stack pull-up, about the inverter's drive
+XP2 Y B MID VDD sg13_lv_pmos w=1.2u l=0.13u $ two-stack pull-up
+XN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit pull-down
+XN2 Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ unit pull-down
 .ends tda_out_nor
 
 .subckt tda_out_nand Y A B VDD VSS
-XP1 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XP2 Y B VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XN1 Y A MID VSS sg13_lv_nmos w=0.8u l=0.13u
-XN2 MID B VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ drives the output driver
+XP2 Y B VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ same as xp1
+XN1 Y A MID VSS sg13_lv_nmos w=0.8u l=0.13u $ two-stack, twice the unit
+XN2 MID B VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ two-stack
 .ends tda_out_nand
 
 * drives the delay line input or the stop replica
 .subckt tda_out_drv Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ drives the line entry and its wire
+XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u $ half the pmos
 .ends tda_out_drv
