@@ -4,24 +4,25 @@ LANTA whole macro at the lowest gain: offset step, then 5 ps, +-50 ps and +-200 
 .model ctrl_model d_cosim simulation="$ROOT/build/ctrl/lanta_ctrl_cosim.so" delay=100p
 .include $ROOT/spice/lanta.spice
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vdd_logic}
+* supplies ramp from zero, so the run starts from a consistent all-zero state with no operating point
+VDDA vdda 0 PWL(0 0 10n {vdd})
+VDDD vddd 0 PWL(0 0 10n {vdd_logic})
 VLO lo 0 0
 
 * reference clock, 50 MHz, and reset
-VCK ckr 0 PULSE(0 {vdd_logic} 10n 100p 100p 9.9n 20n)
+VCK ckr 0 PULSE(0 {vdd_logic} 30n 100p 100p 9.9n 20n)
 RCK ckr clk_ref 50
 VRST rstr 0 PWL(0 0 100n 0 100.1n {vdd_logic})
 RRST rstr rst_n 50
 
 * register writes: SETTING[0] = 0 at 210 ns, CONTROL = 1 (offset step) at 250 ns, then OFFSET[0] is read back
 VWE we 0 PWL(0 0 200n 0 200.1n {vdd_logic} 220n {vdd_logic} 220.1n 0 240n 0 240.1n {vdd_logic} 260n {vdd_logic} 260.1n 0)
-VA2 addr2 0 PWL(0 0 190n 0 190.1n {vdd_logic} 230n {vdd_logic} 230.1n 0 5800n 0 5800.1n {vdd_logic})
-VA3 addr3 0 PWL(0 0 5800n 0 5800.1n {vdd_logic})
+VA2 addr2 0 PWL(0 0 190n 0 190.1n {vdd_logic} 230n {vdd_logic} 230.1n 0 3800n 0 3800.1n {vdd_logic})
+VA3 addr3 0 PWL(0 0 3800n 0 3800.1n {vdd_logic})
 VW0 wdata0 0 PWL(0 0 230n 0 230.1n {vdd_logic} 270n {vdd_logic} 270.1n 0)
 
 * edges under test, 15 ps ramps through 50 ohm: a discarded first reading, 5 ps, +-50 ps, and +-200 ps past toff
-.param t1=3.6u t2=4.0u t3=4.4u t4=4.8u t5=5.2u t6=5.6u width=150n ramp=15p
+.param t1=1.6u t2=2.0u t3=2.4u t4=2.8u t5=3.2u t6=3.6u width=150n ramp=15p
 VS1 src1 0 PWL(0 0
 + {t1} 0 {t1+ramp} {vdd} {t1+width} {vdd} {t1+width+ramp} 0
 + {t2} 0 {t2+ramp} {vdd} {t2+width} {vdd} {t2+width+ramp} 0
@@ -71,7 +72,7 @@ CQ15 q15 0 5f
 
 .control
 set num_threads=1
-tran 2n 5.9u
+tran 2n 3.9u uic
 meas tran vd find v(vdda) at=1u
 let half = vd / 2
 meas tran caldone when v(cal_done)=$&half rise=1
@@ -80,32 +81,32 @@ meas tran launches when v(xlanta.launch)=$&half rise=4
 * offset code read back, six-bit two's complement
 let offset = 0
 foreach bit 0 1 2 3 4
-  meas tran bitv find v(rd$bit) at=5.85u
+  meas tran bitv find v(rd$bit) at=3.85u
   let offset = offset + (bitv gt half) * 2^$bit
 end
-meas tran signv find v(rd5) at=5.85u
+meas tran signv find v(rd5) at=3.85u
 let offset = offset - (signv gt half) * 32
 echo "offset_code = $&offset"
 
 * one line per reading
 foreach case 0 5 50 -50 200 -200
   if $case eq 0
-    set start = 3.6u
+    set start = 1.6u
   end
   if $case eq 5
-    set start = 4.0u
+    set start = 2.0u
   end
   if $case eq 50
-    set start = 4.4u
+    set start = 2.4u
   end
   if $case eq -50
-    set start = 4.8u
+    set start = 2.8u
   end
   if $case eq 200
-    set start = 5.2u
+    set start = 3.2u
   end
   if $case eq -200
-    set start = 5.6u
+    set start = 3.6u
   end
   meas tran tstart when v(xlanta.start)=$&half rise=1 td=$start
   meas tran tstop when v(xlanta.stop)=$&half rise=1 td=$start

@@ -63,6 +63,12 @@ meas tran ta when v(xtdl.t4)=$half rise=1
 meas tran tb when v(xtdl.t12)=$half rise=1
 let tap = (tb - ta) / 8
 set tapstart = "$&tap"
+* run lengths follow the tap: the 8-tap ring runs 27 taps a period and its divider needs up to
+* 48 periods, the 16-tap ring 43 taps a period for 17 periods
+let stop8 = 1n + 1404 * tap
+let stop16 = 1n + 731 * tap
+set stop8 = "$&stop8"
+set stop16 = "$&stop16"
 alterparam start = 0
 
 * line ring at 8 and 16 taps
@@ -71,7 +77,7 @@ alterparam start = 0
 alterparam r8 = 1
 reset
 option trtol=1
-tran 100p 75n
+tran 100p $stop8
 meas tran tlow when v(xtdl.line)=$low fall=1 td=1n
 meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
 let start8 = thigh - 1n
@@ -88,7 +94,7 @@ alterparam r8 = 0
 alterparam r16 = 1
 reset
 option trtol=1
-tran 100p 42n
+tran 100p $stop16
 meas tran tlow when v(xtdl.line)=$low fall=1 td=1n
 meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
 let start16 = thigh - 1n

@@ -111,3 +111,22 @@ In the macro and cal_check benches, START and STOP times come out on a 1 ps grid
 measures in the amplifier benches, which have no XSPICE devices, do not. The figures of those
 benches are therefore good to about 1 ps of output skew (0.02 of a tap). The cause has not been
 traced.
+
+Operating point at -40 C
+------------------------
+
+At the fast and slow_cold corners (both -40 C) the operating point failed in tda_lin4, macro,
+cal_check and rings, through gmin and source stepping alike. The open load units left their
+capacitor plates floating behind an off transmission gate, and the dynamic divider stages and
+tri-stated flip-flop nodes float at DC too, with almost no leakage when cold. Each load unit now
+has a least-size NMOS that parks its open plate at ground, which also keeps the plate inside the
+rails over long idle times (gain at setting 62 moves from 41.5 to 42.1 at typical). The
+simulations add ``rshunt=1e12`` for the dynamic nodes of the delay line and the calibration delay,
+which changes a 1 fF node by less than 1 mV over a microsecond.
+
+Gain at setting 0 in the cold slow corner
+-----------------------------------------
+
+tda_lin4 at slow_cold finds a gain of 4.26 at setting 0, above the 3.8 budget, so the gain-4
+target is reached only within 6.5%. The heavy fixed load must grow, and the light unit with it, to
+move the whole gain law down at that corner.

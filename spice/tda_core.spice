@@ -49,16 +49,19 @@ XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static enable inverter
 .ends tda_core_inv
 
 * load unit: mim cap to ground behind a transmission gate, so an open unit leaves only the gate's junctions on the node
+* the bleeder holds an open plate at ground, so no node floats between measurements
 .subckt tda_core_unit_light NODE VSS VDD EN ENN
 XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u $ 3 kohm with the pmos, under 20 ps with a unit
 XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos for a flat on-resistance
 XC PLATE VSS cap_cmim w=1.92u l=1.92u $ 5.8 ff, sets gain 41 at setting 62
+XB PLATE ENN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device; parks an open plate at ground
 .ends tda_core_unit_light
 
 .subckt tda_core_unit_heavy NODE VSS VDD EN ENN
 XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u $ 3 kohm with the pmos, under 20 ps with a unit
 XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos for a flat on-resistance
 XC PLATE VSS cap_cmim w=1.14u l=1.14u $ least mim, 2.1 ff
+XB PLATE ENN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device; parks an open plate at ground
 .ends tda_core_unit_heavy
 
 * binary banks built from repeated units, bit k holding 2^k of them
