@@ -1,8 +1,9 @@
 LANTA analog energy per measurement at the largest load setting, calibration path idle
-VDDA vdda 0 {vdd}
+* the supply ramps from zero, so the run starts from a consistent all-zero state with no operating point
+VDDA vdda 0 PWL(0 0 2n {vdd})
 
 * two measurements, 5 ps apart through 50 ohm; the second one is integrated
-.param ta=2n tb=42n width=20n ramp=15p period=40n
+.param ta=6n tb=46n width=20n ramp=15p period=40n
 VS1 src1 0 PWL(0 0 {ta} 0 {ta+ramp} {vdd} {ta+width} {vdd} {ta+width+ramp} 0
 + {tb} 0 {tb+ramp} {vdd} {tb+width} {vdd} {tb+width+ramp} 0)
 VS2 src2 0 PWL(0 0 {ta+5p} 0 {ta+5p+ramp} {vdd} {ta+width} {vdd} {ta+width+ramp} 0
@@ -11,7 +12,7 @@ RS1 src1 in1 50
 RS2 src2 in2 50
 
 * setting 62 on both banks, measure mode, rings off
-VHI hi 0 {vdd}
+VHI hi 0 PWL(0 0 2n {vdd})
 VLO lo 0 0
 
 XBUF vdda 0 in1 in2 cal1 cal2 lo a b lanta_inbuf
@@ -44,7 +45,7 @@ CRD ring_div 0 5f
 CCD cal_div 0 5f
 
 .save v(vdda) i(VDDA) v(start) v(stop)
-.tran 50p 82n
+.tran 50p 86n uic
 .meas tran charge_c integ i(VDDA) from={tb-1n} to={tb-1n+period}
 .meas tran idle_a avg i(VDDA) from={ta-1.5n} to={ta-0.5n}
 .meas tran energy_pj param='-charge_c*vdd*1e12'

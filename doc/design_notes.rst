@@ -120,9 +120,13 @@ cal_check and rings, through gmin and source stepping alike. The open load units
 capacitor plates floating behind an off transmission gate, and the dynamic divider stages and
 tri-stated flip-flop nodes float at DC too, with almost no leakage when cold. Each load unit now
 has a least-size NMOS that parks its open plate at ground, which also keeps the plate inside the
-rails over long idle times (gain at setting 62 moves from 41.5 to 42.1 at typical). The
-simulations add ``rshunt=1e12`` for the dynamic nodes of the delay line and the calibration delay,
-which changes a 1 fF node by less than 1 mV over a microsecond.
+rails over long idle times (gain at setting 62 moves from 41.5 to 42.1 at typical), and the
+amplifier benches find their operating point at every corner. A global ``rshunt`` made the
+operating point fail at typical instead, and ngspice then fell back to a transient operating
+point that took over 20 minutes. The benches that hold the delay line or the calibration delay
+(macro, cal_check, rings, energy) therefore skip the operating point: their supplies ramp from
+zero and the transient starts with ``uic`` from a consistent all-zero state. Each of them starts
+its latches and flip-flops with a first measurement that is not judged.
 
 Gain at setting 0 in the cold slow corner
 -----------------------------------------
