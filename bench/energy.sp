@@ -3,7 +3,7 @@ LANTA analog energy per measurement at the largest load setting, calibration pat
 VDDA vdda 0 PWL(0 0 2n {vdd})
 
 * two measurements, 5 ps apart through 50 ohm; the second one is integrated
-.param ta=6n tb=46n width=20n ramp=15p period=40n
+.param ta=12n tb=52n width=20n ramp=15p period=40n
 VS1 src1 0 PWL(0 0 {ta} 0 {ta+ramp} {vdd} {ta+width} {vdd} {ta+width+ramp} 0
 + {tb} 0 {tb+ramp} {vdd} {tb+width} {vdd} {tb+width+ramp} 0)
 VS2 src2 0 PWL(0 0 {ta+5p} 0 {ta+5p+ramp} {vdd} {ta+width} {vdd} {ta+width+ramp} 0
@@ -45,7 +45,7 @@ CRD ring_div 0 5f
 CCD cal_div 0 5f
 
 .save v(vdda) i(VDDA) v(start) v(stop)
-.tran 50p 86n uic
+.tran 50p 92n uic
 .meas tran charge_c integ i(VDDA) from={tb-1n} to={tb-1n+period}
 .meas tran idle_a avg i(VDDA) from={ta-1.5n} to={ta-0.5n}
 .meas tran energy_pj param='-charge_c*vdd*1e12'

@@ -42,7 +42,8 @@ Three mismatch samples of tda_offset at 1.08 V and -40 C gave an input-referred 
 in one sample and offsets beyond 8 ps in the other two, where one latch sat close to its tie at
 zero input. The NAND devices (NMOS 2 um by 0.13 um) have about 7.6 mV of threshold mismatch, and
 the heavily loaded nodes slew slowly, so the latch offset is a sizeable fraction of tau. The
-offset_sigma row is therefore unmet. The fix is larger-area latch devices (a sigma near 1 mV needs
+offset_sigma row is therefore unmet: the 30-sample run of the CI sign-off gave a sigma of 9.03 ps
+against 0.8 ps. The fix is larger-area latch devices (a sigma near 1 mV needs
 about 15 um2 per device), retuned against the load banks.
 
 Tap delay of an inverter pair

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before design work, each time by reviewers who had only the
 requirements and the plan and who worked concrete cases through it. The table keeps every
 finding that held, its severity, the fix, the test or run that covers it, and the result where
-that part exists. Results name the run that made them (``signoff sim signoff/lanta.toml BENCH
---corner typ``, schematic, unless stated).
+that part exists. Results come from the CI sign-off run of commit 580f664 on the schematic at the
+four corners, unless stated.
 
 First review
 ------------
@@ -26,21 +26,22 @@ First review
      - blocks function rows
      - Register port with write access. The bench loads a setting and starts the offset step alone.
      - macro bench
-     - Offset step completes at 2.9 us in the macro bench at typical, offset code 0.
+     - The macro bench loads setting 0 and runs the offset step through d_cosim at every corner.
+       CAL_DONE rises at 1.25 us and the stored offset is 0 half codes at every corner.
    * - R2
      - Every calibration skew had one sign, because path F had no bank.
      - blocks calibration rows
      - Path F carries banks identical to path P, wired at mid-code.
      - rings bench (skew at the lowest, middle and highest code)
-     - See the rings figures in the README.
+     - 16.0, 0 and -16.0 ps at typical; +-11.3 ps at fast and +-23 ps at slow.
    * - R3
      - At the slow corners the gain-4 sweep saw one transition in 37 to 58% of offset phases.
      - blocks calibration_converges
      - Coarse range of +-16 ps, sweep of +-48/G ps, tap of at most 40 ps at the slow corners, gain-4
        setting linear within 10% over +-12 ps.
      - tda_lin4 prints the ratio over +-12 ps; cal_mc at slow_cold
-     - tda_lin4 at typical: 0.59% over +-8 ps and 1.76% over +-12 ps at setting 3. The tap is 55 ps
-       at typical (see the tap delay note), so the slow-corner tap budget is not met. cal_mc is not
+     - tda_lin4: at most 1.55% over +-8 ps and 3.03% over +-12 ps over the corners. The tap is 87 ps
+       at the slow corners against 40 ps, and setting 0 gives gain 4.26 at slow_cold. cal_mc is not
        built.
    * - R4
      - At gain 32 a 0.1 to 0.15 ps calibration step is 8 to 13% of the transition spacing, so the
@@ -55,38 +56,40 @@ First review
      - degrades offset_sigma
      - Budget of 0.63 ps (buffers 0.40, latches 0.48, rest 0.10).
      - offset_sigma row
-     - Not met. The first-cut latches give offsets of several ps at 1.08 V and -40 C.
+     - Not met: 9.03 ps sigma over 30 samples. The latch devices must grow.
    * - R6
      - The CPU estimate rested on a guessed time per corner.
      - degrades CI
      - Time one transient first, characterise in one process, count runs times measured time.
      - CI time in the README
-     - Measured times per bench are in the README.
+     - Times per bench are in the README. The whole CI run took 18 minutes.
    * - R7
      - With a 12 ps tap the 8-tap ring divided by 16 ran above the counters' timing.
      - degrades logic_setup_slack and the tap delay
      - Prescalers divide by 32.
      - rings bench prints the divided frequency
-     - Both prescalers divide by 32.
+     - 32.2 MHz at fast after the divide-by-32.
    * - R8
      - Characterisation and the transistor checks of a mismatch sample ran in different netlists.
      - blocks code_read_g32 and model_agreement_g32 in samples
      - One ngspice process on the whole-macro netlist per corner or sample.
      - cal_check, cal_mc
-     - cal_check sweeps the settings and reads the 2 ps skew in one transient of the whole macro.
+     - cal_check sweeps the settings and reads the 2 ps skew in one transient of the whole macro;
+       within 0.28 codes at every corner. cal_mc is not built.
    * - R9
      - A longer return from tap 16 biased the ring-based tap delay by about 0.9 ps.
      - degrades calibration rows
      - One closing gate with matched return wires.
      - rings bench prints (P16 - P8)/16 beside the tap of a START run
-     - See the rings figures in the README.
+     - Ring tap less START tap: 0.03 ps at typical, at most 0.15 ps over the corners.
    * - R10
      - Skews beyond +-Toff folded back and read as small codes.
      - degrades function
      - WINA and WINB reach the controller, which forces full scale and sets OVER.
      - macro bench, ctrl_bench
-     - At typical, setting 0 has a Toff of about 125 ps, so +-50 ps reads in range (codes 6 and -6)
-       and +-200 ps reads full scale with OVER set.
+     - At typical and fast, +-50 ps reads in range and +-200 ps reads full scale with OVER set. At
+       the slow corners Toff at setting 0 exceeds 200 ps, so +-200 ps reads the end of the line
+       without OVER.
    * - R11
      - Measure mode had no safe moment to change a setting or the input mux.
      - degrades function

@@ -21,7 +21,54 @@ common edge from a switched MOS-capacitor calibration delay, and corrects the re
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of the CI sign-off run (`signoff run signoff/lanta.toml`) of commit
+580f664, at the corners typ, slow, fast and slow_cold. Every figure comes from the schematic with
+estimated wire loads; the drawn core is not built yet, so no row is on extracted transistors.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at the largest load code, inputs within +-2 ps | at least 36 | 39.194 |  | fast | 39.194 | 54.84 | met on the schematic |
+| Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.5511 | % | slow_cold | 1.2305 | 1.5511 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 9.0297 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 9.0297 | 9.0297 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.28147 | codes | typ | 0.12414 | 0.28147 | met on the schematic |
+| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
+| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
+| Model gain against extracted transistors at gain 32 | at most 5 |  | % |  |  |  | not measured |
+| Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
+| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 4.7048 | pJ | typ | 4.7048 | 4.7048 | met on the schematic |
+| Tap delay over 32, the resolution at the highest gain | at most 1 | 2.7127 | ps | slow | 1.137 | 2.7127 | missed on the schematic (stretch) |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.34783 | codes | typ | 0.34783 | 0.34783 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49484 | codes | fast | 0.25433 | 0.49484 | met on the schematic |
+| Time from enable to the first full-swing edge of the slowest ring | at most 5 | 4.4485 | ns | slow | 1.8818 | 4.4485 | met on the schematic |
+| Failed self-checks of the controller bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Self-checks that the controller bench ran | at least 100 |  |  |  |  |  | not measured |
+| Controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
+
+Further figures of the same run:
+
+| Figure | typ | slow | fast | slow_cold |
+|---|---|---|---|---|
+| gain at setting 62, least over +-2 ps (tda_gain) | 42.1 | 45.5 | 39.2 | 54.8 |
+| setting closest to gain 4, and its gain (tda_lin4) | 3, 3.92 | 2, 3.96 | 4, 3.97 | 0, 4.26 |
+| ratio deviation over +-12 ps at that setting (tda_lin4) | 1.66% | 2.39% | 1.89% | 3.03% |
+| macro: output skew for 5 ps, and reading (ones) | 19 ps, 8 | 22 ps, 8 | 18 ps, 8 | 24 ps, 8 |
+| macro: CODE at +50 and -50 ps (half codes) | 6, -6 | 4, -4 | 10, -10 | 4, -4 |
+| macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 16/0, -16/0 | 31/1, -32/1 | 16/0, -16/0 |
+| tap delay from the rings, (P16 - P8)/16 | 54.86 ps | 86.81 ps | 36.38 ps | 86.61 ps |
+| ring tap less the tap of a START edge | 0.03 ps | 0.15 ps | 0.00 ps | -0.12 ps |
+| 8-tap ring after the divide-by-32 | 21.3 MHz | 13.3 MHz | 32.2 MHz | 13.3 MHz |
+| calibration skew at the lowest, middle, highest code | 16.0, 0, -16.0 ps | 23.3, 0, -23.0 ps | 11.3, 0, -11.6 ps | 22.0, 0, -21.5 ps |
+| gain-32 stand-in: setting, gain, reading error (cal_check) | 58, 35, 0.28 | 54, 30.5, 0.14 | 58, 32, 0.12 | 50, 30.5, 0.17 |
+
+The offset step stored an offset of 0 half codes at every corner. At the slow corners the
+amplifier's Toff at setting 0 exceeds 200 ps, so +-200 ps reads at the end of the line without
+OVER; at typical and fast both latches decide alike and OVER is set. The tap delay misses its
+30 ps budget at typical (see doc/design_notes.rst), and the input-referred offset sigma misses its
+row by a factor of 11.
 
 ## Set-up
 
@@ -53,4 +100,37 @@ list in `signoff/pending`, which CI prints.
 
 ## Benches
 
-BENCH_TABLE
+Times are the wall time of one run in the same CI sign-off run, on one thread each.
+
+| Bench | Kind | Runs | Time per run | What it prints |
+|---|---|---|---|---|
+| macro | deck, whole macro with the controller in Verilator through d_cosim | 4 corners | 5.1 to 6.0 min | code_error, the word, CODE, VALID, OVER, output skew, tap delay, offset code |
+| cal_check | command, whole macro in one transient | 4 corners | 5.9 to 6.9 min | code_error, trim setting and gain |
+| rings | deck, line and calibration rings | 4 corners | 8.8 to 11 min | start_ns, lsb_g32_ps, taps, divided frequency, calibration skews |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 13 to 14 s | gain_min, races_lost |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 37 to 53 s | ratio_dev_pct and the +-12 ps figure |
+| tda_offset | deck, bisection for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 22 s | offset_ps |
+| energy | deck, one measurement and reset at setting 62 | typ | 72 s | energy_pj |
+
+The whole `.ci/run`, with the build, the unit tests and the sign-off run with its planted fault,
+took 18 minutes on the 8-core machine.
+
+## Registers
+
+The register port is sampled on the rising edge of CLK_REF with WE high; RDATA shows the register
+at ADDR. CONTROL writes are ignored while the controller is busy.
+
+| Address | Read | Write | Bits |
+|---|---|---|---|
+| 0x0 | STATUS | CONTROL | write: 0 starts the offset step, 1 is reserved for the full calibration, 2 enters measure mode with the stored offsets; read: 0 busy, 1 CAL_DONE, 2 CAL_FAIL, 3 VALID, 4 OVER, 5 measure mode, 7:6 target in use, 8 and 9 last WINA and WINB, 15:10 CODE |
+| 0x1 | TAP | TAP | tap delay, reserved for the calibration |
+| 0x2 | STEP | STEP | calibration step, reserved for the calibration |
+| 0x3 | RAW | | last captured Q |
+| 0x4 to 0x7 | SETTING | SETTING | 5:0, load setting of the targets 4, 8, 16 and 32 (0 to 62; 63 is stored as 62) |
+| 0x8 to 0xB | GAIN | GAIN | gain of each target in unsigned 7.9 fixed point, reserved for the calibration |
+| 0xC to 0xF | OFFSET | OFFSET | 5:0, offset of each target in half codes, two's complement |
+
+A setting reaches the banks through the safe sequence only: SEL_CAL high so that both amplifier
+inputs fall, the new bank codes, 8 CLK_REF cycles, SEL_CAL low, and the first reading discarded
+before VALID rises. CODE is 2·ones - 16 - OFFSET, saturated to -32 to 31, and reads full scale
+with OVER set when both latches decide for the same input.
