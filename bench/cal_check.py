@@ -156,8 +156,7 @@ def main():
     except lm.MeasureError as error:
         print(f"error: {error}; see {log}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    lm.print_figures(figures)
     return 0
 
 

@@ -241,6 +241,11 @@ def trim_read(text, target, skew, step):
     }
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 BENCHES = {"gain": bench_gain, "lin4": bench_lin4, "offset": bench_offset, "macro": bench_macro}
 
 
@@ -263,8 +268,7 @@ def main(argv):
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

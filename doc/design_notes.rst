@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a failure met while building the first cut, with its cause and its fix. Figures
 name the run that gave them. Unless stated otherwise the runs are ``signoff sim
-signoff/lanta.toml BENCH --corner typ`` on the schematic.
+signoff/lanta.toml BENCH --corner typ`` on the schematic, with the netlist of that time. Some
+figures come from development copies of a bench, named as such, which were run once and are not
+kept in the repository.
 
 Output stage skewed by 23 ps
 ----------------------------
@@ -18,8 +20,8 @@ Bank keepers loaded the nodes in the off state
 ----------------------------------------------
 
 The plan's unit cell (a MIM capacitor with an NMOS switch at the bottom plate and a weak PMOS
-keeper) gave a gain range of only 9.8 to 35 from setting 0 to 62. An AC probe of the core at 1 GHz
-showed 97 fF on the light node at setting 0 against about 30 fF expected. The keeper's channel
+keeper) gave a gain range of only 9.8 to 35 from setting 0 to 62 (a development copy of tda_gain
+at settings 0, 20, 40 and 62 with +-1 ps). A development AC probe of the core at 1 GHz showed 97 fF on the light node at setting 0 against about 30 fF expected. The keeper's channel
 couples the floating plate to its gate, so an open unit still loaded the node, and a shorter keeper
 sources enough current during the race to do the same. The unit now hangs its capacitor on the node
 through a transmission gate with the bottom plate grounded. An open unit leaves only the gate's
@@ -30,15 +32,16 @@ nanoseconds, so the controller's settle count is 8 cycles instead of 100.
 Timestep error in the amplifier benches
 ---------------------------------------
 
-The gain at setting 62 read 45.0 with a 10 ps maximum step and 41.4 with 0.5 ps, because the
+The gain at setting 62 read 45.0 with a 10 ps maximum step and 41.4 with 0.5 ps (development
+copies of tda_gain that differ only in the step and the truncation bound), because the
 resolution time of a nearly balanced latch is sensitive to the integration error. A forced small
-step made the whole-macro run time out after 20 minutes. The benches now keep a coarse step and set
+step made the whole-macro run (macro bench, 10 ps step) time out after 20 minutes. The benches now keep a coarse step and set
 ``trtol=0.1``, which gives 41.5 at setting 62 in 18 s (against 41.4 in 110 s with a 0.5 ps step).
 
 Latch offset at 1.08 V and -40 C
 --------------------------------
 
-Three mismatch samples of tda_offset at 1.08 V and -40 C gave an input-referred offset of -0.74 ps
+Three mismatch samples of tda_offset at 1.08 V and -40 C (``--samples 3``) gave an input-referred offset of -0.74 ps
 in one sample and offsets beyond 8 ps in the other two, where one latch sat close to its tie at
 zero input. The NAND devices (NMOS 2 um by 0.13 um) have about 7.6 mV of threshold mismatch, and
 the heavily loaded nodes slew slowly, so the latch offset is a sizeable fraction of tau. The
