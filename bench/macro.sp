@@ -17,12 +17,12 @@ RRST rstr rst_n 50
 
 * register writes: SETTING[0] = 0 at 210 ns, CONTROL = 1 (offset step) at 250 ns, then OFFSET[0] is read back
 VWE we 0 PWL(0 0 200n 0 200.1n {vdd_logic} 220n {vdd_logic} 220.1n 0 240n 0 240.1n {vdd_logic} 260n {vdd_logic} 260.1n 0)
-VA2 addr2 0 PWL(0 0 190n 0 190.1n {vdd_logic} 230n {vdd_logic} 230.1n 0 3800n 0 3800.1n {vdd_logic})
-VA3 addr3 0 PWL(0 0 3800n 0 3800.1n {vdd_logic})
+VA2 addr2 0 PWL(0 0 190n 0 190.1n {vdd_logic} 230n {vdd_logic} 230.1n 0 2780n 0 2780.1n {vdd_logic})
+VA3 addr3 0 PWL(0 0 2780n 0 2780.1n {vdd_logic})
 VW0 wdata0 0 PWL(0 0 230n 0 230.1n {vdd_logic} 270n {vdd_logic} 270.1n 0)
 
 * edges under test, 15 ps ramps through 50 ohm: a discarded first reading, 5 ps, +-50 ps, and +-200 ps past toff
-.param t1=1.6u t2=2.0u t3=2.4u t4=2.8u t5=3.2u t6=3.6u width=150n ramp=15p
+.param t1=1.35u t2=1.6u t3=1.85u t4=2.1u t5=2.35u t6=2.6u width=150n ramp=15p
 VS1 src1 0 PWL(0 0
 + {t1} 0 {t1+ramp} {vdd} {t1+width} {vdd} {t1+width+ramp} 0
 + {t2} 0 {t2+ramp} {vdd} {t2+width} {vdd} {t2+width+ramp} 0
@@ -72,7 +72,11 @@ CQ15 q15 0 5f
 
 .control
 set num_threads=1
-tran 2n 3.9u uic
+* the judged figure compares the word with the output skew and tap of the same run, so the
+* whole-macro run keeps ngspice's default relative tolerance and a truncation bound of 1; the
+* amplifier benches, whose figures are the amplifier's own timing, keep the tight ones
+option reltol=1e-3 trtol=1
+tran 2n 2.86u uic
 meas tran vd find v(vdda) at=1u
 let half = vd / 2
 meas tran caldone when v(cal_done)=$&half rise=1
@@ -81,32 +85,32 @@ meas tran launches when v(xlanta.launch)=$&half rise=4
 * offset code read back, six-bit two's complement
 let offset = 0
 foreach bit 0 1 2 3 4
-  meas tran bitv find v(rd$bit) at=3.85u
+  meas tran bitv find v(rd$bit) at=2.84u
   let offset = offset + (bitv gt half) * 2^$bit
 end
-meas tran signv find v(rd5) at=3.85u
+meas tran signv find v(rd5) at=2.84u
 let offset = offset - (signv gt half) * 32
 echo "offset_code = $&offset"
 
 * one line per reading
 foreach case 0 5 50 -50 200 -200
   if $case eq 0
-    set start = 1.6u
+    set start = 1.35u
   end
   if $case eq 5
-    set start = 2.0u
+    set start = 1.6u
   end
   if $case eq 50
-    set start = 2.4u
+    set start = 1.85u
   end
   if $case eq -50
-    set start = 2.8u
+    set start = 2.1u
   end
   if $case eq 200
-    set start = 3.2u
+    set start = 2.35u
   end
   if $case eq -200
-    set start = 3.6u
+    set start = 2.6u
   end
   meas tran tstart when v(xlanta.start)=$&half rise=1 td=$start
   meas tran tstop when v(xlanta.stop)=$&half rise=1 td=$start

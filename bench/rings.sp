@@ -1,5 +1,10 @@
 LANTA rings: line and calibration rings, tap delay, prescaler and calibration skew range
-.param r8=0 r16=0 rp=0 rf=0 start=0 code=1032 launch=0
+.param r8=0 r16=0 rp=0 start=0 launch=0
+* which blocks a run holds: a run that exercises one block leaves the other out, which halves the
+* devices that every time step evaluates (.if is evaluated again by alterparam and reset)
+.param with_tdl=1 with_cal=1
+* three calibration codes for the launched skews, applied one after another
+.param code_a=0 code_b=1032 code_c=2047
 * the supply ramps from zero, so every run starts from a consistent all-zero state with no operating point
 VDDA vdda 0 PWL(0 0 3n {vdd})
 VLO lo 0 0
@@ -8,51 +13,61 @@ VLO lo 0 0
 VR8 r8s 0 PWL(0 0 5n 0 5.05n {r8*vdd})
 VR16 r16s 0 PWL(0 0 5n 0 5.05n {r16*vdd})
 VRP rps 0 PWL(0 0 5n 0 5.05n {rp*vdd})
-VRF rfs 0 PWL(0 0 5n 0 5.05n {rf*vdd})
 RR8 r8s ring8 50
 RR16 r16s ring16 50
 RRP rps ringp 50
-RRF rfs ringf 50
+RRF lo ringf 50
 
-* start step for the line, launch step for the calibration paths
+* start step for the line at 6 ns
 VST sts 0 PWL(0 0 6n 0 6.015n {start*vdd})
 RST sts start 50
 
-
-VLA las 0 PWL(0 0 6n 0 6.015n {launch*vdd})
+* three launches, at 6, 11 and 16 ns, each 1.5 ns long; the code changes 1 ns after each launch ends
+VLA las 0 PWL(0 0 6n 0 6.015n {launch*vdd} 7.5n {launch*vdd} 7.515n 0
++ 11n 0 11.015n {launch*vdd} 12.5n {launch*vdd} 12.515n 0 16n 0 16.015n {launch*vdd})
 RLA las launch 50
 
-* calibration code bits
-VC0 c0 0 {vdd*(code-2*floor(code/2))}
-VC1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VC2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VC3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VC4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-VC5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-VC6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
-VC7 c7 0 {vdd*(floor(code/128)-2*floor(code/256))}
-VC8 c8 0 {vdd*(floor(code/256)-2*floor(code/512))}
-VC9 c9 0 {vdd*(floor(code/512)-2*floor(code/1024))}
-VC10 c10 0 {vdd*floor(code/1024)}
+* calibration code bits: code_a until 8.5 ns, code_b until 13.5 ns, then code_c
+.func cbit(c, b) {floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}
+VC0 c0 0 PWL(0 {vdd*cbit(code_a,0)} 8.5n {vdd*cbit(code_a,0)} 8.6n {vdd*cbit(code_b,0)} 13.5n {vdd*cbit(code_b,0)} 13.6n {vdd*cbit(code_c,0)})
+VC1 c1 0 PWL(0 {vdd*cbit(code_a,1)} 8.5n {vdd*cbit(code_a,1)} 8.6n {vdd*cbit(code_b,1)} 13.5n {vdd*cbit(code_b,1)} 13.6n {vdd*cbit(code_c,1)})
+VC2 c2 0 PWL(0 {vdd*cbit(code_a,2)} 8.5n {vdd*cbit(code_a,2)} 8.6n {vdd*cbit(code_b,2)} 13.5n {vdd*cbit(code_b,2)} 13.6n {vdd*cbit(code_c,2)})
+VC3 c3 0 PWL(0 {vdd*cbit(code_a,3)} 8.5n {vdd*cbit(code_a,3)} 8.6n {vdd*cbit(code_b,3)} 13.5n {vdd*cbit(code_b,3)} 13.6n {vdd*cbit(code_c,3)})
+VC4 c4 0 PWL(0 {vdd*cbit(code_a,4)} 8.5n {vdd*cbit(code_a,4)} 8.6n {vdd*cbit(code_b,4)} 13.5n {vdd*cbit(code_b,4)} 13.6n {vdd*cbit(code_c,4)})
+VC5 c5 0 PWL(0 {vdd*cbit(code_a,5)} 8.5n {vdd*cbit(code_a,5)} 8.6n {vdd*cbit(code_b,5)} 13.5n {vdd*cbit(code_b,5)} 13.6n {vdd*cbit(code_c,5)})
+VC6 c6 0 PWL(0 {vdd*cbit(code_a,6)} 8.5n {vdd*cbit(code_a,6)} 8.6n {vdd*cbit(code_b,6)} 13.5n {vdd*cbit(code_b,6)} 13.6n {vdd*cbit(code_c,6)})
+VC7 c7 0 PWL(0 {vdd*cbit(code_a,7)} 8.5n {vdd*cbit(code_a,7)} 8.6n {vdd*cbit(code_b,7)} 13.5n {vdd*cbit(code_b,7)} 13.6n {vdd*cbit(code_c,7)})
+VC8 c8 0 PWL(0 {vdd*cbit(code_a,8)} 8.5n {vdd*cbit(code_a,8)} 8.6n {vdd*cbit(code_b,8)} 13.5n {vdd*cbit(code_b,8)} 13.6n {vdd*cbit(code_c,8)})
+VC9 c9 0 PWL(0 {vdd*cbit(code_a,9)} 8.5n {vdd*cbit(code_a,9)} 8.6n {vdd*cbit(code_b,9)} 13.5n {vdd*cbit(code_b,9)} 13.6n {vdd*cbit(code_c,9)})
+VC10 c10 0 PWL(0 {vdd*cbit(code_a,10)} 8.5n {vdd*cbit(code_a,10)} 8.6n {vdd*cbit(code_b,10)} 13.5n {vdd*cbit(code_b,10)} 13.6n {vdd*cbit(code_c,10)})
 
+.if (with_tdl == 1)
 XTDL vdda 0 start lo ring8 ring16 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done ring_div tdl
+CRD ring_div 0 5f
+CDN done 0 5f
+.endif
+.if (with_cal == 1)
 XCAL vdda 0 launch lo c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 ringp ringf cal1 cal2 cal_div cal_delay
 * next stage of the calibration outputs, calibration path selected
 VSEL sel 0 PWL(0 0 3n {vdd})
 XBUF vdda 0 lo lo cal1 cal2 sel a b lanta_inbuf
 CA a 0 8f
 CB b 0 8f
-CRD ring_div 0 5f
 CCD cal_div 0 5f
-CDN done 0 5f
+.endif
 
-.save v(xtdl.line) v(xtdl.t4) v(xtdl.t12) v(ring_div) v(xcal.ring) v(cal_div) v(cal1) v(cal2) v(vdda)
 .control
 set num_threads=1
-* tap delay of a start edge
+* every run bounds the truncation error at 1; reset restores the netlist options, so the bound is
+* set after each reset (1 keeps ring periods within 0.1% of the amplifier benches' bound at half
+* the run time)
+
+* first run, both blocks: the tap delay of a start edge, and the launched skew at three codes
 alterparam start = 1
+alterparam launch = 1
 reset
-tran 20p 10n uic
+option trtol=1
+tran 100p 18n uic
 meas tran vdd_now find v(vdda) at=4n
 let half = vdd_now / 2
 set half = "$&half"
@@ -64,83 +79,131 @@ meas tran ta when v(xtdl.t4)=$half rise=1 td=5n
 meas tran tb when v(xtdl.t12)=$half rise=1 td=5n
 let tap = (tb - ta) / 8
 set tapstart = "$&tap"
-* run lengths follow the tap: the 8-tap ring runs 27 taps a period and its divider needs up to
-* 48 periods, the 16-tap ring 43 taps a period for 17 periods, both after the 5 ns enable
-let stop8 = 5n + 1404 * tap
-let stop16 = 5n + 731 * tap
+* launched skew, positive means cal1 first
+meas tran t1a when v(cal1)=$half rise=1 td=5n
+meas tran t2a when v(cal2)=$half rise=1 td=5n
+meas tran t1b when v(cal1)=$half rise=1 td=10n
+meas tran t2b when v(cal2)=$half rise=1 td=10n
+meas tran t1c when v(cal1)=$half rise=1 td=15n
+meas tran t2c when v(cal2)=$half rise=1 td=15n
+let skew = (t2a - t1a) * 1e12
+set skewlo = "$&skew"
+let skew = (t2b - t1b) * 1e12
+set skewmid = "$&skew"
+let skew = (t2c - t1c) * 1e12
+set skewhi = "$&skew"
+echo "launch code=0 skew_ps=$skewlo"
+echo "launch code=1032 skew_ps=$skewmid"
+echo "launch code=2047 skew_ps=$skewhi"
+* run lengths follow the tap: 60 taps for the start, then 27 taps a period of the 8-tap ring and
+* 43 of the 16-tap ring, for the six periods that a period reading needs and the 34 that the
+* prescaler needs to toggle twice from any state
+let stop8 = 5n + (60 + 6 * 27) * tap
+let stop16 = 5n + (60 + 6 * 43) * tap
+let stopdiv = 5n + (60 + 34 * 27) * tap
 set stop8 = "$&stop8"
 set stop16 = "$&stop16"
+set stopdiv = "$&stopdiv"
 alterparam start = 0
+alterparam launch = 0
 
-* line ring at 8 and 16 taps
-* a truncation bound of 1 keeps ring periods within 0.1% of the amplifier benches' bound at half
-* the run time; reset restores the netlist options, so the bound is set after each reset
+* second run, line alone: the ring at 8 taps
+alterparam with_cal = 0
 alterparam r8 = 1
 reset
 option trtol=1
 tran 100p $stop8 uic
-meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
-meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
-let start8 = thigh - 5n
+* the first full-swing edge: a rise through 90% if the node sat below 10% at the enable, a fall
+* through 10% if it sat above 90%, and otherwise the first rise through 90% after a fall through 10%
+meas tran v0 find v(xtdl.line) at=5n
+if v0 lt $low
+  meas tran tedge when v(xtdl.line)=$high rise=1 td=5n
+else
+  if v0 gt $high
+    meas tran tedge when v(xtdl.line)=$low fall=1 td=5n
+  else
+    meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
+    meas tran tedge when v(xtdl.line)=$high rise=1 td=tlow
+  end
+end
+let start8 = tedge - 5n
 set start8 = "$&start8"
-meas tran p8a when v(xtdl.line)=$half rise=5 td=5n
-meas tran p8b when v(xtdl.line)=$half rise=15 td=5n
-let p8 = (p8b - p8a) / 10
+meas tran p8a when v(xtdl.line)=$half rise=2 td=5n
+meas tran p8b when v(xtdl.line)=$half rise=6 td=5n
+let p8 = (p8b - p8a) / 4
 set p8 = "$&p8"
-meas tran da when v(ring_div)=$half rise=1 td=5n
-meas tran db when v(ring_div)=$half fall=1 td=da
-let divf = 1 / (2 * (db - da))
-set divf = "$&divf"
 alterparam r8 = 0
+
+* third run, line alone: the ring at 16 taps
 alterparam r16 = 1
 reset
 option trtol=1
 tran 100p $stop16 uic
-meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
-meas tran thigh when v(xtdl.line)=$high rise=1 td=tlow
-let start16 = thigh - 5n
+meas tran v0 find v(xtdl.line) at=5n
+if v0 lt $low
+  meas tran tedge when v(xtdl.line)=$high rise=1 td=5n
+else
+  if v0 gt $high
+    meas tran tedge when v(xtdl.line)=$low fall=1 td=5n
+  else
+    meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
+    meas tran tedge when v(xtdl.line)=$high rise=1 td=tlow
+  end
+end
+let start16 = tedge - 5n
 set start16 = "$&start16"
-meas tran p16a when v(xtdl.line)=$half rise=5 td=5n
-meas tran p16b when v(xtdl.line)=$half rise=15 td=5n
-let p16 = (p16b - p16a) / 10
+meas tran p16a when v(xtdl.line)=$half rise=2 td=5n
+meas tran p16b when v(xtdl.line)=$half rise=6 td=5n
+let p16 = (p16b - p16a) / 4
 set p16 = "$&p16"
 alterparam r16 = 0
 
-* calibration ring through path p at mid-code
+* fourth run, line alone: the division ratio of the prescaler on the 8-tap ring, from two
+* consecutive edges of its output against the ring period of the same run. This long run keeps
+* ngspice's default tolerances, which lengthen the period by a few percent; the ratio does not
+* depend on that, and the divided frequency is the strict ring period times the ratio.
+alterparam r8 = 1
+reset
+option reltol=1e-3 trtol=7
+tran 100p $stopdiv uic
+meas tran da when v(ring_div)=$half cross=1 td=5n
+meas tran db when v(ring_div)=$half cross=2 td=5n
+meas tran p8la when v(xtdl.line)=$half rise=2 td=5n
+meas tran p8lb when v(xtdl.line)=$half rise=6 td=5n
+let p8l = (p8lb - p8la) / 4
+set p8l = "$&p8l"
+let ratio = 2 * (db - da) / p8l
+set divratio = "$&ratio"
+alterparam r8 = 0
+alterparam with_cal = 1
+
+* fifth run, calibration delay alone: the ring through path p at mid-code
+alterparam with_tdl = 0
 alterparam rp = 1
+alterparam code_a = 1032
+alterparam code_c = 1032
 reset
 option trtol=1
-tran 100p 29n uic
-meas tran tlow when v(xcal.ring)=$low fall=1 td=5n
-meas tran thigh when v(xcal.ring)=$high rise=1 td=tlow
-let startp = thigh - 5n
-set startp = "$&startp"
-meas tran ppa when v(xcal.ring)=$half rise=5 td=5n
-meas tran ppb when v(xcal.ring)=$half rise=15 td=5n
-let pp = (ppb - ppa) / 10
-set pp = "$&pp"
-alterparam rp = 0
-
-* launched skew at the lowest, middle and highest code; positive means cal1 first
-alterparam launch = 1
-foreach code 0 1032 2047
-  alterparam code = $code
-  reset
-  tran 20p 8n uic
-  meas tran t1 when v(cal1)=$half rise=1 td=5n
-  meas tran t2 when v(cal2)=$half rise=1 td=5n
-  let skew = (t2 - t1) * 1e12
-  echo "launch code=$code skew_ps=$&skew"
-  if $code eq 0
-    set skewlo = "$&skew"
-  end
-  if $code eq 1032
-    set skewmid = "$&skew"
-  end
-  if $code eq 2047
-    set skewhi = "$&skew"
+tran 100p 20n uic
+meas tran v0 find v(xcal.ring) at=5n
+if v0 lt $low
+  meas tran tedge when v(xcal.ring)=$high rise=1 td=5n
+else
+  if v0 gt $high
+    meas tran tedge when v(xcal.ring)=$low fall=1 td=5n
+  else
+    meas tran tlow when v(xcal.ring)=$low fall=1 td=5n
+    meas tran tedge when v(xcal.ring)=$high rise=1 td=tlow
   end
 end
+let startp = tedge - 5n
+set startp = "$&startp"
+meas tran ppa when v(xcal.ring)=$half rise=2 td=5n
+meas tran ppb when v(xcal.ring)=$half rise=6 td=5n
+let pp = (ppb - ppa) / 4
+set pp = "$&pp"
+alterparam rp = 0
+alterparam with_tdl = 1
 
 * figures
 let tapring = ($p16 - $p8) / 16
@@ -157,17 +220,27 @@ let tap_ring_ps = tapring * 1e12
 let tap_start_ps = $tapstart * 1e12
 let tap_diff_ps = tap_ring_ps - tap_start_ps
 let ring8_period_ps = $p8 * 1e12
+let ring8_period_loose_ps = $p8l * 1e12
 let ring16_period_ps = $p16 * 1e12
 let calring_period_ps = $pp * 1e12
-let ring_div_mhz = $divf / 1e6
+let ring_div_ratio = $divratio
+let ring_div_mhz = 1 / ($divratio * $p8) / 1e6
+let start8_ns = $start8 * 1e9
+let start16_ns = $start16 * 1e9
+let startp_ns = $startp * 1e9
 echo "start_ns = $&start_ns"
+echo "start8_ns = $&start8_ns"
+echo "start16_ns = $&start16_ns"
+echo "startp_ns = $&startp_ns"
 echo "lsb_g32_ps = $&lsb_g32_ps"
 echo "tap_ring_ps = $&tap_ring_ps"
 echo "tap_start_ps = $&tap_start_ps"
 echo "tap_diff_ps = $&tap_diff_ps"
 echo "ring8_period_ps = $&ring8_period_ps"
+echo "ring8_period_loose_ps = $&ring8_period_loose_ps"
 echo "ring16_period_ps = $&ring16_period_ps"
 echo "calring_period_ps = $&calring_period_ps"
+echo "ring_div_ratio = $&ring_div_ratio"
 echo "ring_div_mhz = $&ring_div_mhz"
 echo "skew_lo_ps = $skewlo"
 echo "skew_mid_ps = $skewmid"

@@ -5,12 +5,25 @@ TDA input-referred offset at the largest load setting
 .control
 set num_threads=1
 
-* bisection for the input skew that gives zero output skew, bounded to 11 runs
+* four bisection steps over +-30 ps, then up to three false-position steps on the output skews at
+* the ends of the bracket, where the amplifier is close to linear; the post script interpolates
+* the zero crossing between the two closest points of opposite sign
 set low = -30e-12
 set high = 30e-12
+set ylow = 0
+set yhigh = 0
+set havelow = 0
+set havehigh = 0
 set count = 0
-while $count lt 11
+while $count lt 7
   let middle = ($low + $high) / 2
+  if $count ge 4
+    if $havelow eq 1
+      if $havehigh eq 1
+        let middle = ($low) - ($ylow) * (($high) - ($low)) / (($yhigh) - ($ylow))
+      end
+    end
+  end
   set tin = "$&middle"
   alterparam tin = $tin
   reset
@@ -27,10 +40,19 @@ while $count lt 11
   echo "point tin=$&tinr tout=$&tout wina=$&wa winb=$&wb vdd=$&vd"
   if tout gt 0
     set high = $tin
+    set yhigh = "$&tout"
+    set havehigh = 1
   else
     set low = $tin
+    set ylow = "$&tout"
+    set havelow = 1
   end
   let next = $count + 1
+  * an output skew within 1 ps of zero is within about 0.03 ps of the offset at this gain; the
+  * search stops there, before two points come closer than the post script can tell apart
+  if abs(tout) lt 1e-12
+    let next = 7
+  end
   set count = "$&next"
 end
 .endc

@@ -138,3 +138,41 @@ Gain at setting 0 in the cold slow corner
 tda_lin4 at slow_cold finds a gain of 4.26 at setting 0, above the 3.8 budget, so the gain-4
 target is reached only within 6.5%. The heavy fixed load must grow, and the light unit with it, to
 move the whole gain law down at that corner.
+
+Run time of the sign-off on the CI machine
+------------------------------------------
+
+The CI sign-off run of commit 1b7855a failed: all four rings runs were stopped at the 30-minute
+time-out, and the whole CI run took 67 minutes. On that machine one ngspice process ran about 3.7
+times slower than on the machine where the bench times had been taken (tda_gain at typical took
+50 s against 13 s, and the whole-macro deck of that commit did not finish within 30 minutes
+against 5 to 6 before). Every time step of the whole macro evaluates about 2,600 PSP devices, and
+the old rings deck spent most of its time on 136 ns of ring oscillation with the delay line and
+the calibration delay both present.
+
+The benches now spend their time as follows. The rings deck leaves out the block that a run does
+not exercise (an ``.if`` on two parameters, evaluated again at each ``reset``), reads each period
+over four cycles instead of ten, takes the prescaler's division ratio from one long run at
+ngspice's default tolerances, and applies the launches at the three calibration codes in the same
+run as the START edge. The whole-macro decks (macro, cal_check) run at ``reltol=1e-3`` and
+``trtol=1``, because their judged figure compares each word with the output skew and tap of the
+same run, and their timelines are shorter (readings 250 ns apart instead of 400 ns, and settings
+500 ns apart instead of 560 ns). tda_offset finds the zero crossing with four bisection runs and
+at most three false-position runs instead of eleven bisection runs; on three mismatch samples at
+1.08 V and -40 C the two searches gave offsets that agree within 0.001 ps (signoff sim of
+tda_offset with three samples, before and after). The amplifier benches keep ``reltol=1e-4`` and
+``trtol=0.1``.
+
+The looser tolerance moves the gain that cal_check measures: at typical its stand-in trim sweep
+now chooses setting 54 (gain 32) where the strict run chose 58 (gain 35). The judged reading error
+is 0.28 codes in both. The choice of setting passes to the model's calibration once that exists.
+
+Ring start measured one period late
+-----------------------------------
+
+The rings deck took the start as the first rise through 90% after a fall through 10%. The line
+of the delay line sits low when the ring is enabled, so its first edge is already a full-swing
+rise, and the deck read the second one, one ring period late (2.82 ns instead of about 0.5 ns for
+the 16-tap ring at typical). The deck now looks at the node at the enable: from below 10% the
+first rise through 90% counts, from above 90% the first fall through 10%, and only a node in
+between needs a fall first.
