@@ -143,10 +143,11 @@ Run time of the sign-off on the CI machine
 ------------------------------------------
 
 The CI sign-off run of commit 1b7855a failed: all four rings runs were stopped at the 30-minute
-time-out, and the whole CI run took 67 minutes. On that machine one ngspice process ran about 3.7
-times slower than on the machine where the bench times had been taken (tda_gain at typical took
-50 s against 13 s, and the whole-macro deck of that commit did not finish within 30 minutes
-against 5 to 6 before). Every time step of the whole macro evaluates about 2,600 PSP devices, and
+time-out, and the whole CI run took 67 minutes. Timed again on the development machine the next
+day, one ngspice process ran about 3.7 times slower than when the bench times had been taken
+(tda_gain at typical took 50 s against 13 s, and the whole-macro deck of that commit did not
+finish within 30 minutes against 5 to 6 before), which fits the time-outs in CI. Every time step
+of the whole macro evaluates over 2,000 PSP devices, and
 the old rings deck spent most of its time on 136 ns of ring oscillation with the delay line and
 the calibration delay both present.
 
@@ -161,18 +162,21 @@ same run, and their timelines are shorter (readings 250 ns apart instead of 400 
 at most three false-position runs instead of eleven bisection runs; on three mismatch samples at
 1.08 V and -40 C the two searches gave offsets that agree within 0.001 ps (signoff sim of
 tda_offset with three samples, before and after). The amplifier benches keep ``reltol=1e-4`` and
-``trtol=0.1``.
+``trtol=0.1``. The whole ``.ci/run`` of commit 9cf4530 took 27 minutes on a clean clone, and its
+longest run took 12.3 minutes (cal_check at slow_cold); the figures it gave are in the README.
 
 The looser tolerance moves the gain that cal_check measures: at typical its stand-in trim sweep
-now chooses setting 54 (gain 32) where the strict run chose 58 (gain 35). The judged reading error
-is 0.28 codes in both. The choice of setting passes to the model's calibration once that exists.
+now chooses setting 54 (gain 32), where the strict sign-off run of commit 580f664 chose 58 (gain
+35). The judged reading error is 0.28 codes in both. The choice of setting passes to the model's
+calibration once that exists.
 
 Ring start measured one period late
 -----------------------------------
 
 The rings deck took the start as the first rise through 90% after a fall through 10%. The line
 of the delay line sits low when the ring is enabled, so its first edge is already a full-swing
-rise, and the deck read the second one, one ring period late (2.82 ns instead of about 0.5 ns for
-the 16-tap ring at typical). The deck now looks at the node at the enable: from below 10% the
-first rise through 90% counts, from above 90% the first fall through 10%, and only a node in
-between needs a fall first.
+rise, and the deck read the second one, one ring period late: for the 16-tap ring the old
+definition read 2.82 ns at typical and 4.45 ns at slow (signoff sim runs of the rings bench),
+against 0.47 ns and 0.71 ns in the sign-off run of commit 9cf4530. The deck now looks at the node
+at the enable: from below 10% the first rise through 90% counts, from above 90% the first fall
+through 10%, and only a node in between needs a fall first.

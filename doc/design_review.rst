@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, each time by reviewers who had only the
 requirements and the plan and who worked concrete cases through it. The table keeps every
 finding that held, its severity, the fix, the test or run that covers it, and the result where
-that part exists. Results come from the CI sign-off run of commit 580f664 on the schematic at the
+that part exists. Results come from the sign-off run of commit 9cf4530 on the schematic at the
 four corners, unless stated.
 
 First review
@@ -62,13 +62,17 @@ First review
      - degrades CI
      - Time one transient first, characterise in one process, count runs times measured time.
      - CI time in the README
-     - Times per bench are in the README. The whole CI run took 18 minutes.
+     - Times per bench are in the README. The CI run of commit 1b7855a failed after 67 minutes,
+       with every rings run stopped at the 30-minute time-out on a machine 3.7 times slower than
+       the one where the times were taken; the benches were cut down (design notes, 'Run time of
+       the sign-off on the CI machine'), and the whole ``.ci/run`` of commit 9cf4530 took 27
+       minutes, with no run over 12.3 minutes.
    * - R7
      - With a 12 ps tap the 8-tap ring divided by 16 ran above the counters' timing.
      - degrades logic_setup_slack and the tap delay
      - Prescalers divide by 32.
      - rings bench prints the divided frequency
-     - 32.2 MHz at fast after the divide-by-32.
+     - 32.2 MHz at fast after the divide-by-32, with a measured division ratio of 31.98 to 32.07.
    * - R8
      - Characterisation and the transistor checks of a mismatch sample ran in different netlists.
      - blocks code_read_g32 and model_agreement_g32 in samples
@@ -81,7 +85,7 @@ First review
      - degrades calibration rows
      - One closing gate with matched return wires.
      - rings bench prints (P16 - P8)/16 beside the tap of a START run
-     - Ring tap less START tap: 0.03 ps at typical, at most 0.15 ps over the corners.
+     - Ring tap less START tap: -0.08 ps at typical, -0.27 to -0.05 ps over the corners.
    * - R10
      - Skews beyond +-Toff folded back and read as small codes.
      - degrades function

@@ -21,26 +21,27 @@ common edge from a switched MOS-capacitor calibration delay, and corrects the re
 
 ## Results
 
-The table is spec/table.md of the CI sign-off run (`signoff run signoff/lanta.toml`) of commit
-580f664, at the corners typ, slow, fast and slow_cold. Every figure comes from the schematic with
-estimated wire loads; the drawn core is not built yet, so no row is on extracted transistors.
+The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
+9cf4530, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+slow_cold. Every figure comes from the schematic with estimated wire loads; the drawn core is not
+built yet, so no row is on extracted transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain at the largest load code, inputs within +-2 ps | at least 36 | 39.194 |  | fast | 39.194 | 54.84 | met on the schematic |
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.5511 | % | slow_cold | 1.2305 | 1.5511 | met on the schematic |
-| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 9.0297 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 9.0297 | 9.0297 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.28147 | codes | typ | 0.12414 | 0.28147 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 9.031 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 9.031 | 9.031 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.28217 | codes | typ | 0.11604 | 0.28217 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
 | Model gain against extracted transistors at gain 32 | at most 5 |  | % |  |  |  | not measured |
 | Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 4.7048 | pJ | typ | 4.7048 | 4.7048 | met on the schematic |
-| Tap delay over 32, the resolution at the highest gain | at most 1 | 2.7127 | ps | slow | 1.137 | 2.7127 | missed on the schematic (stretch) |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.34783 | codes | typ | 0.34783 | 0.34783 | met on the schematic |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49484 | codes | fast | 0.25433 | 0.49484 | met on the schematic |
-| Time from enable to the first full-swing edge of the slowest ring | at most 5 | 4.4485 | ns | slow | 1.8818 | 4.4485 | met on the schematic |
+| Tap delay over 32, the resolution at the highest gain | at most 1 | 2.7122 | ps | slow | 1.1367 | 2.7122 | missed on the schematic (stretch) |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.37923 | codes | typ | 0.37923 | 0.37923 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.51877 | codes | fast | 0.25143 | 0.51877 | met on the schematic |
+| Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.7401 | ns | slow | 0.33938 | 0.7401 | met on the schematic |
 | Failed self-checks of the controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Self-checks that the controller bench ran | at least 100 |  |  |  |  |  | not measured |
 | Controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -55,19 +56,20 @@ Further figures of the same run:
 | gain at setting 62, least over +-2 ps (tda_gain) | 42.1 | 45.5 | 39.2 | 54.8 |
 | setting closest to gain 4, and its gain (tda_lin4) | 3, 3.92 | 2, 3.96 | 4, 3.97 | 0, 4.26 |
 | ratio deviation over +-12 ps at that setting (tda_lin4) | 1.66% | 2.39% | 1.89% | 3.03% |
-| macro: output skew for 5 ps, and reading (ones) | 19 ps, 8 | 22 ps, 8 | 18 ps, 8 | 24 ps, 8 |
+| macro: output skew for 5 ps, and reading (ones) | 21 ps, 8 | 22 ps, 8 | 19 ps, 8 | 27 ps, 8 |
 | macro: CODE at +50 and -50 ps (half codes) | 6, -6 | 4, -4 | 10, -10 | 4, -4 |
 | macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 16/0, -16/0 | 31/1, -32/1 | 16/0, -16/0 |
-| tap delay from the rings, (P16 - P8)/16 | 54.86 ps | 86.81 ps | 36.38 ps | 86.61 ps |
-| ring tap less the tap of a START edge | 0.03 ps | 0.15 ps | 0.00 ps | -0.12 ps |
-| 8-tap ring after the divide-by-32 | 21.3 MHz | 13.3 MHz | 32.2 MHz | 13.3 MHz |
-| calibration skew at the lowest, middle, highest code | 16.0, 0, -16.0 ps | 23.3, 0, -23.0 ps | 11.3, 0, -11.6 ps | 22.0, 0, -21.5 ps |
-| gain-32 stand-in: setting, gain, reading error (cal_check) | 58, 35, 0.28 | 54, 30.5, 0.14 | 58, 32, 0.12 | 50, 30.5, 0.17 |
+| tap delay from the rings, (P16 - P8)/16 | 54.85 ps | 86.79 ps | 36.38 ps | 86.60 ps |
+| ring tap less the tap of a START edge | -0.08 ps | -0.05 ps | -0.06 ps | -0.27 ps |
+| ring start: 8-tap line, 16-tap line, calibration path | 0.49, 0.47, 0.15 ns | 0.74, 0.71, 0.21 ns | 0.34, 0.32, 0.11 ns | 0.71, 0.68, 0.21 ns |
+| prescaler ratio, and the 8-tap ring after it | 32.01, 21.3 MHz | 32.07, 13.3 MHz | 31.98, 32.2 MHz | 32.07, 13.3 MHz |
+| calibration skew at the lowest, middle, highest code | 16.0, 0, -16.0 ps | 23.3, 0, -23.1 ps | 11.3, 0, -11.6 ps | 22.0, 0, -21.5 ps |
+| gain-32 stand-in: setting, gain, reading error (cal_check) | 54, 32, 0.28 | 54, 35.5, 0.14 | 58, 32.5, 0.12 | 46, 29.5, 0.15 |
 
 The offset step stored an offset of 0 half codes at every corner. At the slow corners the
 amplifier's Toff at setting 0 exceeds 200 ps, so +-200 ps reads at the end of the line without
 OVER; at typical and fast both latches decide alike and OVER is set. The tap delay misses its
-30 ps budget at typical (see doc/design_notes.rst), and the input-referred offset sigma misses its
+30 ps budget at typical (design notes, 'Tap delay of an inverter pair'), and the input-referred offset sigma misses its
 row by a factor of 11.
 
 ## Set-up
@@ -100,20 +102,23 @@ list in `signoff/pending`, which CI prints.
 
 ## Benches
 
-Times are the wall time of one run in the same CI sign-off run, on one thread each.
+Times are the wall time of one run in the same sign-off run, on one thread each, with the runs
+of all benches sharing the 8 cores of the machine.
 
 | Bench | Kind | Runs | Time per run | What it prints |
 |---|---|---|---|---|
-| macro | deck, whole macro with the controller in Verilator through d_cosim | 4 corners | 5.1 to 6.0 min | code_error, the word, CODE, VALID, OVER, output skew, tap delay, offset code |
-| cal_check | command, whole macro in one transient | 4 corners | 5.9 to 6.9 min | code_error, trim setting and gain |
-| rings | deck, line and calibration rings | 4 corners | 8.8 to 11 min | start_ns, lsb_g32_ps, taps, divided frequency, calibration skews |
-| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 13 to 14 s | gain_min, races_lost |
-| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 37 to 53 s | ratio_dev_pct and the +-12 ps figure |
-| tda_offset | deck, bisection for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 22 s | offset_ps |
-| energy | deck, one measurement and reset at setting 62 | typ | 72 s | energy_pj |
+| macro | deck, whole macro with the controller in Verilator through d_cosim | 4 corners | 9.7 to 11.2 min | code_error, the word, CODE, VALID, OVER, output skew, tap delay, offset code |
+| cal_check | command, whole macro in one transient | 4 corners | 10.6 to 12.3 min | code_error, trim setting and gain |
+| rings | deck, five runs: START edge with launches at three codes, 8-tap and 16-tap line rings, prescaler, calibration ring | 4 corners | 8.7 to 11.2 min | start_ns, lsb_g32_ps, taps, prescaler ratio and divided frequency, calibration skews |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 0.8 to 0.9 min | gain_min, races_lost |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 1.8 to 2.8 min | ratio_dev_pct and the +-12 ps figure |
+| tda_offset | deck, four bisection and at most three false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.6 to 0.7 min | offset_ps |
+| energy | deck, one measurement and reset at setting 62 | typ | 6.9 min | energy_pj |
 
 The whole `.ci/run`, with the build, the unit tests and the sign-off run with its planted fault,
-took 18 minutes on the 8-core machine.
+took 27 minutes on the 8-core machine (sign-off spec group 1530 s, fault 70 s). One ngspice process
+runs about 3.7 times slower on this machine than on the one where the first bench times were
+taken (design notes, 'Run time of the sign-off on the CI machine').
 
 ## Registers
 
