@@ -58,9 +58,9 @@ CCD cal_div 0 5f
 
 .control
 set num_threads=1
-* every run bounds the truncation error at 1; reset restores the netlist options, so the bound is
-* set after each reset (1 keeps ring periods within 0.1% of the amplifier benches' bound at half
-* the run time)
+* every run but the prescaler run bounds the truncation error at 1; reset restores the netlist
+* options, so the bound is set after each reset (1 keeps ring periods within 0.1% of the
+* amplifier benches' bound at half the run time)
 
 * first run, both blocks: the tap delay of a start edge, and the launched skew at three codes
 alterparam start = 1
