@@ -95,76 +95,73 @@ set skewhi = "$&skew"
 echo "launch code=0 skew_ps=$skewlo"
 echo "launch code=1032 skew_ps=$skewmid"
 echo "launch code=2047 skew_ps=$skewhi"
-* run lengths follow the tap: 60 taps for the start, then 27 taps a period of the 8-tap ring and
-* 43 of the 16-tap ring, for the six periods that a period reading needs and the 34 that the
-* prescaler needs to toggle twice from any state
-let stop8 = 5n + (60 + 6 * 27) * tap
-let stop16 = 5n + (60 + 6 * 43) * tap
-let stopdiv = 5n + (60 + 34 * 27) * tap
-set stop8 = "$&stop8"
-set stop16 = "$&stop16"
-set stopdiv = "$&stopdiv"
 alterparam start = 0
 alterparam launch = 0
 
-* second run, line alone: the ring at 8 taps
+* second to fourth runs, each ring with its own block alone: ring 8 and ring 16 are the line ring
+* at that many taps, ring 1 the calibration ring through path p at mid-code. Each gives its start
+* and its period over four cycles. A line ring runs 60 taps for its start and six periods of
+* 2N + 11 taps (the closure and the entry add 11); the calibration ring runs for 15 ns.
+foreach ring 8 16 1
+  if $ring eq 1
+    alterparam with_tdl = 0
+    alterparam rp = 1
+    alterparam code_a = 1032
+    alterparam code_c = 1032
+    set node = "xcal.ring"
+    set stop = 20e-9
+  else
+    alterparam with_cal = 0
+    alterparam r$ring = 1
+    set node = "xtdl.line"
+    let stoprun = 5n + (60 + 6 * (2 * $ring + 11)) * $tapstart
+    set stop = "$&stoprun"
+  end
+  reset
+  option trtol=1
+  tran 100p $stop uic
+  * the first full-swing edge: a rise through 90% if the node sat below 10% at the enable, a fall
+  * through 10% if it sat above 90%, and otherwise the first rise through 90% after a fall through
+  * 10%
+  meas tran v0 find v($node) at=5n
+  if v0 lt $low
+    meas tran tedge when v($node)=$high rise=1 td=5n
+  else
+    if v0 gt $high
+      meas tran tedge when v($node)=$low fall=1 td=5n
+    else
+      meas tran tlow when v($node)=$low fall=1 td=5n
+      meas tran tedge when v($node)=$high rise=1 td=tlow
+    end
+  end
+  let startrun = tedge - 5n
+  set start$ring = "$&startrun"
+  meas tran pa when v($node)=$half rise=2 td=5n
+  meas tran pb when v($node)=$half rise=6 td=5n
+  let periodrun = (pb - pa) / 4
+  set period$ring = "$&periodrun"
+  if $ring eq 1
+    alterparam with_tdl = 1
+    alterparam rp = 0
+    alterparam code_a = 0
+    alterparam code_c = 2047
+  else
+    alterparam with_cal = 1
+    alterparam r$ring = 0
+  end
+end
+
+* fifth run, line alone: the division ratio of the prescaler on the 8-tap ring, from two
+* consecutive edges of its output against the ring period of the same run. This long run keeps
+* ngspice's default tolerances, which lengthen the period by a few percent; the ratio does not
+* depend on that, and the divided frequency is the strict ring period times the ratio. From any
+* state the prescaler toggles twice within 34 periods.
 alterparam with_cal = 0
 alterparam r8 = 1
 reset
-option trtol=1
-tran 100p $stop8 uic
-* the first full-swing edge: a rise through 90% if the node sat below 10% at the enable, a fall
-* through 10% if it sat above 90%, and otherwise the first rise through 90% after a fall through 10%
-meas tran v0 find v(xtdl.line) at=5n
-if v0 lt $low
-  meas tran tedge when v(xtdl.line)=$high rise=1 td=5n
-else
-  if v0 gt $high
-    meas tran tedge when v(xtdl.line)=$low fall=1 td=5n
-  else
-    meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
-    meas tran tedge when v(xtdl.line)=$high rise=1 td=tlow
-  end
-end
-let start8 = tedge - 5n
-set start8 = "$&start8"
-meas tran p8a when v(xtdl.line)=$half rise=2 td=5n
-meas tran p8b when v(xtdl.line)=$half rise=6 td=5n
-let p8 = (p8b - p8a) / 4
-set p8 = "$&p8"
-alterparam r8 = 0
-
-* third run, line alone: the ring at 16 taps
-alterparam r16 = 1
-reset
-option trtol=1
-tran 100p $stop16 uic
-meas tran v0 find v(xtdl.line) at=5n
-if v0 lt $low
-  meas tran tedge when v(xtdl.line)=$high rise=1 td=5n
-else
-  if v0 gt $high
-    meas tran tedge when v(xtdl.line)=$low fall=1 td=5n
-  else
-    meas tran tlow when v(xtdl.line)=$low fall=1 td=5n
-    meas tran tedge when v(xtdl.line)=$high rise=1 td=tlow
-  end
-end
-let start16 = tedge - 5n
-set start16 = "$&start16"
-meas tran p16a when v(xtdl.line)=$half rise=2 td=5n
-meas tran p16b when v(xtdl.line)=$half rise=6 td=5n
-let p16 = (p16b - p16a) / 4
-set p16 = "$&p16"
-alterparam r16 = 0
-
-* fourth run, line alone: the division ratio of the prescaler on the 8-tap ring, from two
-* consecutive edges of its output against the ring period of the same run. This long run keeps
-* ngspice's default tolerances, which lengthen the period by a few percent; the ratio does not
-* depend on that, and the divided frequency is the strict ring period times the ratio.
-alterparam r8 = 1
-reset
 option reltol=1e-3 trtol=7
+let stopdiv = 5n + (60 + 34 * 27) * $tapstart
+set stopdiv = "$&stopdiv"
 tran 100p $stopdiv uic
 meas tran da when v(ring_div)=$half cross=1 td=5n
 meas tran db when v(ring_div)=$half cross=2 td=5n
@@ -177,57 +174,29 @@ set divratio = "$&ratio"
 alterparam r8 = 0
 alterparam with_cal = 1
 
-* fifth run, calibration delay alone: the ring through path p at mid-code
-alterparam with_tdl = 0
-alterparam rp = 1
-alterparam code_a = 1032
-alterparam code_c = 1032
-reset
-option trtol=1
-tran 100p 20n uic
-meas tran v0 find v(xcal.ring) at=5n
-if v0 lt $low
-  meas tran tedge when v(xcal.ring)=$high rise=1 td=5n
-else
-  if v0 gt $high
-    meas tran tedge when v(xcal.ring)=$low fall=1 td=5n
-  else
-    meas tran tlow when v(xcal.ring)=$low fall=1 td=5n
-    meas tran tedge when v(xcal.ring)=$high rise=1 td=tlow
-  end
-end
-let startp = tedge - 5n
-set startp = "$&startp"
-meas tran ppa when v(xcal.ring)=$half rise=2 td=5n
-meas tran ppb when v(xcal.ring)=$half rise=6 td=5n
-let pp = (ppb - ppa) / 4
-set pp = "$&pp"
-alterparam rp = 0
-alterparam with_tdl = 1
-
 * figures
-let tapring = ($p16 - $p8) / 16
+let tapring = ($period16 - $period8) / 16
 let startmax = $start8
 if $start16 gt startmax
   let startmax = $start16
 end
-if $startp gt startmax
-  let startmax = $startp
+if $start1 gt startmax
+  let startmax = $start1
 end
 let start_ns = startmax * 1e9
 let lsb_g32_ps = tapring / 32 * 1e12
 let tap_ring_ps = tapring * 1e12
 let tap_start_ps = $tapstart * 1e12
 let tap_diff_ps = tap_ring_ps - tap_start_ps
-let ring8_period_ps = $p8 * 1e12
+let ring8_period_ps = $period8 * 1e12
 let ring8_period_loose_ps = $p8l * 1e12
-let ring16_period_ps = $p16 * 1e12
-let calring_period_ps = $pp * 1e12
+let ring16_period_ps = $period16 * 1e12
+let calring_period_ps = $period1 * 1e12
 let ring_div_ratio = $divratio
-let ring_div_mhz = 1 / ($divratio * $p8) / 1e6
+let ring_div_mhz = 1 / ($divratio * $period8) / 1e6
 let start8_ns = $start8 * 1e9
 let start16_ns = $start16 * 1e9
-let startp_ns = $startp * 1e9
+let startp_ns = $start1 * 1e9
 echo "start_ns = $&start_ns"
 echo "start8_ns = $&start8_ns"
 echo "start16_ns = $&start16_ns"

@@ -161,7 +161,10 @@ same run, and their timelines are shorter (readings 250 ns apart instead of 400 
 500 ns apart instead of 560 ns). tda_offset finds the zero crossing with four bisection runs and
 at most three false-position runs instead of eleven bisection runs; on three mismatch samples at
 1.08 V and -40 C the two searches gave offsets that agree within 0.001 ps (signoff sim of
-tda_offset with three samples, before and after). The amplifier benches keep ``reltol=1e-4`` and
+tda_offset with three samples, before and after). The first cut of that search ran all three
+false-position steps, which put two points within 0.01 ps of each other, and the post script
+refused the run ("two points share one input skew") in all three samples; the search now stops
+once the output skew is within 1 ps of zero. The amplifier benches keep ``reltol=1e-4`` and
 ``trtol=0.1``. The whole ``.ci/run`` of commit 9cf4530 took 27 minutes on a clean clone, and its
 longest run took 12.3 minutes (cal_check at slow_cold); the figures it gave are in the README.
 
