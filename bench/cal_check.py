@@ -19,13 +19,13 @@ TARGET_GAIN = 32.0
 SKEW = 2e-12
 STEP = SKEW
 
-START = 300e-9
-PERIOD = 500e-9
+START = 200e-9
+PERIOD = 420e-9
 WRITE_SETTING = 0
 WRITE_CONTROL = 40e-9
-READINGS = (300e-9, 400e-9)
+READINGS = (200e-9, 310e-9)
 SKEWS = (0.0, SKEW)
-HIGH = 80e-9
+HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9
 
@@ -77,19 +77,20 @@ def deck(header, netlist, root):
     lines.append("VDDD vddd 0 PWL(0 0 10n {vdd_logic})")
     lines.append("VLO lo 0 0")
     lines.append("VHI hi 0 {vdd_logic}")
-    lines.append("VCK ckr 0 PULSE(0 {vdd_logic} 30n 100p 100p 9.9n 20n)")
+    # 100 MHz with flat tops and bottoms, because the bridge samples the clock only at time points
+    lines.append("VCK ckr 0 PULSE(0 {vdd_logic} 28.25n 2.5n 2.5n 2.5n 10n)")
     lines.append("RCK ckr clk_ref 50")
-    lines.append("VRST rstr 0 PWL(0 0 100n 0 100.1n {vdd_logic})")
+    lines.append("VRST rstr 0 PWL(0 0 50n 0 50.1n {vdd_logic})")
     lines.append("RRST rstr rst_n 50")
 
-    # register port: one write window of 20 ns around a rising clock edge
-    we = [(at - 10e-9, at + 10e-9) for at, _, _ in writes]
+    # register port: one write window of 10 ns around a rising clock edge
+    we = [(at - 5e-9, at + 5e-9) for at, _, _ in writes]
     lines.append(f"VWE we 0 {digital_pwl(we)}")
     for bit in range(4):
-        high = [(at - 20e-9, at + 20e-9) for at, address, _ in writes if address >> bit & 1]
+        high = [(at - 10e-9, at + 10e-9) for at, address, _ in writes if address >> bit & 1]
         lines.append(f"VA{bit} addr{bit} 0 {digital_pwl(high)}")
     for bit in range(16):
-        high = [(at - 20e-9, at + 20e-9) for at, _, data in writes if data >> bit & 1]
+        high = [(at - 10e-9, at + 10e-9) for at, _, data in writes if data >> bit & 1]
         lines.append(f"VW{bit} wdata{bit} 0 {digital_pwl(high)}")
 
     lines.append(f"VS1 src1 0 {edge_pwl(in1)}")
@@ -97,13 +98,13 @@ def deck(header, netlist, root):
     lines.append("RS1 src1 in1 50")
     lines.append("RS2 src2 in2 50")
     pins = " ".join(f"wdata{bit}" for bit in range(16))
-    qs = " ".join(f"q{bit}" for bit in range(16))
+    qs = " ".join(f"q{bit}" for bit in range(32))
     rds = " ".join(f"rd{bit}" for bit in range(16))
     lines.append(f"XLANTA vdda vddd 0 in1 in2 clk_ref rst_n hi hi addr0 addr1 addr2 addr3 {pins} we")
     lines.append(f"+ {qs} code0 code1 code2 code3 code4 code5 over valid cal_done cal_fail {rds} lanta")
-    for bit in range(16):
+    for bit in range(32):
         lines.append(f"CQ{bit} q{bit} 0 5f")
-    saves = " ".join(f"v(q{bit})" for bit in range(16))
+    saves = " ".join(f"v(q{bit})" for bit in range(32))
     lines.append(f".save v(vdda) v(xlanta.start) v(xlanta.stop) v(xlanta.xtdl.t4) v(xlanta.xtdl.t12) {saves}")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -115,16 +116,16 @@ def deck(header, netlist, root):
     lines.append("let half = vd / 2")
     for setting, skew, at in reads:
         td = f"{at - 1e-9:.6e}"
-        sample = f"{at + 60e-9:.6e}"
         lines.append(f"meas tran tstart when v(xlanta.start)=$&half rise=1 td={td}")
         lines.append(f"meas tran tstop when v(xlanta.stop)=$&half rise=1 td={td}")
         lines.append(f"meas tran ta when v(xlanta.xtdl.t4)=$&half rise=1 td={td}")
         lines.append(f"meas tran tb when v(xlanta.xtdl.t12)=$&half rise=1 td={td}")
         lines.append("let tout = tstop - tstart")
-        lines.append("let tap = (tb - ta) / 8")
+        lines.append("let tap = (tb - ta) / 16")
+        lines.append("let sample = tstart + 15n")
         fields = []
-        for bit in range(16):
-            lines.append(f"meas tran q{bit}v find v(q{bit}) at={sample}")
+        for bit in range(32):
+            lines.append(f"meas tran q{bit}v find v(q{bit}) at=$&sample")
             fields.append(f"q{bit}=$&q{bit}v")
         lines.append(f'echo "read setting={setting} skew={skew:.3e} tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
     lines.append(".endc")

@@ -6,6 +6,8 @@ import os
 import sys
 
 PS = 1e-12
+WORD = 32
+MIDDLE = 16
 
 
 class MeasureError(Exception):
@@ -120,28 +122,28 @@ def input_offset(points):
 
 def thermometer_ones(bits):
     """Number of ones of a thermometer word Q0 first, or None for any other word."""
-    if len(bits) != 16 or any(bit not in (0, 1) for bit in bits):
-        raise MeasureError("a word needs 16 bits of 0 or 1")
+    if len(bits) != WORD or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"a word needs {WORD} bits of 0 or 1")
     ones = sum(bits)
-    if bits != [1] * ones + [0] * (16 - ones):
+    if bits != [1] * ones + [0] * (WORD - ones):
         return None
     return ones
 
 
 def code_error(bits, tout, tap):
-    """Distance in codes between a reading and 8 + tout/tap; a broken word counts as 16."""
+    """Distance in taps between a reading and MIDDLE + tout/tap; a broken word counts as WORD."""
     if tap <= 0:
         raise MeasureError("tap delay is not positive")
     ones = thermometer_ones(bits)
     if ones is None:
-        return 16.0
-    return abs(ones - (8 + tout / tap))
+        return float(WORD)
+    return abs(ones - (MIDDLE + tout / tap))
 
 
-def word_bits(point, vdd):
+def word_bits(point, vdd, prefix="q"):
     bits = []
-    for index in range(16):
-        key = f"q{index}"
+    for index in range(WORD):
+        key = f"{prefix}{index}"
         if key not in point:
             raise MeasureError(f"a reading has no {key}")
         bits.append(1 if point[key] > vdd / 2 else 0)
@@ -156,17 +158,50 @@ def bench_gain(text):
 def bench_lin4(text):
     points = read_points(text, "lin")
     setting = read_points(text, "trim")[-1]
+    for key in ("setting", "gain"):
+        if key not in setting:
+            raise MeasureError(f"the trim line has no {key}")
+    lowest = [trial for trial in read_points(text, "trial") if trial.get("setting") == 0]
+    if not lowest or "gain" not in lowest[0]:
+        raise MeasureError("no trial at setting 0")
     return {
         "ratio_dev_pct": ratio_deviation_pct(points, 8 * PS),
         "ratio_dev12_pct": ratio_deviation_pct(points, 12 * PS),
         "gain4_small_signal": small_signal_gain(points),
         "gain4_setting": setting["setting"],
+        "gain4_error_pct": abs(setting["gain"] / 4 - 1) * 100,
+        "gain_setting0": lowest[0]["gain"],
     }
 
 
 def bench_offset(text):
     points = read_points(text, "point")
     return {"offset_ps": input_offset(points) / PS}
+
+
+def burst(text, tap):
+    """Readings of the clock burst: their number, whether every word held, and the worst code error."""
+    counts = read_points(text, "burst_count")
+    if len(counts) != 1 or "readings" not in counts[0]:
+        raise MeasureError("one burst_count line with readings is needed")
+    count = counts[0]["readings"]
+    if count < 1:
+        return {"burst_readings": 0, "burst_held": 0, "burst_code_error": float(WORD)}
+    lines = read_points(text, "burst")
+    if len(lines) != count:
+        raise MeasureError(f"{len(lines)} burst lines for {count:g} readings")
+    held = 1
+    worst = 0.0
+    for line in lines:
+        for key in ("tout", "vdd"):
+            if key not in line:
+                raise MeasureError(f"a burst reading has no {key}")
+        first = word_bits(line, line["vdd"], "q")
+        last = word_bits(line, line["vdd"], "r")
+        if first != last:
+            held = 0
+        worst = max(worst, code_error(last, line["tout"], tap))
+    return {"burst_readings": count, "burst_held": held, "burst_code_error": worst}
 
 
 def bench_macro(text):
@@ -184,24 +219,23 @@ def bench_macro(text):
             raise MeasureError(f"the 5 ps reading has no {key}")
     bits = word_bits(main, main["vdd"])
     ones = thermometer_ones(bits)
-    return {
+    figures = {
         "code_error": code_error(bits, main["tout"], main["tap"]),
-        "word": int("".join(str(bit) for bit in reversed(bits)), 2),
         "word_ones": -1 if ones is None else ones,
         "code": main["code"],
         "valid": main["valid"],
         "over": main["over"],
         "tout_ps": main["tout"] / PS,
         "tap_ps": main["tap"] / PS,
-        "code_p50": readings[50]["code"],
-        "over_p50": readings[50]["over"],
-        "code_m50": readings[-50]["code"],
-        "over_m50": readings[-50]["over"],
-        "code_p200": readings[200]["code"],
-        "over_p200": readings[200]["over"],
-        "code_m200": readings[-200]["code"],
-        "over_m200": readings[-200]["over"],
     }
+    for case, name in ((50, "p50"), (-50, "m50"), (200, "p200"), (-200, "m200")):
+        for key in ("code", "over"):
+            if key not in readings[case]:
+                raise MeasureError(f"the {case} ps reading has no {key}")
+        figures[f"code_{name}"] = readings[case]["code"]
+        figures[f"over_{name}"] = readings[case]["over"]
+    figures.update(burst(text, main["tap"]))
+    return figures
 
 
 def trim_read(text, target, skew, step):
@@ -229,8 +263,8 @@ def trim_read(text, target, skew, step):
         raise MeasureError("tap delay is not positive")
     bits = word_bits(main, main["vdd"])
     ones = thermometer_ones(bits)
-    expected = 8 + (zero["tout"] + target * skew) / main["tap"]
-    error = 16.0 if ones is None else abs(ones - expected)
+    expected = MIDDLE + (zero["tout"] + target * skew) / main["tap"]
+    error = float(WORD) if ones is None else abs(ones - expected)
     return {
         "code_error": error,
         "trim_setting": setting,

@@ -1,7 +1,7 @@
 module lanta_ctrl #(
   parameter int SETTLE   = 8,  // transmission-gate banks settle within nanoseconds
   parameter int TIMEOUT  = 64,
-  parameter int FLUSH    = 4,
+  parameter int FLUSH    = 2,
   parameter int LAUNCHES = 4
 ) (
   input  logic        CLK_REF,
@@ -11,7 +11,7 @@ module lanta_ctrl #(
   input  logic [15:0] WDATA,
   input  logic        WE,
   output logic [15:0] RDATA,
-  input  logic [15:0] Q,
+  input  logic [31:0] Q,
   input  logic        DONE,
   input  logic        WINA,
   input  logic        WINB,
@@ -22,6 +22,7 @@ module lanta_ctrl #(
   output logic [4:0]  SETA,
   output logic [4:0]  SETB,
   output logic        SEL_CAL,
+  output logic        ARM,
   output logic        LAUNCH,
   output logic        COM,
   output logic [10:0] CAL_CODE,
@@ -42,14 +43,14 @@ module lanta_ctrl #(
                                                   : (TIMEOUT > FLUSH ? TIMEOUT : FLUSH));
   localparam int COUNT_BITS   = $clog2(COUNT_LIMIT + 1);
   localparam int LAUNCH_BITS  = $clog2(LAUNCHES + 1);
-  localparam int SUM_BITS     = $clog2(16 * LAUNCHES + 1);
+  localparam int SUM_BITS     = $clog2(32 * LAUNCHES + 1);
   localparam int MEAN_SHIFT   = $clog2(LAUNCHES);
 
   localparam logic [COUNT_BITS-1:0]  SETTLE_LAST  = COUNT_BITS'(SETTLE - 1);
   localparam logic [COUNT_BITS-1:0]  TIMEOUT_LAST = COUNT_BITS'(TIMEOUT - 1);
   localparam logic [COUNT_BITS-1:0]  FLUSH_LAST   = COUNT_BITS'(FLUSH - 1);
   localparam logic [LAUNCH_BITS-1:0] LAUNCH_LAST  = LAUNCH_BITS'(LAUNCHES - 1);
-  localparam logic [SUM_BITS:0]      MEAN_HALF    = (SUM_BITS + 1)'(LAUNCHES / 2);
+  localparam logic [SUM_BITS-1:0]    MEAN_HALF    = SUM_BITS'(LAUNCHES / 2);
 
   if (SETTLE < 1 || TIMEOUT < 1 || FLUSH < 1) begin : gen_count_check
     $error("SETTLE, TIMEOUT and FLUSH must be at least 1");
@@ -108,7 +109,8 @@ module lanta_ctrl #(
   logic [5:0]  setting [4];
   logic [15:0] gain [4];
   logic [5:0]  offset [4];
-  logic [15:0] raw_word;
+  logic [31:0] raw_word;
+  logic        raw_high;
   logic        win_a;
   logic        win_b;
 
@@ -133,17 +135,18 @@ module lanta_ctrl #(
   assign start_offset  = control_write && WDATA[0];
   assign start_measure = control_write && WDATA[2];
   assign busy          = state != IDLE && state != MEASURING;
-  assign capture       = (state == LAUNCHING && done) || (state == MEASURING && done && !done_last);
+  assign capture       = (state == LAUNCHING && done) || (state == MEASURING && ARM && done && !done_last);
   assign store         = state == FLUSHING && count == FLUSH_LAST && launch_count == LAUNCH_LAST;
 
-  // offset in half codes, 2 * mean - 16, rounded half up
-  logic [SUM_BITS:0] mean_sum;
+  // offset in taps, mean - 16, rounded half up
+  logic [SUM_BITS-1:0] mean_sum;
 
-  assign mean_sum    = {sum, 1'b0} + MEAN_HALF;
+  assign mean_sum    = sum + MEAN_HALF;
   assign offset_mean = 6'(mean_sum >> MEAN_SHIFT) - 6'd16;
 
   always_ff @(posedge CLK_REF or negedge reset_n)
     if (!reset_n) begin
+      raw_high <= 1'b0;
       tap  <= 16'h0000;
       step <= 16'h0000;
       for (int i = 0; i < 4; i++) begin
@@ -159,6 +162,7 @@ module lanta_ctrl #(
       if (WE)
         case (ADDR[3:2])
           2'd0: begin
+            if (ADDR[1:0] == 2'd0) raw_high <= WDATA[3];
             if (ADDR[1:0] == 2'd1) tap  <= WDATA;
             if (ADDR[1:0] == 2'd2) step <= WDATA;
           end
@@ -171,28 +175,33 @@ module lanta_ctrl #(
     end
 
   // reading
-  logic [4:0]        ones;
+  logic [5:0]        ones;
   logic [5:0]        offset_now;
   logic signed [7:0] level;
   logic signed [7:0] difference;
+  logic              word_full;
+  logic              word_empty;
   logic [5:0]        reading_code;
   logic              reading_over;
 
   always_comb begin
-    ones = 5'd0;
-    for (int i = 0; i < 16; i++)
-      ones = ones + 5'(raw_word[i]);
+    ones = 6'd0;
+    for (int i = 0; i < 32; i++)
+      ones = ones + 6'(raw_word[i]);
   end
 
   assign offset_now = offset[target];
-  assign level      = $signed({2'b00, ones, 1'b0}) - 8'sd16;
+  assign level      = $signed({2'b00, ones}) - 8'sd16;
   assign difference = level - $signed({{2{offset_now[5]}}, offset_now});
+  assign word_full  = ones == 6'd32;
+  assign word_empty = ones == 6'd0;
 
+  // both latches alike, or a word past either end of the line, reads as full scale
   always_comb begin
-    reading_over = win_a == win_b;
-    if (win_a && win_b)
+    reading_over = win_a == win_b || word_full || word_empty;
+    if ((win_a && win_b) || (win_a != win_b && word_full))
       reading_code = 6'd31;
-    else if (!win_a && !win_b)
+    else if ((!win_a && !win_b) || word_empty)
       reading_code = 6'd32;
     else if (difference > 8'sd31)
       reading_code = 6'd31;
@@ -213,10 +222,11 @@ module lanta_ctrl #(
       sum          <= '0;
       captured     <= 1'b0;
       discard      <= 1'b0;
-      raw_word     <= 16'h0000;
+      raw_word     <= 32'h0000_0000;
       win_a        <= 1'b0;
       win_b        <= 1'b0;
       SEL_CAL      <= 1'b1;
+      ARM          <= 1'b0;
       LAUNCH       <= 1'b0;
       COM          <= 1'b0;
       SETA         <= 5'd0;
@@ -237,6 +247,11 @@ module lanta_ctrl #(
       if (captured && state == RELEASING)
         sum <= sum + SUM_BITS'(ones);
 
+      if (captured && state == MEASURING)
+        ARM <= 1'b0;
+      else if (state == MEASURING && !ARM && !done)
+        ARM <= 1'b1;
+
       if (captured && state == MEASURING) begin
         if (discard) begin
           discard <= 1'b0;
@@ -254,6 +269,7 @@ module lanta_ctrl #(
             state       <= PARK;
             offset_mode <= start_offset;
             target      <= gain_now;
+            ARM         <= 1'b0;
             VALID       <= 1'b0;
             if (start_offset) begin
               CAL_DONE <= 1'b0;
@@ -262,7 +278,7 @@ module lanta_ctrl #(
           end
         end
 
-        // SEL_CAL and the setting move only while LAUNCH and DONE are low
+        // SEL_CAL and the setting move only while ARM, LAUNCH and DONE are low
         PARK: begin
           if (!done) begin
             SEL_CAL <= 1'b1;
@@ -275,6 +291,7 @@ module lanta_ctrl #(
           if (!done) begin
             SETA  <= setting[target][5:1];
             SETB  <= 5'((7'(setting[target]) + 7'd1) >> 1);
+            ARM   <= offset_mode;
             count <= '0;
             state <= SETTLING;
           end
@@ -282,6 +299,7 @@ module lanta_ctrl #(
 
         SETTLING: begin
           if (!offset_mode && gain_now != target) begin
+            ARM    <= 1'b0;
             target <= gain_now;
             state  <= APPLY;
           end else if (count == SETTLE_LAST) begin
@@ -302,10 +320,12 @@ module lanta_ctrl #(
         LAUNCHING: begin
           if (done) begin
             LAUNCH <= 1'b0;
+            ARM    <= 1'b0;
             count  <= '0;
             state  <= RELEASING;
           end else if (count == TIMEOUT_LAST) begin
             LAUNCH   <= 1'b0;
+            ARM      <= 1'b0;
             COM      <= 1'b0;
             CAL_FAIL <= 1'b1;
             state    <= IDLE;
@@ -314,8 +334,10 @@ module lanta_ctrl #(
           end
         end
 
+        // the next launch is armed while both paths are low
         RELEASING: begin
           if (!done) begin
+            ARM   <= 1'b1;
             count <= '0;
             state <= FLUSHING;
           end else if (count == TIMEOUT_LAST) begin
@@ -329,6 +351,7 @@ module lanta_ctrl #(
 
         FLUSHING: begin
           if (store) begin
+            ARM      <= 1'b0;
             CAL_DONE <= 1'b1;
             state    <= ENTER;
           end else if (count == FLUSH_LAST) begin
@@ -367,7 +390,7 @@ module lanta_ctrl #(
           2'd0:    RDATA = status;
           2'd1:    RDATA = tap;
           2'd2:    RDATA = step;
-          default: RDATA = raw_word;
+          default: RDATA = raw_high ? raw_word[31:16] : raw_word[15:0];
         endcase
       end
       2'd1:    RDATA = {10'd0, setting[ADDR[1:0]]};

@@ -1,16 +1,16 @@
 module lanta_ctrl_cosim (
-  input  logic [22:0] din_high,
-  input  logic [22:0] din_low,
+  input  logic [30:0] din_high,
+  input  logic [30:0] din_low,
   output logic [26:0] dout_high,
-  output logic [26:0] dout_low
+  output logic [27:0] dout_low
 );
 
   // the d_cosim shim of ngspice 45 builds its bit masks as (1 << n) on an int,
   // which corrupts bits 31 and up of a 64-bit port, so each vector is split into
   // halves of at most 32 bits. Verilator keeps ports of one width class in
-  // declaration order, and the instance still lists din[45] first and din[0] last.
-  logic [45:0] din;
-  logic [53:0] dout;
+  // declaration order, and the instance still lists din[61] first and din[0] last.
+  logic [61:0] din;
+  logic [54:0] dout;
 
   assign din                   = {din_high, din_low};
   assign {dout_high, dout_low} = dout;
@@ -22,12 +22,12 @@ module lanta_ctrl_cosim (
     .ADDR     (din[7:4]),
     .WDATA    (din[23:8]),
     .WE       (din[24]),
-    .Q        (din[40:25]),
-    .DONE     (din[41]),
-    .WINA     (din[42]),
-    .WINB     (din[43]),
-    .RING_DIV (din[44]),
-    .CAL_DIV  (din[45]),
+    .Q        (din[56:25]),
+    .DONE     (din[57]),
+    .WINA     (din[58]),
+    .WINB     (din[59]),
+    .RING_DIV (din[60]),
+    .CAL_DIV  (din[61]),
     .SETA     (dout[4:0]),
     .SETB     (dout[9:5]),
     .SEL_CAL  (dout[10]),
@@ -43,7 +43,8 @@ module lanta_ctrl_cosim (
     .VALID    (dout[35]),
     .CAL_DONE (dout[36]),
     .CAL_FAIL (dout[37]),
-    .RDATA    (dout[53:38])
+    .RDATA    (dout[53:38]),
+    .ARM      (dout[54])
   );
 
 endmodule

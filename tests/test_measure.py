@@ -67,7 +67,8 @@ def test_linearity_of_the_log_law():
     tau, toff = 44 * PS, 22 * PS
     skews = (-12, -8, -4, -0.5, 0, 0.5, 4, 8, 12)
     text = tda_log(0, skews=skews, law=log_law(tau, toff)).replace("point", "lin")
-    text += "trim setting=3 gain=4.01\n"
+    text += "trial setting=0 gain=3.1\ntrial setting=1 gain=3.6\ntrial setting=2 gain=3.9\n"
+    text += "trial setting=3 gain=4.01\ntrim setting=3 gain=4.01\n"
     figures = lm.bench_lin4(text)
     import math
     small = 2 * tau * math.log((toff + 0.5 * PS) / (toff - 0.5 * PS)) / PS
@@ -75,10 +76,31 @@ def test_linearity_of_the_log_law():
     assert figures["ratio_dev_pct"] == pytest.approx(abs(expect8) * 100, rel=1e-4)
     assert figures["ratio_dev12_pct"] > figures["ratio_dev_pct"]
     assert figures["gain4_setting"] == 3
+    assert figures["gain_setting0"] == pytest.approx(3.1)
+    assert figures["gain4_error_pct"] == pytest.approx(0.25, rel=1e-6)
+
+
+def test_gain4_error_sees_a_gain_of_two_and_a_lowest_gain_above_four():
+    text = tda_log(0, skews=(-12, -8, -0.5, 0, 0.5, 8, 12), law=lambda x: 8 * x).replace("point", "lin")
+    text += "trial setting=0 gain=8\ntrim setting=0 gain=8\n"
+    figures = lm.bench_lin4(text)
+    assert figures["gain4_error_pct"] == pytest.approx(100, rel=1e-6)
+    assert figures["gain_setting0"] == pytest.approx(8)
+    text = tda_log(0, skews=(-12, -8, -0.5, 0, 0.5, 8, 12), law=lambda x: 2 * x).replace("point", "lin")
+    text += "trial setting=0 gain=2\ntrim setting=0 gain=2\n"
+    assert lm.bench_lin4(text)["gain4_error_pct"] == pytest.approx(50, rel=1e-6)
+
+
+def test_gain4_needs_the_trial_at_setting_zero():
+    text = tda_log(0, skews=(-12, -8, -0.5, 0, 0.5, 8, 12), law=lambda x: 4 * x).replace("point", "lin")
+    text += "trial setting=1 gain=4\ntrim setting=1 gain=4\n"
+    with pytest.raises(lm.MeasureError):
+        lm.bench_lin4(text)
 
 
 def test_linearity_needs_the_edge_of_the_span():
-    text = tda_log(4.0, skews=(-4, -0.5, 0, 0.5, 4)).replace("point", "lin") + "trim setting=3 gain=4\n"
+    text = tda_log(4.0, skews=(-4, -0.5, 0, 0.5, 4)).replace("point", "lin")
+    text += "trial setting=0 gain=4\ntrim setting=3 gain=4\n"
     with pytest.raises(lm.MeasureError):
         lm.bench_lin4(text)
 
@@ -97,34 +119,95 @@ def test_offset_without_a_crossing_fails():
         lm.bench_offset(text)
 
 
-def macro_log(bits, tout_ps, tap_ps):
-    fields = " ".join(f"q{i}={1.2 * b}" for i, b in enumerate(bits))
+def word_fields(bits, prefix="q"):
+    return " ".join(f"{prefix}{i}={1.2 * b}" for i, b in enumerate(bits))
+
+
+def thermometer(ones):
+    return [1] * ones + [0] * (32 - ones)
+
+
+def burst_log(words, touts_ps):
+    lines = []
+    for index, ((first, last), tout) in enumerate(zip(words, touts_ps), 1):
+        lines.append(f"burst reading={index} tout={tout * PS:.6e} vdd=1.2 "
+                     f"{word_fields(first)} {word_fields(last, 'r')}")
+    lines.append(f"burst_count readings={len(words)}")
+    return "\n".join(lines) + "\n"
+
+
+def macro_log(bits, tout_ps, tap_ps, burst=None):
+    fields = word_fields(bits)
     common = f"tap={tap_ps * PS:.6e} vdd=1.2 wina=0 winb=1.2 valid=1"
-    far = " ".join(f"q{i}=0" for i in range(16))
-    return (f"reading case=0 tout=0 {common} code=0 over=0 {fields}\n"
+    far = word_fields([0] * 32)
+    text = (f"reading case=0 tout=0 {common} code=0 over=0 {fields}\n"
             f"reading case=5 tout={tout_ps * PS:.6e} {common} code=2 over=0 {fields}\n"
             f"reading case=50 tout=0 {common} code=31 over=1 {far}\n"
             f"reading case=-50 tout=0 {common} code=-32 over=1 {far}\n"
             f"reading case=200 tout=0 {common} code=31 over=1 {far}\n"
             f"reading case=-200 tout=0 {common} code=-32 over=1 {far}\n")
+    if burst is None:
+        burst = burst_log([(bits, bits), (bits, bits)], [tout_ps, tout_ps])
+    return text + burst
 
 
 def test_code_error_of_a_good_reading():
-    bits = [1] * 9 + [0] * 7
+    bits = thermometer(17)
     figures = lm.bench_macro(macro_log(bits, 20.0, 25.0))
     assert figures["code_error"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["word_ones"] == 9
+    assert figures["word_ones"] == 17
 
 
 def test_code_error_sees_a_swapped_sign_and_a_wrong_tap():
-    bits = [1] * 9 + [0] * 7
+    bits = thermometer(17)
     assert lm.bench_macro(macro_log(bits, -20.0, 25.0))["code_error"] == pytest.approx(1.8, abs=1e-6)
     assert lm.bench_macro(macro_log(bits, 20.0, 12.5))["code_error"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_a_broken_word_counts_as_sixteen():
-    bits = [1] * 7 + [0, 1] + [0] * 7
-    assert lm.bench_macro(macro_log(bits, 20.0, 25.0))["code_error"] == 16
+def test_a_broken_word_counts_as_thirty_two():
+    bits = [1] * 15 + [0, 1] + [0] * 15
+    assert lm.bench_macro(macro_log(bits, 20.0, 25.0))["code_error"] == 32
+
+
+def test_a_sixteen_bit_word_fails():
+    text = macro_log(thermometer(17), 20.0, 25.0)
+    text = " ".join(word for word in text.split(" ") if not word.startswith(("q16=", "q17=")))
+    with pytest.raises(lm.MeasureError):
+        lm.bench_macro(text)
+
+
+def test_burst_of_held_readings():
+    bits = thermometer(17)
+    figures = lm.bench_macro(macro_log(bits, 20.0, 25.0))
+    assert figures["burst_readings"] == 2
+    assert figures["burst_held"] == 1
+    assert figures["burst_code_error"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_burst_sees_a_word_that_moved_in_either_order():
+    good, moved = thermometer(17), thermometer(19)
+    for words in (((good, good), (good, moved)), ((good, moved), (good, good))):
+        figures = lm.bench_macro(macro_log(good, 20.0, 25.0, burst_log(words, [20.0, 20.0])))
+        assert figures["burst_held"] == 0
+        assert figures["burst_code_error"] == pytest.approx(2.2, abs=1e-6)
+
+
+def test_burst_worst_code_error_in_either_order():
+    words = ((thermometer(17), thermometer(17)), (thermometer(18), thermometer(18)))
+    for order in (words, tuple(reversed(words))):
+        touts = [20.0, 20.0]
+        figures = lm.bench_macro(macro_log(thermometer(17), 20.0, 25.0, burst_log(order, touts)))
+        assert figures["burst_code_error"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_burst_with_no_reading_and_with_a_lost_line():
+    figures = lm.bench_macro(macro_log(thermometer(17), 20.0, 25.0, "burst_count readings=0\n"))
+    assert figures["burst_readings"] == 0
+    assert figures["burst_held"] == 0
+    bits = thermometer(17)
+    text = macro_log(bits, 20.0, 25.0, burst_log([(bits, bits)], [20.0]).replace("readings=1", "readings=2"))
+    with pytest.raises(lm.MeasureError):
+        lm.bench_macro(text)
 
 
 def test_garbled_and_missing_input_fail():
@@ -137,7 +220,7 @@ def test_garbled_and_missing_input_fail():
     with pytest.raises(lm.MeasureError):
         lm.bench_macro("tap tap=2.5e-11\n")
     with pytest.raises(lm.MeasureError):
-        lm.bench_macro(macro_log([1] * 8 + [0] * 8, 0, 25).replace("case=50", "case=49"))
+        lm.bench_macro(macro_log(thermometer(16), 0, 25).replace("case=50", "case=49"))
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path):
@@ -159,7 +242,7 @@ def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0, skews=(0.0, 1.0, 2.0)):
     for setting, gain in gains.items():
         for skew in skews:
             tout = (zero_ps + gain * skew) * PS
-            bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(16))
+            bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(32))
             lines.append(f"read setting={setting} skew={skew * PS:.3e} tout={tout:.6e} "
                          f"tap={tap_ps * PS:.6e} vdd=1.2 {bits}")
     return lines
@@ -167,19 +250,19 @@ def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0, skews=(0.0, 1.0, 2.0)):
 
 def test_trim_picks_the_gain_closest_to_target_in_either_order():
     gains = {50: 28.0, 52: 31.0, 54: 34.5}
-    lines = trim_log(gains, 10)
+    lines = trim_log(gains, 18)
     for text in ("\n".join(lines), "\n".join(reversed(lines))):
         figures = lm.trim_read(text, 32.0, 2 * PS, 1 * PS)
         assert figures["trim_setting"] == 52
         assert figures["trim_gain"] == pytest.approx(31.0, rel=1e-6)
-        # expected 8 + (10 + 64) / 50 = 9.48, reading 10
-        assert figures["expected_code"] == pytest.approx(9.48, rel=1e-6)
+        # expected 16 + (10 + 64) / 50 = 17.48, reading 18
+        assert figures["expected_code"] == pytest.approx(17.48, rel=1e-6)
         assert figures["code_error"] == pytest.approx(0.52, abs=1e-6)
 
 
 def test_trim_sees_a_halved_tap_and_a_missing_read():
-    text = "\n".join(trim_log({52: 31.0}, 10, tap_ps=25.0))
-    assert lm.trim_read(text, 32.0, 2 * PS, 1 * PS)["expected_code"] == pytest.approx(10.96, rel=1e-6)
+    text = "\n".join(trim_log({52: 31.0}, 18, tap_ps=25.0))
+    assert lm.trim_read(text, 32.0, 2 * PS, 1 * PS)["expected_code"] == pytest.approx(18.96, rel=1e-6)
     lines = trim_log({52: 31.0}, 10)
     with pytest.raises(lm.MeasureError):
         lm.trim_read("\n".join(lines[:2]), 32.0, 2 * PS, 1 * PS)

@@ -8,16 +8,18 @@ module lanta_ctrl_tb;
   logic [3:0]  addr = 4'h0;
   logic [15:0] wdata = 16'h0000;
   logic        we = 1'b0;
-  logic [15:0] q_word = 16'h0000;
+  logic [31:0] q_word = 32'h0000_0000;
   logic        wina = 1'b1;
   logic        winb = 1'b0;
   logic        hit = 1'b0;
+  logic        line_done = 1'b0;
   logic        respond = 1'b1;
 
   wire [15:0] rdata;
   wire [4:0]  seta;
   wire [4:0]  setb;
   wire        sel_cal;
+  wire        arm;
   wire        launch;
   wire        com;
   wire [10:0] cal_code;
@@ -30,7 +32,6 @@ module lanta_ctrl_tb;
   wire        valid;
   wire        cal_done;
   wire        cal_fail;
-  wire        launch_late;
   wire        done;
 
   int errors = 0;
@@ -39,14 +40,25 @@ module lanta_ctrl_tb;
 
   always #10 clk = ~clk;
 
-  // stand-in for the amplifier and delay line
-  assign #(3, 5) launch_late = launch && respond;
-  assign done = launch_late || hit;
+  // stand-in for the buffers, amplifier and delay line: an armed pair holds its edges, and
+  // DONE stays high until ARM falls
+  assign done = line_done || hit;
+
+  function automatic logic [31:0] thermometer(input int ones);
+    return ones == 0 ? 32'h0000_0000 : 32'hffff_ffff >> (32 - ones);
+  endfunction
 
   always @(posedge launch) begin
-    q_word = 16'hffff >> (16 - pattern[launches % 4]);
+    if (!arm) begin
+      $display("error at %0t: LAUNCH rose while ARM was low", $time);
+      errors++;
+    end
+    q_word = thermometer(pattern[launches % 4]);
     launches++;
+    if (respond) #3 line_done = 1'b1;
   end
+
+  always @(negedge arm) #5 line_done = 1'b0;
 
   lanta_ctrl #(.SETTLE(100)) dut (
     .CLK_REF  (clk),
@@ -65,6 +77,7 @@ module lanta_ctrl_tb;
     .SETA     (seta),
     .SETB     (setb),
     .SEL_CAL  (sel_cal),
+    .ARM      (arm),
     .LAUNCH   (launch),
     .COM      (com),
     .CAL_CODE (cal_code),
@@ -79,7 +92,7 @@ module lanta_ctrl_tb;
     .CAL_FAIL (cal_fail)
   );
 
-  // SEL_CAL and the setting may move only while LAUNCH and the synchronised DONE are low
+  // SEL_CAL and the setting may move only while ARM, LAUNCH and the synchronised DONE are low
   logic       sel_before;
   logic [9:0] set_before;
   logic       busy_before;
@@ -87,13 +100,13 @@ module lanta_ctrl_tb;
   always @(negedge clk) begin
     sel_before  = sel_cal;
     set_before  = {setb, seta};
-    busy_before = launch || dut.done;
+    busy_before = arm || launch || dut.done;
   end
 
   always @(posedge clk) begin
     #1;
     if (rst_n && (sel_cal != sel_before || {setb, seta} != set_before) && busy_before) begin
-      $display("error at %0t: SEL_CAL or setting moved while LAUNCH or DONE was high", $time);
+      $display("error at %0t: SEL_CAL or setting moved while ARM, LAUNCH or DONE was high", $time);
       errors++;
     end
   end
@@ -124,16 +137,17 @@ module lanta_ctrl_tb;
     repeat (cycles) @(negedge clk);
   endtask
 
+  // one pair of edges after the controller has armed the buffers
   task automatic reading(input int ones, input logic a, input logic b);
-    wait (!done);
+    wait (arm && !done);
     wait_cycles(3);
-    q_word = 16'hffff >> (16 - ones);
+    q_word = thermometer(ones);
     wina   = a;
     winb   = b;
-    #7 hit = 1'b1;
-    wait_cycles(5);
-    hit = 1'b0;
-    wait_cycles(5);
+    #7 line_done = 1'b1;
+    wait (!arm);
+    wait (!done);
+    wait_cycles(2);
   endtask
 
   function automatic int signed6(input logic [5:0] value);
@@ -148,11 +162,12 @@ module lanta_ctrl_tb;
   int          settle_cycles;
 
   initial begin
-    pattern = '{9, 9, 9, 9};
+    pattern = '{18, 18, 18, 18};
 
     // reset state
     wait_cycles(4);
     check("SEL_CAL", sel_cal, 1);
+    check("ARM", arm, 0);
     check("LAUNCH", launch, 0);
     check("COM", com, 0);
     check("CAL_CODE", cal_code, 'h408);
@@ -193,6 +208,7 @@ module lanta_ctrl_tb;
     write_register(4'h0, 16'h0001);
     wait_cycles(3);
     check("SEL_CAL in offset step", sel_cal, 1);
+    check("ARM in offset step", arm, 1);
     check("COM in offset step", com, 1);
     check("SETA", seta, 2);
     check("SETB", setb, 3);
@@ -209,21 +225,35 @@ module lanta_ctrl_tb;
     check("launches", launches, 4);
     wait_cycles(2);
     check("SEL_CAL in measure mode", sel_cal, 0);
+    wait_cycles(1);
+    check("ARM in measure mode", arm, 1);
     check("COM in measure mode", com, 0);
     check("VALID before readings", valid, 0);
     read_register(4'hc, data);
     check("OFFSET[0]", signed16(data), 2);
 
-    // readings
-    reading(12, 1'b1, 1'b0);
+    // readings, CODE = ones - 16 - OFFSET
+    reading(24, 1'b1, 1'b0);
     check("VALID after the first reading", valid, 0);
     check("CODE held over the first reading", code, 0);
-    reading(12, 1'b1, 1'b0);
+    wait_cycles(3);
+    check("ARM re-armed", arm, 1);
+    reading(24, 1'b1, 1'b0);
     check("VALID", valid, 1);
     check("CODE", signed6(code), 6);
     check("OVER", over, 0);
-    reading(0, 1'b0, 1'b1);
-    check("CODE", signed6(code), -18);
+    reading(1, 1'b0, 1'b1);
+    check("CODE", signed6(code), -17);
+    check("OVER", over, 0);
+    reading(32, 1'b1, 1'b0);
+    check("CODE with a word of all ones", signed6(code), 31);
+    check("OVER", over, 1);
+    reading(0, 1'b1, 1'b0);
+    check("CODE with a word of all zeros", signed6(code), -32);
+    check("OVER", over, 1);
+    reading(17, 1'b1, 1'b0);
+    check("CODE", signed6(code), -1);
+    check("OVER", over, 0);
     reading(5, 1'b1, 1'b1);
     check("CODE with IN1 far ahead", signed6(code), 31);
     check("OVER", over, 1);
@@ -231,14 +261,20 @@ module lanta_ctrl_tb;
     check("CODE with IN2 far ahead", signed6(code), -32);
     check("OVER", over, 1);
     write_register(4'hc, 16'hffe1);
-    reading(16, 1'b1, 1'b0);
+    reading(20, 1'b1, 1'b0);
     check("CODE saturated high", signed6(code), 31);
     check("OVER", over, 0);
+    read_register(4'h3, data);
+    check("RAW low half", data, 'hffff);
+    write_register(4'h0, 16'h0008);
+    read_register(4'h3, data);
+    check("RAW high half", data, 'h000f);
+    write_register(4'h0, 16'h0000);
     write_register(4'hc, 16'd31);
-    reading(0, 1'b1, 1'b0);
+    reading(4, 1'b1, 1'b0);
     check("CODE saturated low", signed6(code), -32);
     read_register(4'h3, data);
-    check("RAW", data, 0);
+    check("RAW", data, 'h000f);
     read_register(4'h0, data);
     check("STATUS", data, {6'b100000, 1'b0, 1'b1, 2'd0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0});
 
@@ -256,22 +292,22 @@ module lanta_ctrl_tb;
     check("SETA", seta, 31);
     check("SETB", setb, 31);
     wait (!sel_cal);
-    reading(10, 1'b1, 1'b0);
+    reading(20, 1'b1, 1'b0);
     check("VALID after the first reading", valid, 0);
-    reading(10, 1'b1, 1'b0);
+    reading(20, 1'b1, 1'b0);
     check("VALID", valid, 1);
     check("CODE at target 1", signed6(code), 4);
 
-    // rounding of the mean, 2 * 8.75 - 16 = 1.5
-    pattern  = '{9, 9, 8, 9};
+    // rounding of the mean, 16.75 - 16
+    pattern  = '{17, 17, 16, 17};
     launches = 0;
     write_register(4'h0, 16'h0001);
     wait_cycles(2);
     check("CAL_DONE cleared", cal_done, 0);
     wait (cal_done);
     read_register(4'hd, data);
-    check("OFFSET[1] rounded", signed16(data), 2);
-    pattern  = '{4, 4, 4, 4};
+    check("OFFSET[1] rounded", signed16(data), 1);
+    pattern  = '{8, 8, 8, 8};
     write_register(4'h0, 16'h0001);
     wait_cycles(2);
     wait (cal_done);
@@ -288,8 +324,8 @@ module lanta_ctrl_tb;
     check("SEL_CAL in safe sequence", sel_cal, 1);
     check("COM in safe sequence", com, 0);
     wait (!sel_cal);
-    reading(9, 1'b1, 1'b0);
-    reading(9, 1'b1, 1'b0);
+    reading(18, 1'b1, 1'b0);
+    reading(18, 1'b1, 1'b0);
     check("VALID", valid, 1);
     check("CODE at target 0", signed6(code), 0);
 
@@ -300,6 +336,7 @@ module lanta_ctrl_tb;
     wait_cycles(2);
     check("SEL_CAL after time-out", sel_cal, 1);
     check("LAUNCH after time-out", launch, 0);
+    check("ARM after time-out", arm, 0);
     check("COM after time-out", com, 0);
     check("CAL_DONE after time-out", cal_done, 0);
     read_register(4'h0, data);
@@ -309,6 +346,7 @@ module lanta_ctrl_tb;
     #3 rst_n = 1'b0;
     #1;
     check("SEL_CAL in reset", sel_cal, 1);
+    check("ARM in reset", arm, 0);
     check("CAL_FAIL in reset", cal_fail, 0);
     check("SETA in reset", seta, 0);
 
