@@ -6,8 +6,11 @@ SAMPLES ?= 10
 PYTHON ?= python3
 
 COSIM := build/ctrl/lanta_ctrl_cosim.so
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/layout/tda_core.gds
 
-.PHONY: all build typ corners mc check test layout cal datasheet clean
+.PHONY: all build typ corners mc check test layout snapshot cal datasheet clean
 
 all: build
 
@@ -33,14 +36,23 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	sh tests/ctrl/run.sh
 
-check: build test
+# signoff reads the drawn core but does not draw it
+check: build test $(CORE_GDS)
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-layout:
-	@echo "make layout: the drawn amplifier core is not built yet (see signoff/pending)" >&2; exit 1
+$(CORE_GDS): layout/tda_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/tda_core.py
+	test -f $@
+
+layout: $(CORE_GDS)
+	$(SIGNOFF) extract signoff/tda_core.toml tda_core
+
+snapshot: $(CORE_GDS)
+	$(KLAYOUT) -r layout/snapshot.py
 
 cal:
 	@echo "make cal: the model and its start-up calibration are not built yet (see signoff/pending)" >&2; exit 1

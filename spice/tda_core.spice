@@ -4,14 +4,14 @@
 XNA1 QA1 A QA2 VDD VSS tda_core_nand
 XNA2 QA2 B QA1 VDD VSS tda_core_nand
 XCA1 QA1 VSS cap_cmim w=9.8u l=9.8u $ fixed heavy load, sets gain 3.4 at setting 0
-XCA2 QA2 VSS cap_cmim w=1.14u l=1.14u $ least mim, matches the heavy side's plate parasitics
+XCA2 QA2 VSS cap_cmim w=1.15u l=1.15u $ least mim the area rule allows, matches the heavy side's plate parasitics
 XBA1 QA1 VDD VSS SETA0 SETA1 SETA2 SETA3 SETA4 SETAN0 SETAN1 SETAN2 SETAN3 SETAN4 tda_core_bank_heavy
 XBA2 QA2 VDD VSS SETA0 SETA1 SETA2 SETA3 SETA4 SETAN0 SETAN1 SETAN2 SETAN3 SETAN4 tda_core_bank_light
 
 * latch b, mirror of latch a with the heavy load on qb2
 XNB1 QB1 A QB2 VDD VSS tda_core_nand
 XNB2 QB2 B QB1 VDD VSS tda_core_nand
-XCB1 QB1 VSS cap_cmim w=1.14u l=1.14u $ mirror of xca2
+XCB1 QB1 VSS cap_cmim w=1.15u l=1.15u $ mirror of xca2
 XCB2 QB2 VSS cap_cmim w=9.8u l=9.8u $ mirror of xca1
 XBB1 QB1 VDD VSS SETB0 SETB1 SETB2 SETB3 SETB4 SETBN0 SETBN1 SETBN2 SETBN3 SETBN4 tda_core_bank_light
 XBB2 QB2 VDD VSS SETB0 SETB1 SETB2 SETB3 SETB4 SETBN0 SETBN1 SETBN2 SETBN3 SETBN4 tda_core_bank_heavy
@@ -27,12 +27,6 @@ XIB1 SETBN1 SETB1 VDD VSS tda_core_inv
 XIB2 SETBN2 SETB2 VDD VSS tda_core_inv
 XIB3 SETBN3 SETB3 VDD VSS tda_core_inv
 XIB4 SETBN4 SETB4 VDD VSS tda_core_inv
-
-* wiring of each output node to its loads and the output stage
-XWA1 QA1 VSS cparasitic c=3f $ estimated wire to the bank array and the output stage
-XWA2 QA2 VSS cparasitic c=3f $ same route length
-XWB1 QB1 VSS cparasitic c=3f $ same route length
-XWB2 QB2 VSS cparasitic c=3f $ same route length
 .ends tda_core
 
 * the edge input sits at the bottom of the stack, so the regenerative device is next to the output
@@ -60,7 +54,7 @@ XB PLATE ENN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device; parks an open 
 .subckt tda_core_unit_heavy NODE VSS VDD EN ENN
 XN NODE EN PLATE VSS sg13_lv_nmos w=0.3u l=0.13u $ 3 kohm with the pmos, under 20 ps with a unit
 XP NODE ENN PLATE VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos for a flat on-resistance
-XC PLATE VSS cap_cmim w=1.14u l=1.14u $ least mim, 2.1 ff
+XC PLATE VSS cap_cmim w=1.15u l=1.15u $ least mim the area rule allows, 2.2 ff
 XB PLATE ENN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least device; parks an open plate at ground
 .ends tda_core_unit_heavy
 
