@@ -1,31 +1,85 @@
-.subckt lanta_inbuf VDD VSS IN1 IN2 CAL1 CAL2 SEL_CAL A B
+.subckt lanta_inbuf VDD VSS IN1 IN2 CAL1 CAL2 SEL_CAL ARM A B
+
+* select
 XS1 SELN SEL_CAL VDD VSS lanta_inbuf_inv
 XS2 SELP SELN VDD VSS lanta_inbuf_inv
-XBA IN1 CAL1 SELN SELP A VDD VSS lanta_inbuf_path
-XBB IN2 CAL2 SELN SELP B VDD VSS lanta_inbuf_path
+
+* arming: ARM high with both selected inputs low sets OPEN, and ARM low clears it
+XLA LOWA IN1 SELN CAL1 SELP VDD VSS lanta_inbuf_monitor
+XLB LOWB IN2 SELN CAL2 SELP VDD VSS lanta_inbuf_monitor
+XOS SETN ARM LOWA LOWB VDD VSS lanta_inbuf_nand3
+XOL OPEN SETN HOLDN VDD VSS lanta_inbuf_nand2
+XOH HOLDN OPEN ARM VDD VSS lanta_inbuf_nand2
+
+* path enables, shared by both paths
+XEI ENIN OPEN SELN VDD VSS lanta_inbuf_and2
+XEC ENCAL OPEN SELP VDD VSS lanta_inbuf_and2
+
+* capture paths
+XBA IN1 CAL1 ENIN ENCAL ARM A VDD VSS lanta_inbuf_path
+XBB IN2 CAL2 ENIN ENCAL ARM B VDD VSS lanta_inbuf_path
+
 XWS1 SELN VSS cparasitic c=2f $ estimated select wire to both paths
 XWS2 SELP VSS cparasitic c=2f $ same
+XWE1 ENIN VSS cparasitic c=3f $ estimated enable wire to both entry gates
+XWE2 ENCAL VSS cparasitic c=3f $ same
+XWO OPEN VSS cparasitic c=1f $ local wire
 .ends lanta_inbuf
 
-* nand-nand mux and two sharpening stages; the amplifier sees a 4x inverter
-.subckt lanta_inbuf_path IN CAL SELN SELP OUT VDD VSS
-XM1 N1 IN SELN VDD VSS lanta_inbuf_nand
-XM2 N2 CAL SELP VDD VSS lanta_inbuf_nand
-XM3 N3 N1 N2 VDD VSS lanta_inbuf_nand
+* nand-nand mux with the held output fed back into the second nand, then two sharpening stages
+.subckt lanta_inbuf_path IN CAL ENIN ENCAL ARM OUT VDD VSS
+XM1 N1 IN ENIN VDD VSS lanta_inbuf_nand2
+XM2 N2 CAL ENCAL VDD VSS lanta_inbuf_nand2
+XM3 N3 N1 N2 KEEPN VDD VSS lanta_inbuf_nand3
 XI1 N4 N3 VDD VSS lanta_inbuf_inv2
 XI2 OUT N4 VDD VSS lanta_inbuf_inv4
+XK KEEPN OUT ARM VDD VSS lanta_inbuf_keep
 XW1 N3 VSS cparasitic c=1f $ local wire
 XW2 N4 VSS cparasitic c=1f $ local wire
 XW3 OUT VSS cparasitic c=4f $ wire to the four nand gates of the core
 .ends lanta_inbuf_path
 
-* small input gate keeps the pin near 3 fF for the 50 ohm source
-.subckt lanta_inbuf_nand Y A B VDD VSS
+* high while the selected input is low
+.subckt lanta_inbuf_monitor Y IN SELN CAL SELP VDD VSS
+XN1 Y IN MIDI VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the pin
+XN2 MIDI SELN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small
+XN3 Y CAL MIDC VSS sg13_lv_nmos w=0.3u l=0.13u $ small
+XN4 MIDC SELP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small
+XP1 MIDP IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small
+XP2 MIDP SELN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small
+XP3 Y CAL MIDP VDD sg13_lv_pmos w=0.6u l=0.13u $ small
+XP4 Y SELP MIDP VDD sg13_lv_pmos w=0.6u l=0.13u $ small
+.ends lanta_inbuf_monitor
+
+* the input nand of the mux: the pin drives the device next to the output
+.subckt lanta_inbuf_nand2 Y A B VDD VSS
 XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate near 3 ff for the 50 ohm source
 XP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as xp1
 XN1 Y A MID VSS sg13_lv_nmos w=1u l=0.13u $ two-stack, matched to the pmos
 XN2 MID B VSS VSS sg13_lv_nmos w=1u l=0.13u $ two-stack
-.ends lanta_inbuf_nand
+.ends lanta_inbuf_nand2
+
+.subckt lanta_inbuf_nand3 Y A B C VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ rising output on the timed edge
+XP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as xp1
+XP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u $ hold input
+XN1 Y A MID1 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+XN2 MID1 B MID2 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+XN3 MID2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+.ends lanta_inbuf_nand3
+
+* keep = not (out and arm): holds the mux output high from the captured edge until ARM falls
+.subckt lanta_inbuf_keep Y A B VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ light load on the output
+XP2 Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ same
+XN1 Y A MID VSS sg13_lv_nmos w=0.5u l=0.13u $ light load on the output
+XN2 MID B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same
+.ends lanta_inbuf_keep
+
+.subckt lanta_inbuf_and2 Y A B VDD VSS
+XN YN A B VDD VSS lanta_inbuf_nand2
+XI Y YN VDD VSS lanta_inbuf_inv2
+.ends lanta_inbuf_and2
 
 .subckt lanta_inbuf_inv Y A VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ select buffer
