@@ -171,6 +171,7 @@ meas tran burst_end when v(in1)=$&half fall=80 td=1.37u
 let readings = 0
 let next = 1.37u
 dowhile readings lt 8
+  let tdone = 0
   meas tran tdone when v(xlanta.done)=$&half rise=1 td=$&next
   if tdone lt next
     break
