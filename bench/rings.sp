@@ -42,7 +42,8 @@ VC9 c9 0 PWL(0 {vdd*cbit(code_a,9)} 8.5n {vdd*cbit(code_a,9)} 8.6n {vdd*cbit(cod
 VC10 c10 0 PWL(0 {vdd*cbit(code_a,10)} 8.5n {vdd*cbit(code_a,10)} 8.6n {vdd*cbit(code_b,10)} 13.5n {vdd*cbit(code_b,10)} 13.6n {vdd*cbit(code_c,10)})
 
 .if (with_tdl == 1)
-XTDL vdda 0 start lo ring8 ring16 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done ring_div tdl
+XTDL vdda 0 start lo ring8 ring16 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 done ring_div tdl
 CRD ring_div 0 5f
 CDN done 0 5f
 .endif
@@ -62,12 +63,15 @@ set num_threads=1
 * options, so the bound is set after each reset (1 keeps ring periods within 0.1% of the
 * amplifier benches' bound at half the run time)
 
-* first run, both blocks: the tap delay of a start edge, and the launched skew at three codes
+* first run, line alone: the stage and half-stage taps of a start edge
+* every run saves only the nodes that it measures
+alterparam with_cal = 0
 alterparam start = 1
-alterparam launch = 1
 reset
 option trtol=1
-tran 100p 18n uic
+save v(vdda) v(xtdl.t4) v(xtdl.t5) v(xtdl.t6) v(xtdl.t7) v(xtdl.t8) v(xtdl.t9) v(xtdl.t10) v(xtdl.t11) v(xtdl.t12)
+save v(xtdl.h5) v(xtdl.h6) v(xtdl.h7) v(xtdl.h8) v(xtdl.h9) v(xtdl.h10) v(xtdl.h11) v(xtdl.h12)
+tran 100p 9n uic
 meas tran vdd_now find v(vdda) at=4n
 let half = vdd_now / 2
 set half = "$&half"
@@ -77,8 +81,41 @@ set low = "$&low"
 set high = "$&high"
 meas tran ta when v(xtdl.t4)=$half rise=1 td=5n
 meas tran tb when v(xtdl.t12)=$half rise=1 td=5n
-let tap = (tb - ta) / 8
-set tapstart = "$&tap"
+let stage = (tb - ta) / 8
+set stagestart = "$&stage"
+* falling half-stage taps of stages 5 to 12, each from the rising stage input to the falling inner node
+meas tran fin5 when v(xtdl.t4)=$half rise=1 td=5n
+meas tran fout5 when v(xtdl.h5)=$half fall=1 td=5n
+meas tran fin6 when v(xtdl.t5)=$half rise=1 td=5n
+meas tran fout6 when v(xtdl.h6)=$half fall=1 td=5n
+meas tran fin7 when v(xtdl.t6)=$half rise=1 td=5n
+meas tran fout7 when v(xtdl.h7)=$half fall=1 td=5n
+meas tran fin8 when v(xtdl.t7)=$half rise=1 td=5n
+meas tran fout8 when v(xtdl.h8)=$half fall=1 td=5n
+meas tran fin9 when v(xtdl.t8)=$half rise=1 td=5n
+meas tran fout9 when v(xtdl.h9)=$half fall=1 td=5n
+meas tran fin10 when v(xtdl.t9)=$half rise=1 td=5n
+meas tran fout10 when v(xtdl.h10)=$half fall=1 td=5n
+meas tran fin11 when v(xtdl.t10)=$half rise=1 td=5n
+meas tran fout11 when v(xtdl.h11)=$half fall=1 td=5n
+meas tran fin12 when v(xtdl.t11)=$half rise=1 td=5n
+meas tran fout12 when v(xtdl.h12)=$half fall=1 td=5n
+let fallsum = fout5 - fin5 + fout6 - fin6 + fout7 - fin7 + fout8 - fin8
+let fallsum = fallsum + fout9 - fin9 + fout10 - fin10 + fout11 - fin11 + fout12 - fin12
+let tapfall = fallsum / 8
+let taprise = stage - tapfall
+set tapfall = "$&tapfall"
+set taprise = "$&taprise"
+alterparam start = 0
+alterparam with_cal = 1
+
+* second run, calibration delay alone: the launched skew at three codes
+alterparam with_tdl = 0
+alterparam launch = 1
+reset
+option trtol=1
+save v(cal1) v(cal2)
+tran 100p 18n uic
 * launched skew, positive means cal1 first
 meas tran t1a when v(cal1)=$half rise=1 td=5n
 meas tran t2a when v(cal2)=$half rise=1 td=5n
@@ -95,13 +132,13 @@ set skewhi = "$&skew"
 echo "launch code=0 skew_ps=$skewlo"
 echo "launch code=1032 skew_ps=$skewmid"
 echo "launch code=2047 skew_ps=$skewhi"
-alterparam start = 0
 alterparam launch = 0
+alterparam with_tdl = 1
 
-* second to fourth runs, each ring with its own block alone: ring 8 and ring 16 are the line ring
-* at that many taps, ring 1 the calibration ring through path p at mid-code. Each gives its start
-* and its period over four cycles. A line ring runs 60 taps for its start and six periods of
-* 2N + 11 taps (the closure and the entry add 11); the calibration ring runs for 15 ns.
+* third to fifth runs, each ring with its own block alone: ring 8 and ring 16 are the line ring
+* at that many stages, ring 1 the calibration ring through path p at mid-code. Each gives its start
+* and its period over two cycles. A line ring runs 30 stages for its start and four periods of
+* 2N + 11 stages (the closure and the entry add 11); the calibration ring runs for 5 ns.
 foreach ring 8 16 1
   if $ring eq 1
     alterparam with_tdl = 0
@@ -109,16 +146,17 @@ foreach ring 8 16 1
     alterparam code_a = 1032
     alterparam code_c = 1032
     set node = "xcal.ring"
-    set stop = 20e-9
+    set stop = 10e-9
   else
     alterparam with_cal = 0
     alterparam r$ring = 1
     set node = "xtdl.line"
-    let stoprun = 5n + (60 + 6 * (2 * $ring + 11)) * $tapstart
+    let stoprun = 5n + (30 + 4 * (2 * $ring + 11)) * $stagestart
     set stop = "$&stoprun"
   end
   reset
   option trtol=1
+  save v($node)
   tran 100p $stop uic
   * the first full-swing edge: a rise through 90% if the node sat below 10% at the enable, a fall
   * through 10% if it sat above 90%, and otherwise the first rise through 90% after a fall through
@@ -137,8 +175,8 @@ foreach ring 8 16 1
   let startrun = tedge - 5n
   set start$ring = "$&startrun"
   meas tran pa when v($node)=$half rise=2 td=5n
-  meas tran pb when v($node)=$half rise=6 td=5n
-  let periodrun = (pb - pa) / 4
+  meas tran pb when v($node)=$half rise=4 td=5n
+  let periodrun = (pb - pa) / 2
   set period$ring = "$&periodrun"
   if $ring eq 1
     alterparam with_tdl = 1
@@ -151,7 +189,7 @@ foreach ring 8 16 1
   end
 end
 
-* fifth run, line alone: the division ratio of the prescaler on the 8-tap ring, from two
+* sixth run, line alone: the division ratio of the prescaler on the 8-tap ring, from two
 * consecutive edges of its output against the ring period of the same run. This long run keeps
 * ngspice's default tolerances, which lengthen the period by a few percent; the ratio does not
 * depend on that, and the divided frequency is the strict ring period times the ratio. From any
@@ -160,22 +198,23 @@ alterparam with_cal = 0
 alterparam r8 = 1
 reset
 option reltol=1e-3 trtol=7
-let stopdiv = 5n + (60 + 34 * 27) * $tapstart
+let stopdiv = 5n + (30 + 34 * 27) * $stagestart
 set stopdiv = "$&stopdiv"
+save v(ring_div) v(xtdl.line)
 tran 100p $stopdiv uic
 meas tran da when v(ring_div)=$half cross=1 td=5n
 meas tran db when v(ring_div)=$half cross=2 td=5n
 meas tran p8la when v(xtdl.line)=$half rise=2 td=5n
-meas tran p8lb when v(xtdl.line)=$half rise=6 td=5n
-let p8l = (p8lb - p8la) / 4
+meas tran p8lb when v(xtdl.line)=$half rise=4 td=5n
+let p8l = (p8lb - p8la) / 2
 set p8l = "$&p8l"
 let ratio = 2 * (db - da) / p8l
 set divratio = "$&ratio"
 alterparam r8 = 0
 alterparam with_cal = 1
 
-* figures
-let tapring = ($period16 - $period8) / 16
+* figures; a tap is half a stage, and the LSB is the larger of the two half-stage taps
+let stagering = ($period16 - $period8) / 16
 let startmax = $start8
 if $start16 gt startmax
   let startmax = $start16
@@ -183,10 +222,17 @@ end
 if $start1 gt startmax
   let startmax = $start1
 end
+let tap_rise_ps = $taprise * 1e12
+let tap_fall_ps = $tapfall * 1e12
+let tap_ps = tap_rise_ps
+if tap_fall_ps gt tap_ps
+  let tap_ps = tap_fall_ps
+end
 let start_ns = startmax * 1e9
-let lsb_g32_ps = tapring / 32 * 1e12
-let tap_ring_ps = tapring * 1e12
-let tap_start_ps = $tapstart * 1e12
+let stage_ps = stagering * 1e12
+let lsb_g32_ps = tap_ps / 32
+let tap_ring_ps = stage_ps / 2
+let tap_start_ps = $stagestart / 2 * 1e12
 let tap_diff_ps = tap_ring_ps - tap_start_ps
 let ring8_period_ps = $period8 * 1e12
 let ring8_period_loose_ps = $p8l * 1e12
@@ -201,6 +247,10 @@ echo "start_ns = $&start_ns"
 echo "start8_ns = $&start8_ns"
 echo "start16_ns = $&start16_ns"
 echo "startp_ns = $&startp_ns"
+echo "stage_ps = $&stage_ps"
+echo "tap_rise_ps = $&tap_rise_ps"
+echo "tap_fall_ps = $&tap_fall_ps"
+echo "tap_ps = $&tap_ps"
 echo "lsb_g32_ps = $&lsb_g32_ps"
 echo "tap_ring_ps = $&tap_ring_ps"
 echo "tap_start_ps = $&tap_start_ps"
