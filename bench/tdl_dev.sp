@@ -27,7 +27,7 @@ XPSP stop stopn vdrv vdrv sg13_lv_pmos w=3u l=0.13u ng=2
 XNR ring ringn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPR ring ringn vdrv vdrv sg13_lv_pmos w=1u l=0.13u ng=1
 
-XTDL vdd 0 start stop ring ring q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 
+XTDL vdd 0 start stop ring ring q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
 + q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 done ring_div tdl
 
 * digital input loads
@@ -71,7 +71,7 @@ BONES ones 0 V=(v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)
 + +v(q10)+v(q11)+v(q12)+v(q13)+v(q14)+v(q15)+v(q16)+v(q17)+v(q18)+v(q19)+v(q20)
 + +v(q21)+v(q22)+v(q23)+v(q24)+v(q25)+v(q26)+v(q27)+v(q28)+v(q29)+v(q30)+v(q31))/{vdd}
 
-.save v(start) v(stop) v(done) v(ones) v(q16) i(VDD)
+.save v(start) v(stop) v(done) v(ones) v(q15) i(VDD)
 .save v(xtdl.t4) v(xtdl.t12)
 .save v(xtdl.h5) v(xtdl.h6) v(xtdl.h7) v(xtdl.h8) v(xtdl.h9) v(xtdl.h10) v(xtdl.h11) v(xtdl.h12) v(xtdl.t5) v(xtdl.t6) v(xtdl.t7) v(xtdl.t8) v(xtdl.t9) v(xtdl.t10) v(xtdl.t11)
 .save v(xtdl.cka) v(xtdl.ckb) v(xtdl.ckc) v(xtdl.ckd) v(xtdl.xf0.xf.ck) v(xtdl.xf31.ck)
@@ -116,17 +116,17 @@ BONES ones 0 V=(v(q0)+v(q1)+v(q2)+v(q3)+v(q4)+v(q5)+v(q6)+v(q7)+v(q8)+v(q9)
 .meas tran skew_ps param='(max(max(tcka,tckb),max(tckc,tckd))-min(min(tcka,tckb),min(tckc,tckd)))*1e12'
 .meas tran skew_inner_ps param='abs(tck31-tck0)*1e12'
 
-* done in the +10 ps cycle, where q16 rises
-.meas tran tckdone when v(xtdl.ckc)={vdd/2} rise=1 td=17n
-.meas tran tq16 when v(q16)={vdd/2} rise=1 td=17n
-.meas tran tdonerise when v(done)={vdd/2} rise=1 td=17n
-.meas tran tstartfall when v(start)={vdd/2} fall=1 td=17n
-.meas tran tdonefall when v(done)={vdd/2} fall=1 td=17n
-.meas tran vdone find v(done) at=18.5n
-.meas tran clk_to_q_ps param='(tq16-tckdone)*1e12'
+* done in the -40 ps cycle, where q15 falls after the sixteen ones of zero time
+.meas tran tckdone when v(xtdl.ckb)={vdd/2} rise=1 td=5n
+.meas tran tq15 when v(q15)={vdd/2} fall=1 td=5n
+.meas tran tdonerise when v(done)={vdd/2} rise=1 td=5n
+.meas tran tstartfall when v(start)={vdd/2} fall=1 td=5n
+.meas tran tdonefall when v(done)={vdd/2} fall=1 td=5n
+.meas tran vdone find v(done) at=6.5n
+.meas tran clk_to_q_ps param='(tq15-tckdone)*1e12'
 .meas tran done_after_clk_ps param='(tdonerise-tckdone)*1e12'
 .meas tran done_after_start_ps param='(tdonefall-tstartfall)*1e12'
-.meas tran done_ok param='(tdonerise > tq16)*(tdonefall > tstartfall)*(vdone > 0.9*vdd)'
+.meas tran done_ok param='(tdonerise > tq15)*(tdonefall > tstartfall)*(vdone > 0.9*vdd)'
 
 * energy of one measurement, the +10 ps cycle: start and stop edges, settle and the start fall
 .meas tran charge integ i(VDD) from=16.5n to=19.5n

@@ -75,6 +75,33 @@ The ring gave a tap of 52.8 ps against 54.7 ps from a START edge, because tap 16
 load and returned a faster edge than tap 8. A dummy tap-17 input on tap 16 brought the two to
 55.12 ps and 55.05 ps.
 
+Delay line with a flip-flop on every inverter output
+----------------------------------------------------
+
+The line now samples both outputs of every inverter pair, so the LSB is half a stage. A development
+deck of nine loaded inverter pairs (each output with one flip-flop input and 1.5 fF of wire) gave a
+half-stage tap of 29.1 ps at typical for 1.5 um NMOS and 27.1 ps for 2 um, against 42.8 ps at slow
+for 2 um. The stage inverters therefore stay at 2 um by 3 um with two fingers, because any smaller
+size misses the 45 ps budget at the slow corners.
+
+A first cut with 2.5 um by 3.6 um inverters and 4 um by 6 um clock drivers took 3.44 pJ per
+measurement at typical (tdl development bench, supply current of one measurement cycle). Separate
+supply meters in a development copy of the line put 0.95 pJ in the line, 0.58 pJ in the STOP
+replica, 0.77 pJ in the 36 flip-flops, 0.61 pJ in the clock tree and 0.53 pJ in the entry gates,
+the tree copy, the prescaler and DONE. Smaller stage inverters and clock drivers brought this to
+3.08 pJ, which is still above the 2.5 pJ budget of the line. The masters of all 32 flip-flops
+follow both line edges while the clock is low, and the replica costs as much per node as the line.
+
+The inverted-sense flip-flops on the inner nodes see a falling D edge, which reaches the master
+through the PMOS of its pass gate and is cut off one inverter later than the NMOS. A bisection of
+the D edge against a clock branch of eight flip-flops (development deck, typical) put the setup at
+46.7 ps for a rising D and 41.7 ps for a falling D. The codes that end on an inner node are about
+5 ps narrower than the LSB and the others about 5 ps wider.
+
+With 8 fF on the first clock tree node, zero time read 17 ones at typical, and with 16 fF the
+readings moved by about 10 ps the same way (tdl development bench). The tree copy on the START side
+is now an exact copy with equal wire loads.
+
 Wide co-simulation vectors
 --------------------------
 
