@@ -83,6 +83,9 @@ deck of nine loaded inverter pairs (each output with one flip-flop input and 1.5
 half-stage tap of 29.1 ps at typical for 1.5 um NMOS and 27.1 ps for 2 um, against 42.8 ps at slow
 for 2 um. The stage inverters therefore stay at 2 um by 3 um with two fingers, because any smaller
 size misses the 45 ps budget at the slow corners.
+The rings bench (``signoff sim signoff/lanta.toml rings`` at each corner) then gave an LSB of
+27.98 ps at typical, 44.25 ps at slow, 44.44 ps at slow_cold and 18.43 ps at fast, with the two
+half-stage taps within 1.7% of each other. The slow corners keep less than 1 ps of margin.
 
 A first cut with 2.5 um by 3.6 um inverters and 4 um by 6 um clock drivers took 3.44 pJ per
 measurement at typical (tdl development bench, supply current of one measurement cycle). Separate
@@ -100,7 +103,9 @@ the D edge against a clock branch of eight flip-flops (development deck, typical
 
 With 8 fF on the first clock tree node, zero time read 17 ones at typical, and with 16 fF the
 readings moved by about 10 ps the same way (tdl development bench). The tree copy on the START side
-is now an exact copy with equal wire loads.
+is now an exact copy with equal wire loads, and zero time reads 16 ones at typical. Skews of -40
+to -10 ps read 15 and skews of +10 to +40 ps read 17 (same bench), which fits a code 16 of about
+23 ps between two codes of about 33 ps. The reading at the other corners has not been run.
 
 Wide co-simulation vectors
 --------------------------
