@@ -14,7 +14,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lanta_measure as lm  # noqa: E402
 
-SETTINGS = list(range(44, 63, 6))
+SETTINGS = [44, 53, 62]
 TARGET_GAIN = 32.0
 SKEW = 2e-12
 STEP = SKEW

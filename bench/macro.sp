@@ -25,8 +25,8 @@ VW0 wdata0 0 PWL(0 0 110n 0 110.1n {vdd_logic} 130n {vdd_logic} 130.1n 0)
 
 * single pairs, 15 ps ramps through 50 ohm: a discarded first reading, 5 ps, +-50 ps and +-200 ps
 .param t1=0.72u t2=0.83u t3=0.94u t4=1.05u t5=1.16u t6=1.27u width=40n ramp=15p
-* then a burst of 500 MHz clocks in series with the pairs with IN1 5 ps ahead, 50 ps edges, one reading for each arm
-.param tburst=1.38u nburst=80 period=2n edge=50p
+* then a burst of 500 MHz clocks in series with the pairs, IN1 5 ps ahead, 100 ps edges, one reading for each arm
+.param tburst=1.38u nburst=55 period=2n edge=100p
 VS1 src1 mid1 PWL(0 0
 + {t1} 0 {t1+ramp} {vdd} {t1+width} {vdd} {t1+width+ramp} 0
 + {t2} 0 {t2+ramp} {vdd} {t2+width} {vdd} {t2+width+ramp} 0
@@ -100,7 +100,7 @@ set num_threads=1
 * whole-macro run keeps ngspice's default relative tolerance and a truncation bound of 1; the
 * amplifier benches, whose figures are the amplifier's own timing, keep the tight ones
 option reltol=1e-3 trtol=1
-tran 2n 1.6u uic
+tran 2n 1.52u uic
 meas tran vd find v(vdda) at=0.5u
 let half = vd / 2
 meas tran caldone when v(cal_done)=$&half rise=1
@@ -167,7 +167,7 @@ end
 
 * burst: every rise of DONE is one reading; the word is sampled after the line has sampled and
 * again just before the controller releases ARM, and the two must agree
-meas tran burst_end when v(in1)=$&half fall=80 td=1.37u
+meas tran burst_end when v(in1)=$&half fall=55 td=1.37u
 let readings = 0
 let next = 1.37u
 dowhile readings lt 8

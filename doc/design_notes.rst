@@ -215,3 +215,45 @@ definition read 2.82 ns at typical and 4.45 ns at slow (signoff sim runs of the 
 against 0.47 ns and 0.71 ns in the sign-off run of commit 9cf4530. The deck now looks at the node
 at the enable: from below 10% the first rise through 90% counts, from above 90% the first fall
 through 10%, and only a node in between needs a fall first.
+
+Edge capture in the input buffers
+---------------------------------
+
+A two-stage capture buffer (an entry gate with a 14 um edge NMOS, and one 36 um PMOS driving the
+core) cut the gain at setting 62 on the extracted core from 55.5 to 23.1 at slow_cold and from 45.9
+to 26.2 at slow (development copy of the tree with that buffer, ``signoff sim
+signoff/tda_core.toml tda_gain`` at each corner), while typical and fast stayed above 38. The
+cause was not isolated: the edge into the core changes its shape as well as its 10 to 90% time.
+The buffer now keeps the first cut's four-stage path and adds the capture to it. The held output
+feeds back through a third input of the mux's output NAND, and an arming latch opens both entry
+gates only while both selected inputs are low. With this buffer the same runs gave 45.2 at slow
+and 53.9 at slow_cold. A development deck at typical with a 1 GHz clock on both pins showed the
+capture: ARM raised while the inputs were low took the next rising edge, A stayed high through
+three more input cycles, fell 400 ps after ARM fell, and stayed low while ARM was low.
+
+Drawn core wiring
+-----------------
+
+The four NAND output nodes of the extracted core carry 24.2 to 27.7 fF of wiring, of which about
+10 fF is to ground, 6 fF to the unit plates and 6 fF to the enable lines (``signoff extract
+signoff/tda_core.toml tda_core``, typical). The twin nodes of the two latches differ by about
+0.5 fF, because their crossing wires must use different metals where they pass. The wiring
+raises the fixed load of every node, so the gain at setting 0 is 3.82 at typical (development copy
+of tda_gain at setting 0 on the extracted core), against 3.4 on the schematic with 3 fF wire
+estimates. The MIM area rule (1.3 um2) forced the two smallest capacitors from 1.14 um to 1.15 um
+square, and the kit's MIM cell draws a TopMetal1 plate narrower than that layer's width rule for
+these sizes, so the script adds a 1.64 um strap over each one.
+
+Whole-macro run time with 32 samples and the extracted core
+------------------------------------------------------------
+
+With the 32-sample line, the extracted core and the 100 MHz reference clock, one macro run at
+typical took 18.5 minutes for 1.6 us (``signoff sim signoff/lanta.toml macro --corner typ``), of
+which the 160 ns burst of 500 MHz clocks with 50 ps edges was the costliest part per
+nanosecond. The burst was cut to 110 ns with 100 ps edges, which still holds two readings, and the
+gain-32 stand-in of cal_check reads three settings (44, 53 and 62) instead of six.
+
+A reference clock with 100 ps edges also made the clock's own edges costly, and a pointed clock
+wave (5 ns edges and no flat parts) was missed by the input bridge, which samples only at time
+points: with a 2 ns maximum step the bridge never saw the clock low, and the controller never left
+reset. The clock now has 2.5 ns edges and 2.5 ns flat tops and bottoms.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had only the
-requirements and the plan and who worked concrete cases through it. The table keeps every
+The plan was reviewed twice before design work and once more after the first cut had run at the
+four corners, each time by reviewers who had only the requirements, the plan and, in the third
+round, the first cut's results, and who worked concrete cases through it. The table keeps every
 finding that held, its severity, the fix, the test or run that covers it, and the result where
 that part exists. Results come from the sign-off run of commit 9cf4530 on the schematic at the
 four corners, unless stated.
@@ -131,9 +132,11 @@ Second review
      - degrades function
      - Capture WINA and WINB with Q, block further STOP pulses until the controller re-arms with
        both amplifier inputs low, and state a minimum high time.
-     - macro bench with a running clock (to be added)
-     - Open. The first cut holds Q and DONE while START is high and needs inputs held high until
-       VALID updates (about 80 ns).
+     - macro bench with a burst of 500 MHz clocks
+     - Built as edge capture in the input buffers (R20). The macro bench at typical (development
+       run, ``signoff sim signoff/lanta.toml macro --corner typ``) took three readings from the
+       burst, each word unchanged from one DONE to the release of ARM, within 0.25 codes of the
+       output skew over the tap.
    * - R14
      - Calibration uses single launches, so thermal noise can move the gain slope by about 5.7% rms
        at slow_cold for gain 16.
@@ -148,5 +151,97 @@ Second review
      - blocks gain_max_code, race_max_code, linearity_gain4, model_agreement_g32
      - A configuration of kind analog for tda_core, whose extracted, LVS-clean netlist the benches
        use, and which fails when it is missing.
-     - signoff/tda_core.toml (to be added with the drawn core)
-     - Open. The drawn core is not built, and the rows are marked schematic until it is.
+     - signoff/tda_core.toml
+     - Built. tda_core.toml runs DRC, LVS and extraction and the gain row on the extracted core;
+       signoff/lanta.toml gives tda_core its layout, so every bench of the macro simulates the
+       extracted core.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R16
+     - Offset sigma of 9.03 ps against 0.8 ps. With mismatch on one group alone the first cut's
+       input buffers gave 4.5 ps, the latch NAND devices 2.9 ps, the output stage 0.44 ps and the
+       banks 0.07 ps, and Toff at setting 62 was about 16 ps at typical and 24 ps at slow_cold.
+     - blocks offset_sigma
+     - Shorter, stronger buffers, Toff at setting 62 near 5 ps, latch devices and filters sized by
+       their measured shares (budget 0.40, 0.40, 0.15 and 0.10 ps).
+     - tda_offset, 30 samples; group shares in the design notes
+     - Not met. Two attempts are recorded in the design notes. The first reached 2.49 ps on 8
+       samples but broke the gain row at the slow corners; the second keeps every amplifier row
+       and gives 11.0 ps on 8 samples, where the latch NAND devices now lead with 6.0 ps.
+   * - R17
+     - Setting 0 gave gain 4.26 at slow_cold, so gain 4 landed 6.5% off.
+     - blocks calibration_gain_error
+     - Gain at setting 0 at most 3.8 at every corner and crossing.
+     - tda_lin4 prints gain_setting0 and gain4_error_pct
+     - Not met at slow_cold: 4.21 on the extracted core (second offset attempt, development run of
+       tda_lin4). The drawn core's wiring adds 24 to 28 fF to every node.
+   * - R18
+     - A stage delay of 87 ps at the slow corners left the gain-4 sweep one transition.
+     - blocks calibration_converges
+     - 32 flip-flops, one on every inverter output, LSB of half a stage.
+     - rings bench (stage_ps, tap_rise_ps, tap_fall_ps, lsb_g32_ps)
+     - Built. The tap is 28.0 ps at typical, 44.3 and 44.4 ps at slow and slow_cold and 18.4 ps
+       at fast, with the two half-stage taps within 1.7% (rings runs of the line, design notes).
+   * - R19
+     - At the slow corners +-200 ps read the end of the line without OVER.
+     - degrades function
+     - OVER also for a word of all ones or all zeros.
+     - macro bench (over_p200, over_m200); controller bench
+     - Built in the controller; the controller's unit bench checks both words. The macro bench
+       at typical reads 31 and -32 with OVER set at +-200 ps.
+   * - R20
+     - With 500 MHz clocks at the inputs, WINA and WINB were gone before they were captured, and
+       a slow latch was reset before it decided.
+     - degrades function
+     - Edge capture in lanta_inbuf under ARM from the controller.
+     - macro bench burst
+     - Built. Three held readings at typical (see R13).
+   * - R21
+     - Latch energy grows as G^3 Toff^3 / sigma^2, so an offset-sized latch could break the
+       energy row.
+     - blocks energy or offset_sigma
+     - Energy split (latches 2 pJ, line 2.5 pJ, buffers and output stage 1 pJ); energy met first.
+     - energy bench
+     - Energy is 5.55 pJ at typical on the extracted core (development run of the energy bench),
+       inside the 6 pJ row and just above the 5.5 pJ budget. The line with its flip-flops takes
+       3.08 pJ against its 2.5 pJ share (design notes).
+   * - R22
+     - With half-stage LSBs the slope from two adjacent transitions can be 4.8% off.
+     - blocks calibration_gain_error
+     - Gain from transitions a whole stage apart.
+     - cal_mc at slow_cold
+     - Open. The full calibration and cal_mc are not built.
+   * - R23
+     - A straight-line model misses the transistors by more than 5% within +-2 ps when Toff is
+       near 4 ps.
+     - blocks model_agreement_g32
+     - Equation 3.6 of the programmable-gain thesis in the model, with a, b and Toff per setting.
+     - cal_check model_gain_error_pct
+     - Open. The model is not built.
+   * - R24
+     - Characterising every setting would take 15 minutes a sample.
+     - degrades CI
+     - Fit the gain law from every eighth setting and both ends, check it at the chosen settings.
+     - README bench table
+     - Open. The characterisation is not built.
+   * - R25
+     - The gain law moves as a whole over the crossings: ff at 1.32 V and 105 C with wcs
+       capacitors gave 31.6 at setting 62, and ss at 1.08 V and -40 C with bcs capacitors 4.9 at
+       setting 0.
+     - blocks gain_max_code at that crossing and calibration_gain_error
+     - Gain law spanning about 18 at typical, gains at setting 0 and 62 budgeted at every crossing,
+       the crossings kept as rows.
+     - signoff/crossings.toml (tda_gain and tda_lin4 at three crossings)
+     - See the crossings entry of the design notes.

@@ -4,19 +4,23 @@ LANTA is a time-interval measurement macro for IHP SG13G2 at 1.2 V, built for on
 setup-margin monitoring. Two rising edges pass a matched buffer pair into a metastability
 time-difference amplifier made of two cross-coupled NAND latches (a MUTEX pair) with opposite
 built-in offsets. Unbalanced cap_cmim loads set the offsets, and a 5-bit switched load bank on
-each latch output sets the gain from about 3.4 to about 41. An output stage turns the two
-resolution events into a START step and a STOP pulse, which a 16-tap delay line with sampling
-flip-flops converts into a thermometer code, with zero skew at the middle tap. A calibration
-controller in SystemVerilog loads settings through a register port, measures the offset with a
-common edge from a switched MOS-capacitor calibration delay, and corrects the reading.
+each latch output sets the gain from about 3.8 to about 42. Each buffer captures one rising edge
+after the controller raises ARM and holds the amplifier input high until ARM falls, so running
+input clocks give one held reading per arm. An output stage turns the two resolution events into
+a START step and a STOP pulse. START runs down a 16-stage inverter-pair delay line with a
+flip-flop on every inverter output, so the 32-bit thermometer word has a tap (LSB) of half a
+stage and reads 16 ones at zero skew. A calibration controller in SystemVerilog loads settings
+through a register port, measures the offset with a common edge from a switched MOS-capacitor
+calibration delay, and corrects the reading. The amplifier core is drawn, and every bench of the
+macro simulates its extracted netlist.
 
 ```
- IN1, IN2 ──┐                                                    ┌─> Q[15:0], DONE ──> controller
- CAL1, CAL2 ┤ lanta_inbuf ─A,B─> tda_core ─QA1,QA2,QB1,QB2─> tda_out ─START─> tdl: 16 taps, 16 flip-flops
- SEL_CAL ───┘                    ^ SETA[4:0], SETB[4:0]        │     └─STOP──> 8-stage replica ─> flop clocks
-                                                  WINA, WINB ──┘        tdl ring (8 or 16 taps) ─> ÷32 ─> RING_DIV
+ IN1, IN2 ──┐                                                    ┌─> Q[31:0], DONE ──> controller
+ CAL1, CAL2 ┤ lanta_inbuf ─A,B─> tda_core ─QA1,QA2,QB1,QB2─> tda_out ─START─> tdl: 16 stages, 32 flip-flops
+ SEL_CAL ───┤ (edge capture)     ^ SETA[4:0], SETB[4:0]        │     └─STOP──> 8-stage replica ─> flop clocks
+ ARM ───────┘                                     WINA, WINB ──┘        tdl ring (8 or 16 stages) ─> ÷32 ─> RING_DIV
  LAUNCH, COM ─> cal_delay: paths P and F with coarse and fine MOS-cap banks ─> CAL1, CAL2;  ring ─> ÷32 ─> CAL_DIV
- CLK_REF, RST_N, GAIN_SEL, register port ─> lanta_ctrl ─> SETA, SETB, SEL_CAL, LAUNCH, COM, CAL_CODE, rings, CODE, OVER, VALID
+ CLK_REF, RST_N, GAIN_SEL, register port ─> lanta_ctrl ─> SETA, SETB, SEL_CAL, ARM, LAUNCH, COM, CAL_CODE, rings, CODE, OVER, VALID
 ```
 
 ## Results
@@ -80,14 +84,17 @@ make check    # build from source, unit tests, and signoff run on every configur
 ```
 
 `make corners` runs the macro bench at every corner and `make mc VDD=1.08` its mismatch run.
-`make layout`, `make cal` and `make datasheet` stop with a message, because the drawn core, the
-model with its calibration and the datasheet are not built yet.
+`make layout` draws the amplifier core into build/layout/tda_core.gds and extracts it into
+build/extracted/tda_core.spice, and `make snapshot` redraws doc/tda_core_layout.png. `make cal`
+and `make datasheet` stop with a message, because the model with its calibration and the
+datasheet are not built yet.
 
 Tools needed, all present on the project's machine image: ngspice 45 with XSPICE and `ngspice
-vlnggen`, Verilator 5, Icarus Verilog, Python 3 with pytest, GNU make, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is the
-verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending
-list in `signoff/pending`, which CI prints.
+vlnggen`, Verilator 5, Icarus Verilog, KLayout with the IHP SG13G2 PCells, Magic and Netgen (used
+by `signoff` for extraction and LVS), patch, Python 3 with pytest, GNU make, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run`
+is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
+pending list in `signoff/pending`, which CI prints.
 
 ## Repository
 
@@ -96,9 +103,27 @@ list in `signoff/pending`, which CI prints.
 | spice/ | one subcircuit file per block, and lanta.spice, the top level included by the benches |
 | bench/ | ngspice decks, the gain-32 read bench, and the measurement script |
 | rtl/ | the controller and its co-simulation wrapper |
-| signoff/ | lanta.toml, the limits copy, and the pending list |
+| layout/ | the klayout.db script of the amplifier core, and its snapshot script |
+| signoff/ | lanta.toml, tda_core.toml (the drawn core), crossings.toml, the limits copies, and the pending list |
 | tests/ | unit tests of the measurement script and the controller, planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, and the layout picture |
+
+## Drawn core
+
+layout/tda_core.py places the kit's PCells (nmos, pmos, cmim) with klayout.db and draws every
+wire as a plain shape. The bank units of both latches form one array with a ring of dummy units.
+Each half-strip of the array belongs to one output node, and latch A and latch B swap halves
+between the two strips of a pair, so the units of every bit are common-centroid in both
+directions. Bit 0, a single unit per node, sits in the two columns next to the axis. The two
+latches, their fixed capacitors and their connectors are mirror images about the vertical axis.
+The core measures about 84 um by 78 um.
+
+![Drawn amplifier core](doc/tda_core_layout.png)
+
+signoff/tda_core.toml (kind analog) runs the kit's DRC, LVS and capacitance extraction, and the
+gain row on the extracted core at the four corners. signoff/lanta.toml and signoff/crossings.toml
+give tda_core its layout, so each of their benches simulates the extracted core. The other four
+blocks are still simulated from their schematics with estimated wire loads.
 
 ## Benches
 
@@ -127,15 +152,19 @@ at ADDR. CONTROL writes are ignored while the controller is busy.
 
 | Address | Read | Write | Bits |
 |---|---|---|---|
-| 0x0 | STATUS | CONTROL | write: 0 starts the offset step, 1 is reserved for the full calibration, 2 enters measure mode with the stored offsets; read: 0 busy, 1 CAL_DONE, 2 CAL_FAIL, 3 VALID, 4 OVER, 5 measure mode, 7:6 target in use, 8 and 9 last WINA and WINB, 15:10 CODE |
+| 0x0 | STATUS | CONTROL | write: 0 starts the offset step, 1 is reserved for the full calibration, 2 enters measure mode with the stored offsets, 3 selects the half of the word that RAW shows; read: 0 busy, 1 CAL_DONE, 2 CAL_FAIL, 3 VALID, 4 OVER, 5 measure mode, 7:6 target in use, 8 and 9 last WINA and WINB, 15:10 CODE |
 | 0x1 | TAP | TAP | tap delay, reserved for the calibration |
 | 0x2 | STEP | STEP | calibration step, reserved for the calibration |
-| 0x3 | RAW | | last captured Q |
+| 0x3 | RAW | | last captured Q, bits 15:0 or 31:16 as CONTROL bit 3 selects |
 | 0x4 to 0x7 | SETTING | SETTING | 5:0, load setting of the targets 4, 8, 16 and 32 (0 to 62; 63 is stored as 62) |
 | 0x8 to 0xB | GAIN | GAIN | gain of each target in unsigned 7.9 fixed point, reserved for the calibration |
-| 0xC to 0xF | OFFSET | OFFSET | 5:0, offset of each target in half codes, two's complement |
+| 0xC to 0xF | OFFSET | OFFSET | 5:0, offset of each target in taps, two's complement |
 
-A setting reaches the banks through the safe sequence only: SEL_CAL high so that both amplifier
-inputs fall, the new bank codes, 8 CLK_REF cycles, SEL_CAL low, and the first reading discarded
-before VALID rises. CODE is 2·ones - 16 - OFFSET, saturated to -32 to 31, and reads full scale
-with OVER set when both latches decide for the same input.
+A setting reaches the banks through the safe sequence only: ARM low so that both amplifier inputs
+fall, SEL_CAL high, the new bank codes, 8 CLK_REF cycles, SEL_CAL low, and the first reading
+discarded before VALID rises. In measure mode the controller raises ARM, takes the word, WINA and
+WINB one DONE later, lowers ARM, and raises it again once DONE has fallen. CODE is ones - 16 -
+OFFSET in taps, saturated to -32 to 31. It reads full scale with OVER set when both latches decide
+for the same input, and when the word is all ones (31) or all zeros (-32). The offset step raises
+ARM before each of its four launches through the calibration delay and stores the rounded mean of
+ones - 16.
