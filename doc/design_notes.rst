@@ -183,3 +183,95 @@ definition read 2.82 ns at typical and 4.45 ns at slow (signoff sim runs of the 
 against 0.47 ns and 0.71 ns in the sign-off run of commit 9cf4530. The deck now looks at the node
 at the enable: from below 10% the first rise through 90% counts, from above 90% the first fall
 through 10%, and only a node in between needs a fall first.
+
+First offset redesign attempt
+-----------------------------
+
+The first redesign replaced the input path with two stages (a 14 um entry NMOS and a 36 um PMOS
+driving A), widened the latch devices (NMOS 12 um by 0.15 um, PMOS 3 um by 0.15 um) and widened
+the filters. The buffer delay was 54 ps with a 48 ps edge into the core and 36.8 fF on each pin.
+
+====================================  ==================
+Figure                                Value
+====================================  ==================
+Offset sigma, 8 samples               2.49 ps
+Share of the buffers                  2.25 ps
+Share of the latch NAND devices       0.32 ps
+Share of the output stage             0.54 ps
+Share of the banks                    0.05 ps
+gain_min at setting 62, typical       39.7
+gain_min at setting 62, slow_cold     17.7
+Gain at setting 0, typical            8.1
+Energy of the core                    1.37 pJ
+Energy of the buffers                 1.02 pJ
+Energy of the output stage            0.12 pJ
+====================================  ==================
+
+The attempt was not adopted, because it missed gain_max_code and linearity_gain4 at slow_cold.
+With the first-cut core and only the two-stage buffer, gain_min at slow_cold fell from 55 to 23
+on the extracted core, so the shape of the edge into the core sets the gain law at the slow
+corners, not only its 10 to 90% time.
+
+Second offset redesign attempt
+------------------------------
+
+The second redesign keeps the four stages of the capture path and the core as drawn. A PMOS of
+0.13 um length changes its current by 2.4% for 2 nm of length (1.08 V, -40 C, typical models),
+and the kit draws 2 nm of length mismatch per device whatever its width, so a wider PMOS at
+minimum length gains little. An NMOS carries the same current per width from 0.13 to 0.2 um. The
+timed devices therefore grow in width, the NMOS at 0.15 um and the PMOS at 0.2 um, where the
+length term falls to 0.86%.
+
+================================  ===================  ==================
+Device                            Before               After
+================================  ===================  ==================
+entry NAND, NMOS stack            1 um by 0.13 um      4 um by 0.15 um
+entry NAND, PMOS                  1 um by 0.13 um      2 um by 0.13 um
+merge NAND, PMOS on N1 and N2     1 um by 0.13 um      4 um by 0.2 um
+second stage, NMOS                1 um by 0.13 um      3 um by 0.15 um
+last stage, PMOS                  4 um by 0.13 um      6.4 um by 0.2 um
+filter PMOS in tda_out            0.5 um by 0.13 um    0.8 um by 0.2 um
+================================  ===================  ==================
+
+The last stage keeps the drive of the old 4 um device, so the edge into the core stays at 50 ps
+(51 ps before), and the gain law holds. The entry NAND and the merge NAND are now their own
+subcircuits, so the arming logic keeps its small gates. The delay from IN to A fell from 172 ps to
+130 ps and the pin capacitance rose from 5.8 fF to 15.1 fF (development deck of the fixture at
+typical, 1 ps step). The latch NAND devices, the banks and the fixed capacitors are unchanged.
+
+The offset figures come from ``signoff sim signoff/lanta.toml tda_offset --corner typ --samples 8
+--at vdd=1.08 --at temp=-40`` on the extracted core. The shares come from development copies of
+the sample decks of those runs, with ``mm_ok=0`` on every sg13_lv and cap_cmim instance outside
+the group and the same seeds. The shares of the banks were not run, and before the change only
+the buffers' share was run.
+
+================================  ==========  ==========
+Figure, 1.08 V, -40 C, 8 samples  Before      After
+================================  ==========  ==========
+Offset sigma                      11.5 ps     11.0 ps
+Share of the buffers              5.09 ps     1.46 ps
+Share of the latch NAND devices   not run     6.01 ps
+Share of the output stage         not run     0.43 ps
+================================  ==========  ==========
+
+The gains come from ``signoff sim signoff/lanta.toml tda_gain --corner CORNER`` (gain_min at
+setting 62 over +-2 ps) and ``tda_lin4`` (gain at setting 0, and ratio_dev_pct) on the extracted
+core. Toff and tau come from a fit of equation 3.6 of the programmable-gain thesis to the seven
+tda_gain points. The points span only +-2 ps against a Toff of 15 to 27 ps, so the fit separates
+Toff and tau poorly, and their ratio is better known than either.
+
+=========  ========  ===========  ========  =======  ==============  ==============
+Corner     gain_min  races_lost   Toff      tau      ratio_dev_pct   Gain, setting 0
+=========  ========  ===========  ========  =======  ==============  ==============
+typ        41.3      0            27.0 ps   558 ps   0.65            3.69 (3.75)
+slow       42.8      0            16.2 ps   348 ps   1.65            3.57
+fast       38.2      0            19.5 ps   373 ps   0.35            3.63
+slow_cold  52.2      0            15.1 ps   395 ps   0.72            4.21 (4.55)
+=========  ========  ===========  ========  =======  ==============  ==============
+
+The gains at setting 0 in parentheses are the same bench before the change. Every amplifier row
+is met at the four corners, and the gain at setting 0 at slow_cold is still above the 3.8 budget.
+The offset sigma hardly moved, because the latch NAND devices now lead and their shifts grow
+non-linearly as they approach Toff. Their next step is a change of the drawn core (wider NMOS at
+0.15 um, PMOS at 0.2 um, with the unit and fixed capacitors retuned for Toff near 5 ps), whose
+NAND cell in the layout script is drawn for the present widths and length.

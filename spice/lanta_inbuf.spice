@@ -28,9 +28,9 @@ XWO OPEN VSS cparasitic c=1f $ local wire
 
 * nand-nand mux with the held output fed back into the second nand, then two sharpening stages
 .subckt lanta_inbuf_path IN CAL ENIN ENCAL ARM OUT VDD VSS
-XM1 N1 IN ENIN VDD VSS lanta_inbuf_nand2
-XM2 N2 CAL ENCAL VDD VSS lanta_inbuf_nand2
-XM3 N3 N1 N2 KEEPN VDD VSS lanta_inbuf_nand3
+XM1 N1 IN ENIN VDD VSS lanta_inbuf_entry
+XM2 N2 CAL ENCAL VDD VSS lanta_inbuf_entry
+XM3 N3 N1 N2 KEEPN VDD VSS lanta_inbuf_merge
 XI1 N4 N3 VDD VSS lanta_inbuf_inv2
 XI2 OUT N4 VDD VSS lanta_inbuf_inv4
 XK KEEPN OUT ARM VDD VSS lanta_inbuf_keep
@@ -51,21 +51,40 @@ XP3 Y CAL MIDP VDD sg13_lv_pmos w=0.6u l=0.13u $ small
 XP4 Y SELP MIDP VDD sg13_lv_pmos w=0.6u l=0.13u $ small
 .ends lanta_inbuf_monitor
 
+* timed devices of the path: nmos at 0.15 um for area at no loss of drive, pmos at 0.2 um because
+* a pmos at 0.13 um changes its current by about 2.4% per 2 nm of length mismatch, whatever its width
+
 * the input nand of the mux: the pin drives the device next to the output
+.subckt lanta_inbuf_entry Y A B VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ restores only, kept small for the pin
+XP2 Y B VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as xp1
+XN1 Y A MID VSS sg13_lv_nmos w=4u l=0.15u $ timed two-stack, pin near 15 ff with the monitor
+XN2 MID B VSS VSS sg13_lv_nmos w=4u l=0.15u $ timed two-stack
+.ends lanta_inbuf_entry
+
+.subckt lanta_inbuf_merge Y A B C VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=4u l=0.2u $ timed rising output
+XP2 Y B VDD VDD sg13_lv_pmos w=4u l=0.2u $ calibration input, same as xp1
+XP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u $ hold input
+XN1 Y A MID1 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+XN2 MID1 B MID2 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+XN3 MID2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+.ends lanta_inbuf_merge
+
 .subckt lanta_inbuf_nand2 Y A B VDD VSS
-XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ input gate near 3 ff for the 50 ohm source
+XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ arming logic
 XP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as xp1
 XN1 Y A MID VSS sg13_lv_nmos w=1u l=0.13u $ two-stack, matched to the pmos
 XN2 MID B VSS VSS sg13_lv_nmos w=1u l=0.13u $ two-stack
 .ends lanta_inbuf_nand2
 
 .subckt lanta_inbuf_nand3 Y A B C VDD VSS
-XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ rising output on the timed edge
+XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u $ arming logic
 XP2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as xp1
-XP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u $ hold input
-XN1 Y A MID1 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
-XN2 MID1 B MID2 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
-XN3 MID2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack, clear only
+XP3 Y C VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as xp1
+XN1 Y A MID1 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack
+XN2 MID1 B MID2 VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack
+XN3 MID2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ three-stack
 .ends lanta_inbuf_nand3
 
 * keep = not (out and arm): holds the mux output high from the captured edge until ARM falls
@@ -88,11 +107,11 @@ XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ select buffer
 
 .subckt lanta_inbuf_inv2 Y A VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u $ fan-out of two into the last stage
-XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u $ half the pmos
+XN Y A VSS VSS sg13_lv_nmos w=3u l=0.15u $ timed falling output into the last stage
 .ends lanta_inbuf_inv2
 
-* drives four nand gates of 2 um and their wire, under 25 ps 10 to 90 percent
+* drives the four edge inputs of the core and their wire, 50 ps 10 to 90 percent at typical
 .subckt lanta_inbuf_inv4 Y A VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=4u l=0.13u $ edge under 25 ps into four 2 um nand inputs
+XP Y A VDD VDD sg13_lv_pmos w=6.4u l=0.2u $ the drive of 4 um at 0.13 um, so the edge into the core keeps its shape
 XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u $ half the pmos
 .ends lanta_inbuf_inv4

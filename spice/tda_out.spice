@@ -39,7 +39,7 @@ XW2 STOP VSS cparasitic c=2f $ estimated wire to the replica
 
 * the pmos source hangs on the opposite output, so the filter stays low until the two outputs part by a threshold
 .subckt tda_out_filter Q QOTHER F VDD VSS
-XP F Q QOTHER VDD sg13_lv_pmos w=0.5u l=0.13u $ small load on the latch node
+XP F Q QOTHER VDD sg13_lv_pmos w=0.8u l=0.2u $ draws on the latch node, so 0.2 um to cut its length mismatch at the drive of 0.5 um
 XN F Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the filter low while the outputs hover
 .ends tda_out_filter
 
