@@ -378,3 +378,91 @@ a span of about 12 over the settings at every condition while the conditions mov
 by 0.75 to 1.45 times, so the bank needs a wider span (about 18 at typical) with steps of at
 most 5%. That needs a change of the drawn banks, which is not made yet, and both cases stand in
 the pending list.
+
+Third offset redesign attempt
+-----------------------------
+
+The third attempt resizes the latch NAND devices and retunes the fixed and unit capacitors. It
+was simulated on the schematic core with estimated wire loads, not on a drawn core, because the
+NAND cell of the layout script is drawn for the old widths and length. Every run below used
+``--schematic`` with a cparasitic load on each NAND output for the wiring of the drawn core.
+
+Four equal loads of 26 fF did not reproduce the drawn core. At setting 62 with the present sizes
+they gave a gain_min of 45.8 at typical, against 41.3 on the extracted core (``signoff sim
+signoff/lanta.toml tda_gain --corner typ``, with and without ``--schematic``). The extraction puts
+about 3 fF more wiring on each heavy node than on its light twin, which adds to the built-in
+offset. With the extracted value on each node (27.2 fF on QA1, 24.2 fF on QA2, 24.7 fF on QB1 and
+27.7 fF on QB2) the same run gave 42.4, within 3% of the drawn core, so those loads were used for
+every figure of this attempt. The setup still reads the gain at setting 0 high: 4.24 at typical
+with the present sizes (``signoff sim signoff/lanta.toml tda_lin4 --corner typ --schematic``)
+against 3.69 on the extracted core.
+
+The proposed sizes follow the area law for the threshold mismatch. The NMOS move to 0.15 um and
+the PMOS to 0.2 um, where the length mismatch of a PMOS falls from 2.4% to 0.86% of its current.
+The edge NMOS stays narrower than the regenerative one, because its gate loads the last buffer
+stage. With both NMOS at 10 um the edge into the core slowed, and Toff at setting 62 grew instead
+of falling (development decks of the fixture at typical).
+
+=====================================  ====================  ====================
+Device                                 Drawn core            Proposed
+=====================================  ====================  ====================
+NAND, regenerative NMOS (XN1)          2 um by 0.13 um       10 um by 0.15 um
+NAND, edge NMOS (XN2)                  2 um by 0.13 um       4 um by 0.15 um
+NAND, regenerative PMOS (XP2)          1 um by 0.13 um       6 um by 0.2 um
+NAND, restore PMOS (XP1)               1 um by 0.13 um       1.5 um by 0.2 um
+Fixed heavy capacitor (XCA1, XCB2)     9.8 um square         12 um square
+Fixed light capacitor (XCA2, XCB1)     1.15 um square        1.15 um square
+Light unit capacitor                   1.92 um square        2.6 um square
+Heavy unit capacitor                   1.15 um square        1.15 um square
+=====================================  ====================  ====================
+
+The offset figures come from ``signoff sim signoff/lanta.toml tda_offset --corner typ --samples 8
+--at vdd=1.08 --at temp=-40 --schematic``. The latch share comes from the same command on a
+development copy with ``mm_ok=0`` on every sg13_lv and cap_cmim instance outside the latch NAND
+devices. The other shares were not run. The second attempt's figures are from the extracted core.
+
+==================================  ================  ================
+Figure, 1.08 V, -40 C, 8 samples    Second attempt    Third attempt
+==================================  ================  ================
+Offset sigma                        11.0 ps           2.05 ps
+Share of the latch NAND devices     6.01 ps           1.18 ps
+==================================  ================  ================
+
+The eight samples lie between -3.51 ps and +3.03 ps, and none approaches Toff, so the shifts now
+add almost linearly. The rest of the sigma, 1.68 ps in quadrature, belongs to the buffers, the
+output stage and the banks. It is a little above the 1.52 ps that the buffers and the output
+stage gave together in the second attempt, which fits the heavier edge inputs of the core, and
+the buffers now lead.
+
+The gains come from ``signoff sim signoff/lanta.toml tda_gain --corner CORNER --schematic`` and
+``tda_lin4`` with the same options. Toff and tau come from a fit of equation 3.6 of the
+programmable-gain thesis to the seven tda_gain points of each corner. At fast the points reach
+2 ps against a Toff near 3 ps, and the fit leaves 0.25 ps of residual, so that Toff is the least
+certain.
+
+=========  ========  ==========  ========  ========  ==============  ===============
+Corner     gain_min  races_lost  Toff      tau       ratio_dev_pct   Gain, setting 0
+=========  ========  ==========  ========  ========  ==============  ===============
+typ        53.9      0           8.2 ps    222 ps    0.57            3.82
+slow       41.7      0           11.4 ps   238 ps    0.47            3.67
+fast       95.9      0           2.9 ps    139 ps    0.70            3.73
+slow_cold  37.5      0           15.1 ps   284 ps    0.62            4.07
+=========  ========  ==========  ========  ========  ==============  ===============
+
+Every amplifier row holds at the four corners, but the sizes are not ready to be drawn. The gain
+at setting 62 now spreads by 2.6 times over the corners, against 1.4 times before, and fast
+turns from the lowest corner into the highest. At fast, Toff is near 3 ps, so a latch whose own
+offset exceeds 1 ps can lose a race within +-2 ps, and at slow_cold the gain is below the 38 of
+the plan. The gain at setting 0 stays near the 3.8 budget except at slow_cold (4.07), and this
+setup read it about 15% above the extracted core with the old sizes.
+
+The energy was not run. The light units grow from 5.8 fF to 10.6 fF and the fixed heavy capacitor
+from 146 fF to 218 fF, so the capacitance that the latches switch rises by about half (a count of
+the capacitors, wiring and device loads, not a simulation). The 6 pJ row, at 5.71 pJ with the
+drawn core, cannot absorb that without savings elsewhere.
+
+A drawn version needs a NAND cell for the new devices, a unit array on the pitch of the larger
+light unit, and a fresh extraction, since the wiring on each node will change. The light unit
+must then be retuned on the extracted core, the spread of the gain over the corners narrowed so
+that Toff at fast stays above 4 ps, the buffers' share measured again with the heavier edge
+inputs, and the energy run at typical. The offset_sigma row stays pending.
