@@ -29,6 +29,15 @@ HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9
 
+# solver settings, tried in order: a run that stops with a time step too small is repeated
+# with the next, because that stop moves with the settings and not with the circuit
+SOLVERS = (
+    "reltol=1e-3 trtol=1",
+    "reltol=1e-4 trtol=1 rshunt=1e12",
+    "reltol=1e-3 trtol=1 rshunt=1e12",
+)
+STEP_STOP = "Timestep too small"
+
 
 def digital_pwl(intervals):
     """PWL of a logic pin that is high over the given (start, stop) intervals."""
@@ -63,7 +72,7 @@ def schedule():
     return writes, in1, in2, reads, stop
 
 
-def deck(header, netlist, root):
+def deck(header, netlist, root, solver=SOLVERS[0]):
     writes, in1, in2, reads, stop = schedule()
     lines = ["cal_check: gain-32 trim sweep and 2 ps read on the whole macro"]
     lines.append(f".include {header}")
@@ -110,7 +119,7 @@ def deck(header, netlist, root):
     lines.append("set num_threads=1")
     # the judged figure compares the word with the output skew and tap of the same run, so the
     # whole-macro run keeps ngspice's default relative tolerance and a truncation bound of 1
-    lines.append("option reltol=1e-3 trtol=1")
+    lines.append(f"option {solver}")
     lines.append(f"tran 2n {stop:.6e} uic")
     lines.append("meas tran vd find v(vdda) at=50n")
     lines.append("let half = vd / 2")
@@ -144,14 +153,21 @@ def main():
     if not os.path.isfile(os.path.join(root, "build/ctrl/lanta_ctrl_cosim.so")):
         print("error: build/ctrl/lanta_ctrl_cosim.so is missing; run make build", file=sys.stderr)
         return 2
-    path = os.path.join(folder, "cal_check.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, root))
-    log = os.path.join(folder, "cal_check.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
+    for attempt, solver in enumerate(SOLVERS):
+        path = os.path.join(folder, f"cal_check{attempt}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(header, netlist, root, solver))
+        log = os.path.join(folder, f"cal_check{attempt}.log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        with open(log) as handle:
+            text = handle.read()
+        if STEP_STOP not in text:
+            break
+        print(f"note: the run with '{solver}' stopped with a time step too small; see {log}", file=sys.stderr)
+    if STEP_STOP in text:
+        print(f"error: every solver setting stopped with a time step too small; see {log}", file=sys.stderr)
+        return 1
     if result.returncode != 0:
         print(f"error: ngspice exited with {result.returncode}; see {log}", file=sys.stderr)
         return 1

@@ -49,9 +49,9 @@ CDN done 0 5f
 .endif
 .if (with_cal == 1)
 XCAL vdda 0 launch lo c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 ringp ringf cal1 cal2 cal_div cal_delay
-* next stage of the calibration outputs, calibration path selected
+* next stage of the calibration outputs, calibration path selected and armed
 VSEL sel 0 PWL(0 0 3n {vdd})
-XBUF vdda 0 lo lo cal1 cal2 sel a b lanta_inbuf
+XBUF vdda 0 lo lo cal1 cal2 sel sel a b lanta_inbuf
 CA a 0 8f
 CB b 0 8f
 CCD cal_div 0 5f

@@ -353,8 +353,9 @@ NAND cell in the layout script is drawn for the present widths and length.
 The second attempt is adopted, because it keeps every row and lowers the gain at setting 0. The
 energy per measurement at typical rose from 5.55 pJ to 5.71 pJ (``signoff sim signoff/lanta.toml
 energy --corner typ`` before and after), inside the 6 pJ row and above the plan's 5.5 pJ budget.
-A third attempt must change the drawn latches, and the offset_sigma row stays pending until a
-30-sample run meets it.
+The 30-sample run of the sign-off (``.ci/run`` of commit cfe2ebc on a clean clone) gave
+8.96 ps. A third attempt must change the drawn latches, and the offset_sigma row stays pending
+until a 30-sample run meets it.
 
 Gain law at the crossings
 -------------------------

@@ -177,9 +177,12 @@ Third review
      - Shorter, stronger buffers, Toff at setting 62 near 5 ps, latch devices and filters sized by
        their measured shares (budget 0.40, 0.40, 0.15 and 0.10 ps).
      - tda_offset, 30 samples; group shares in the design notes
-     - Not met. Two attempts are recorded in the design notes. The first reached 2.49 ps on 8
-       samples but broke the gain row at the slow corners; the second keeps every amplifier row
-       and gives 11.0 ps on 8 samples, where the latch NAND devices now lead with 6.0 ps.
+     - Not met after three attempts, recorded in the design notes. The first reached 2.49 ps on
+       8 samples but broke the gain row at the slow corners; the second, adopted, keeps every
+       amplifier row and gives 8.96 ps over 30 samples on the extracted core (sign-off run of
+       ``.ci/run``), where the latch NAND devices lead with 6.0 ps; the third, on the schematic
+       core with extracted wire loads, gives 2.05 ps on 8 samples with wider latch devices but
+       spreads the gain law 2.6 times over the corners and is not drawn.
    * - R17
      - Setting 0 gave gain 4.26 at slow_cold, so gain 4 landed 6.5% off.
      - blocks calibration_gain_error
