@@ -467,3 +467,19 @@ light unit, and a fresh extraction, since the wiring on each node will change. T
 must then be retuned on the extracted core, the spread of the gain over the corners narrowed so
 that Toff at fast stays above 4 ps, the buffers' share measured again with the heavier edge
 inputs, and the energy run at typical. The offset_sigma row stays pending.
+
+Time step too small in the gain-32 read
+---------------------------------------
+
+On the extracted core, cal_check stopped with a time step too small at slow (1.282 us) and at
+slow_cold (3.79 ns, during the supply ramp) in the sign-off run of ``.ci/run`` of commit cfe2ebc,
+while typical and fast ran through. The slow stop comes 42 ns after the 0 ps reading at setting
+62, when the controller lowers ARM and the heavy nodes are restored, and it fell at the same
+time with a 1 Tohm shunt on every node and with a 1 ns maximum step; with the trapezoidal method
+it came earlier, after a reading at setting 44. A relative tolerance of 1e-4 with the shunt ran
+through at slow (code_error 0.47), and the shunt alone ran through at slow_cold (code_error
+0.41), in ``signoff sim signoff/lanta.toml cal_check --corner slow,slow_cold`` on development
+copies that differ only in the solver line. The cause of the stop was not found. cal_check
+therefore repeats a run that stops this way under the next of three solver settings, and fails
+when all three stop. The same shunt in the macro deck stopped its slow_cold run at 3.79 ns, so the
+macro deck keeps the settings with which it ran through at every corner.

@@ -5,8 +5,9 @@ The plan was reviewed twice before design work and once more after the first cut
 four corners, each time by reviewers who had only the requirements, the plan and, in the third
 round, the first cut's results, and who worked concrete cases through it. The table keeps every
 finding that held, its severity, the fix, the test or run that covers it, and the result where
-that part exists. Results come from the sign-off run of commit 9cf4530 on the schematic at the
-four corners, unless stated.
+that part exists. Results of the first two reviews come from the sign-off run of commit 9cf4530
+on the schematic at the four corners, and those of the third review from the sign-off run of
+commit 14bbb60 (``.ci/run`` on a clean clone, extracted core), unless stated.
 
 First review
 ------------
@@ -67,7 +68,9 @@ First review
        with every rings run stopped at the 30-minute time-out on a machine 3.7 times slower than
        the one where the times were taken; the benches were cut down (design notes, 'Run time of
        the sign-off on the CI machine'), and the whole ``.ci/run`` of commit 9cf4530 took 27
-       minutes, with no run over 12.3 minutes.
+       minutes, with no run over 12.3 minutes. With the drawn core, the 32-sample line and the
+       burst, the ``.ci/run`` of commit 14bbb60 took 34.5 minutes and 211 CPU-minutes, over the
+       budget of 30 minutes and 200 CPU-minutes.
    * - R7
      - With a 12 ps tap the 8-tap ring divided by 16 ran above the counters' timing.
      - degrades logic_setup_slack and the tap delay
@@ -136,7 +139,8 @@ Second review
      - Built as edge capture in the input buffers (R20). The macro bench at typical (development
        run, ``signoff sim signoff/lanta.toml macro --corner typ``) took three readings from the
        burst, each word unchanged from one DONE to the release of ARM, within 0.25 codes of the
-       output skew over the tap.
+       output skew over the tap. In the sign-off run of commit 14bbb60 the shorter burst gave two
+       held readings at every corner, within 0.46 codes.
    * - R14
      - Calibration uses single launches, so thermal noise can move the gain slope by about 5.7% rms
        at slow_cold for gain 16.
@@ -179,8 +183,8 @@ Third review
      - tda_offset, 30 samples; group shares in the design notes
      - Not met after three attempts, recorded in the design notes. The first reached 2.49 ps on
        8 samples but broke the gain row at the slow corners; the second, adopted, keeps every
-       amplifier row and gives 8.96 ps over 30 samples on the extracted core (sign-off run of
-       ``.ci/run``), where the latch NAND devices lead with 6.0 ps; the third, on the schematic
+       amplifier row and gives 8.96 ps over 30 samples on the extracted core, where the latch NAND
+       devices lead with 6.0 ps; the third, on the schematic
        core with extracted wire loads, gives 2.05 ps on 8 samples with wider latch devices but
        spreads the gain law 2.6 times over the corners and is not drawn.
    * - R17
@@ -188,8 +192,8 @@ Third review
      - blocks calibration_gain_error
      - Gain at setting 0 at most 3.8 at every corner and crossing.
      - tda_lin4 prints gain_setting0 and gain4_error_pct
-     - Not met at slow_cold: 4.21 on the extracted core (second offset attempt, development run of
-       tda_lin4). The drawn core's wiring adds 24 to 28 fF to every node.
+     - Not met at slow_cold: 4.21 on the extracted core (3.57 to 3.69 at the other corners). The
+       drawn core's wiring adds 24 to 28 fF to every node.
    * - R18
      - A stage delay of 87 ps at the slow corners left the gain-4 sweep one transition.
      - blocks calibration_converges
@@ -203,23 +207,23 @@ Third review
      - OVER also for a word of all ones or all zeros.
      - macro bench (over_p200, over_m200); controller bench
      - Built in the controller; the controller's unit bench checks both words. The macro bench
-       at typical reads 31 and -32 with OVER set at +-200 ps.
+       reads 31 and -32 with OVER set at +-200 ps at every corner.
    * - R20
      - With 500 MHz clocks at the inputs, WINA and WINB were gone before they were captured, and
        a slow latch was reset before it decided.
      - degrades function
      - Edge capture in lanta_inbuf under ARM from the controller.
      - macro bench burst
-     - Built. Three held readings at typical (see R13).
+     - Built. Two held readings at every corner (see R13).
    * - R21
      - Latch energy grows as G^3 Toff^3 / sigma^2, so an offset-sized latch could break the
        energy row.
      - blocks energy or offset_sigma
      - Energy split (latches 2 pJ, line 2.5 pJ, buffers and output stage 1 pJ); energy met first.
      - energy bench
-     - Energy is 5.55 pJ at typical on the extracted core (development run of the energy bench),
-       inside the 6 pJ row and just above the 5.5 pJ budget. The line with its flip-flops takes
-       3.08 pJ against its 2.5 pJ share (design notes).
+     - Energy is 5.71 pJ at typical with the extracted core, inside the 6 pJ row and above the
+       5.5 pJ budget. The line with its flip-flops takes 3.08 pJ against its 2.5 pJ share (design
+       notes).
    * - R22
      - With half-stage LSBs the slope from two adjacent transitions can be 4.8% off.
      - blocks calibration_gain_error

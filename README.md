@@ -26,26 +26,29 @@ macro simulates its extracted netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-9cf4530, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
-slow_cold. Every figure comes from the schematic with estimated wire loads; the drawn core is not
-built yet, so no row is on extracted transistors.
+14bbb60, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+slow_cold. Every bench of that configuration simulates the extracted amplifier core, with the
+buffers, the output stage, the delay line and the calibration delay from their schematics with
+estimated wire loads. signoff labels such a run "on the schematic" because four blocks are not
+drawn. The gain row on the extracted core alone comes from signoff/tda_core.toml in the same run
+(below the table).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at the largest load code, inputs within +-2 ps | at least 36 | 39.194 |  | fast | 39.194 | 54.84 | met on the schematic |
+| Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.206 |  | fast | 38.206 | 52.178 | met on the schematic |
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.5511 | % | slow_cold | 1.2305 | 1.5511 | met on the schematic |
-| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 9.031 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 9.031 | 9.031 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.28217 | codes | typ | 0.11604 | 0.28217 | met on the schematic |
+| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6483 | % | slow | 0.35144 | 1.6483 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9557 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9557 | 8.9557 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.82853 | codes | typ | 0.13939 | 0.82853 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
 | Model gain against extracted transistors at gain 32 | at most 5 |  | % |  |  |  | not measured |
 | Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
-| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 4.7048 | pJ | typ | 4.7048 | 4.7048 | met on the schematic |
-| Tap delay over 32, the resolution at the highest gain | at most 1 | 2.7122 | ps | slow | 1.1367 | 2.7122 | missed on the schematic (stretch) |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.37923 | codes | typ | 0.37923 | 0.37923 | met on the schematic |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.51877 | codes | fast | 0.25143 | 0.51877 | met on the schematic |
-| Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.7401 | ns | slow | 0.33938 | 0.7401 | met on the schematic |
+| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7059 | pJ | typ | 5.7059 | 5.7059 | met on the schematic |
+| Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.2415 | codes | typ | 0.2415 | 0.2415 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.48183 | codes | slow | 0.082181 | 0.48183 | met on the schematic |
+| Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.72375 | ns | slow | 0.33188 | 0.72375 | met on the schematic |
 | Failed self-checks of the controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Self-checks that the controller bench ran | at least 100 |  |  |  |  |  | not measured |
 | Controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -53,28 +56,37 @@ built yet, so no row is on extracted transistors.
 | Worst hold slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
 
+The drawn core's own configuration (`signoff run signoff/tda_core.toml`, same run) passed DRC,
+LVS and extraction, and gave a gain at setting 62 of 41.3, 42.8, 38.2 and 52.2 on the extracted core at typ, slow,
+fast and slow_cold, and its planted layout fault was caught by LVS. It reads signoff PASS.
+
 Further figures of the same run:
 
 | Figure | typ | slow | fast | slow_cold |
 |---|---|---|---|---|
-| gain at setting 62, least over +-2 ps (tda_gain) | 42.1 | 45.5 | 39.2 | 54.8 |
-| setting closest to gain 4, and its gain (tda_lin4) | 3, 3.92 | 2, 3.96 | 4, 3.97 | 0, 4.26 |
-| ratio deviation over +-12 ps at that setting (tda_lin4) | 1.66% | 2.39% | 1.89% | 3.03% |
-| macro: output skew for 5 ps, and reading (ones) | 21 ps, 8 | 22 ps, 8 | 19 ps, 8 | 27 ps, 8 |
-| macro: CODE at +50 and -50 ps (half codes) | 6, -6 | 4, -4 | 10, -10 | 4, -4 |
-| macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 16/0, -16/0 | 31/1, -32/1 | 16/0, -16/0 |
-| tap delay from the rings, (P16 - P8)/16 | 54.85 ps | 86.79 ps | 36.38 ps | 86.60 ps |
-| ring tap less the tap of a START edge | -0.08 ps | -0.05 ps | -0.06 ps | -0.27 ps |
-| ring start: 8-tap line, 16-tap line, calibration path | 0.49, 0.47, 0.15 ns | 0.74, 0.71, 0.21 ns | 0.34, 0.32, 0.11 ns | 0.71, 0.68, 0.21 ns |
-| prescaler ratio, and the 8-tap ring after it | 32.01, 21.3 MHz | 32.07, 13.3 MHz | 31.98, 32.2 MHz | 32.07, 13.3 MHz |
-| calibration skew at the lowest, middle, highest code | 16.0, 0, -16.0 ps | 23.3, 0, -23.1 ps | 11.3, 0, -11.6 ps | 22.0, 0, -21.5 ps |
-| gain-32 stand-in: setting, gain, reading error (cal_check) | 54, 32, 0.28 | 54, 35.5, 0.14 | 58, 32.5, 0.12 | 46, 29.5, 0.15 |
+| gain at setting 62, least over +-2 ps (tda_gain) | 41.3 | 42.8 | 38.2 | 52.2 |
+| gain at setting 0 (tda_lin4) | 3.69 | 3.57 | 3.63 | 4.21 |
+| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.96 | 0, 4.22 |
+| ratio deviation over +-12 ps at that setting (tda_lin4) | 0.65% | 1.65% | 0.35% | 1.16% |
+| macro: output skew for 5 ps, reading (ones) and CODE | 21.2 ps, 17, 1 | 22.9 ps, 17, 1 | 20.0 ps, 17, 1 | 27.0 ps, 17, 1 |
+| macro: CODE at +50 and -50 ps (taps) | 7, -7 | 5, -3 | 11, -10 | 5, -5 |
+| macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 |
+| macro: burst of 500 MHz clocks, readings, all held, worst code error | 2, yes, 0.28 | 2, yes, 0.46 | 2, yes, 0.08 | 2, yes, 0.41 |
+| stage delay from the rings, (P16 - P8)/16 | 55.3 ps | 87.5 ps | 36.6 ps | 87.6 ps |
+| tap (LSB, half a stage) | 28.0 ps | 44.2 ps | 18.4 ps | 44.4 ps |
+| ring tap less the tap of a START edge | -0.15 ps | -0.20 ps | -0.11 ps | -0.28 ps |
+| prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.11, 13.0 MHz | 31.99, 31.4 MHz | 32.17, 12.9 MHz |
+| calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.4, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
+| gain-32 stand-in: setting, gain, reading error (cal_check) | 53, 29.2, 0.83 | 53, 30.6, 0.47 | 53, 26.8, 0.14 | 44, 27.0, 0.43 |
 
-The offset step stored an offset of 0 half codes at every corner. At the slow corners the
-amplifier's Toff at setting 0 exceeds 200 ps, so +-200 ps reads at the end of the line without
-OVER; at typical and fast both latches decide alike and OVER is set. The tap delay misses its
-30 ps budget at typical (design notes, 'Tap delay of an inverter pair'), and the input-referred offset sigma misses its
-row by a factor of 11.
+The offset step stored an offset of 0 taps at every corner, and OVER is set at +-200 ps at every
+corner, from both latches deciding alike or from a full or empty word. The input-referred offset
+sigma misses its row after three redesign attempts (design notes), and the gain at setting 0 is
+above the plan's 3.8 at slow_cold. The resolution at gain 32 (a stretch row) is missed at the
+slow corners, where the tap is 44 ps. At the crossings of the specification's ranges (`make
+crossings`, outside CI) the gain at setting 62 is 30.9 at ff, 1.32 V, 105 C with wcs passives,
+and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; both stand in the
+pending list.
 
 ## Set-up
 
@@ -85,7 +97,9 @@ make check    # build from source, unit tests, and signoff run on every configur
 
 `make corners` runs the macro bench at every corner and `make mc VDD=1.08` its mismatch run.
 `make layout` draws the amplifier core into build/layout/tda_core.gds and extracts it into
-build/extracted/tda_core.spice, and `make snapshot` redraws doc/tda_core_layout.png. `make cal`
+build/extracted/tda_core.spice, and `make snapshot` redraws doc/tda_core_layout.png. `make
+crossings` runs the amplifier's short benches at the crossings of the specification's ranges
+(bench/crossings.toml), outside CI. `make cal`
 and `make datasheet` stop with a message, because the model with its calibration and the
 datasheet are not built yet.
 
@@ -127,23 +141,29 @@ blocks are still simulated from their schematics with estimated wire loads.
 
 ## Benches
 
-Times are the wall time of one run in the same sign-off run, on one thread each, with the runs
-of all benches sharing the 8 cores of the machine.
+Times are the wall time of each run in the sign-off run of commit 14bbb60 (`.ci/run` on a clean
+clone), with one thread a run and up to eight runs sharing the 8 cores of the machine, so that a
+run's time is close to its CPU time.
 
-| Bench | Kind | Runs | Time per run | What it prints |
-|---|---|---|---|---|
-| macro | deck, whole macro with the controller in Verilator through d_cosim | 4 corners | 9.7 to 11.2 min | code_error, the word, CODE, VALID, OVER, output skew, tap delay, offset code |
-| cal_check | command, whole macro in one transient | 4 corners | 10.6 to 12.3 min | code_error, trim setting and gain |
-| rings | deck, five runs: START edge with launches at three codes, 8-tap and 16-tap line rings, prescaler, calibration ring | 4 corners | 8.7 to 11.2 min | start_ns, lsb_g32_ps, taps, prescaler ratio and divided frequency, calibration skews |
-| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 0.8 to 0.9 min | gain_min, races_lost |
-| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 1.8 to 2.8 min | ratio_dev_pct and the +-12 ps figure |
-| tda_offset | deck, four bisection and at most three false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.6 to 0.7 min | offset_ps |
-| energy | deck, one measurement and reset at setting 62 | typ | 6.9 min | energy_pj |
+| Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
+|---|---|---|---|---|---|
+| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.52 us | 4 corners | 15.6 to 17.4 min | 65.5 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, burst readings, offset code |
+| cal_check | command, whole macro in one transient, three settings | 4 corners | 8.1 to 19.9 min | 51.5 | code_error, trim setting and gain |
+| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 6.5 to 8.0 min | 29.3 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
+| energy | deck, one arm, measurement and release at setting 62 | typ | 8.9 min | 8.9 | energy_pj, leakage_uw |
+| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.8 to 1.1 min | 27.7 | offset_ps |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 2.8 to 3.8 min | 13.6 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 1.2 to 1.3 min | 5.0, and 5 for the fault | gain_min, races_lost |
+| tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | 1.2 min for the gain runs, seconds for the rest | 5.0 | drc, lvs, gain_min |
 
-The whole `.ci/run`, with the build, the unit tests and the sign-off run with its planted fault,
-took 27 minutes on the 8-core machine (sign-off spec group 1530 s, fault 70 s). One ngspice process
-runs about 3.7 times slower on this machine than on the one where the first bench times were
-taken (design notes, 'Run time of the sign-off on the CI machine').
+cal_check at slow and slow_cold includes a first run that stopped with a time step too small and
+was repeated under the next solver setting (design notes, 'Time step too small in the gain-32
+read').
+
+The whole `.ci/run` of commit 14bbb60, with the build, the unit tests and both sign-off runs with
+their planted faults, took 34.5 minutes and 211 CPU-minutes on the 8-core machine. Both are over
+the plan's budget of 30 minutes and 200 CPU-minutes; the whole-macro runs (macro and cal_check,
+117 CPU-minutes together) are the part to shorten next.
 
 ## Registers
 
