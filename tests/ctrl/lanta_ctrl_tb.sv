@@ -154,6 +154,13 @@ module lanta_ctrl_tb;
     return value[5] ? int'(value) - 64 : int'(value);
   endfunction
 
+  task automatic reads(input int ones, input logic a, input logic b, input string name,
+                       input int expected_code, input int expected_over);
+    reading(ones, a, b);
+    check(name, signed6(code), expected_code);
+    check("OVER", over, expected_over);
+  endtask
+
   function automatic int signed16(input logic [15:0] value);
     return value[15] ? int'(value) - 65536 : int'(value);
   endfunction
@@ -238,32 +245,16 @@ module lanta_ctrl_tb;
     check("CODE held over the first reading", code, 0);
     wait_cycles(3);
     check("ARM re-armed", arm, 1);
-    reading(24, 1'b1, 1'b0);
+    reads(24, 1'b1, 1'b0, "CODE", 6, 0);
     check("VALID", valid, 1);
-    check("CODE", signed6(code), 6);
-    check("OVER", over, 0);
-    reading(1, 1'b0, 1'b1);
-    check("CODE", signed6(code), -17);
-    check("OVER", over, 0);
-    reading(32, 1'b1, 1'b0);
-    check("CODE with a word of all ones", signed6(code), 31);
-    check("OVER", over, 1);
-    reading(0, 1'b1, 1'b0);
-    check("CODE with a word of all zeros", signed6(code), -32);
-    check("OVER", over, 1);
-    reading(17, 1'b1, 1'b0);
-    check("CODE", signed6(code), -1);
-    check("OVER", over, 0);
-    reading(5, 1'b1, 1'b1);
-    check("CODE with IN1 far ahead", signed6(code), 31);
-    check("OVER", over, 1);
-    reading(5, 1'b0, 1'b0);
-    check("CODE with IN2 far ahead", signed6(code), -32);
-    check("OVER", over, 1);
+    reads(1, 1'b0, 1'b1, "CODE", -17, 0);
+    reads(32, 1'b1, 1'b0, "CODE with a word of all ones", 31, 1);
+    reads(0, 1'b1, 1'b0, "CODE with a word of all zeros", -32, 1);
+    reads(17, 1'b1, 1'b0, "CODE", -1, 0);
+    reads(5, 1'b1, 1'b1, "CODE with IN1 far ahead", 31, 1);
+    reads(5, 1'b0, 1'b0, "CODE with IN2 far ahead", -32, 1);
     write_register(4'hc, 16'hffe1);
-    reading(20, 1'b1, 1'b0);
-    check("CODE saturated high", signed6(code), 31);
-    check("OVER", over, 0);
+    reads(20, 1'b1, 1'b0, "CODE saturated high", 31, 0);
     read_register(4'h3, data);
     check("RAW low half", data, 'hffff);
     write_register(4'h0, 16'h0008);
