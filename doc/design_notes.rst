@@ -483,3 +483,12 @@ copies that differ only in the solver line. The cause of the stop was not found.
 therefore repeats a run that stops this way under the next of three solver settings, and fails
 when all three stop. The same shunt in the macro deck stopped its slow_cold run at 3.79 ns, so the
 macro deck keeps the settings with which it ran through at every corner.
+
+Rings deck after the buffer gained ARM
+--------------------------------------
+
+In the sign-off run of ``.ci/run`` of commit cfe2ebc every rings run stopped at once with "too few
+parameters for subcircuit type lanta_inbuf", because the deck's buffer pair, which loads the
+calibration outputs, still had the old port list without ARM. The deck now arms that pair with
+the calibration select, as the controller does during launches, and the rings ran at the four
+corners in the sign-off run of commit 14bbb60.
