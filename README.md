@@ -161,7 +161,10 @@ was repeated under the next solver setting (design notes, 'Time step too small i
 read').
 
 The whole `.ci/run` of commit 14bbb60, with the build, the unit tests and both sign-off runs with
-their planted faults, took 34.5 minutes and 211 CPU-minutes on the 8-core machine. Both are over
+their planted faults, took 34.5 minutes and 211 CPU-minutes on the 8-core machine. The last
+check before submission, `.ci/run` of commit 2c33727 on a clean clone with an empty HOME under
+`/usr/bin/time -v`, exited 0 after 37.4 minutes of wall time and 227 CPU-minutes of user
+time. Both are over
 the plan's budget of 30 minutes and 200 CPU-minutes; the whole-macro runs (macro and cal_check,
 117 CPU-minutes together) are the part to shorten next.
 
