@@ -36,12 +36,25 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	sh tests/ctrl/run.sh
 
-# signoff reads the drawn core but does not draw it
+# signoff reads the drawn core but does not draw it. The configurations run side by side, because
+# the short one (the drawn core) fits in the cores that the macro's last long runs leave idle; each
+# log is printed whole once both have ended, and any failure fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build test $(CORE_GDS)
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/check
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$(SIGNOFF) run $$config > build/check/$$name.log"; \
+	  $(SIGNOFF) run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo; echo "== $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 $(CORE_GDS): layout/tda_core.py
 	mkdir -p build/layout

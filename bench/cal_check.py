@@ -30,11 +30,12 @@ RAMP = 15e-12
 EDGE = 0.1e-9
 
 # solver settings, tried in order: a run that stops with a time step too small is repeated
-# with the next one (design notes, 'Time step too small in the gain-32 read')
+# with the next one (design notes, 'Time step too small in the gain-32 read'). A relative
+# tolerance of 5e-4 passes the stop that 1e-3 meets at slow, so no corner pays a stopped run.
 SOLVERS = (
-    "reltol=1e-3 trtol=1",
+    "reltol=5e-4 trtol=1",
     "reltol=1e-4 trtol=1 rshunt=1e12",
-    "reltol=1e-3 trtol=1 rshunt=1e12",
+    "reltol=1e-3 trtol=1",
 )
 STEP_STOP = "Timestep too small"
 
@@ -118,7 +119,7 @@ def deck(header, netlist, root, solver=SOLVERS[0]):
     lines.append(".control")
     lines.append("set num_threads=1")
     # the judged figure compares the word with the output skew and tap of the same run, so the
-    # whole-macro run starts from ngspice's default relative tolerance and a truncation bound of 1
+    # whole-macro run starts from a relative tolerance of 5e-4 and a truncation bound of 1
     lines.append(f"option {solver}")
     lines.append(f"tran 2n {stop:.6e} uic")
     lines.append("meas tran vd find v(vdda) at=50n")

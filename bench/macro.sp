@@ -23,10 +23,13 @@ VA2 addr2 0 PWL(0 0 70n 0 70.1n {vdd_logic} 100n {vdd_logic} 100.1n 0 140n 0 140
 VA3 addr3 0 PWL(0 0 140n 0 140.1n {vdd_logic})
 VW0 wdata0 0 PWL(0 0 110n 0 110.1n {vdd_logic} 130n {vdd_logic} 130.1n 0)
 
-* single pairs, 15 ps ramps through 50 ohm: a discarded first reading, 5 ps, +-50 ps and +-200 ps
-.param t1=0.72u t2=0.83u t3=0.94u t4=1.05u t5=1.16u t6=1.27u width=40n ramp=15p
-* then a burst of 500 MHz clocks in series with the pairs, IN1 5 ps ahead, 100 ps edges, one reading for each arm
-.param tburst=1.38u nburst=55 period=2n edge=100p
+* single pairs, 15 ps ramps through 50 ohm: a discarded first reading, 5 ps, +-50 ps and +-200 ps,
+* 90 ns apart; the offset step has ended (CAL_DONE) by about 0.54 us
+.param t1=0.60u t2=0.69u t3=0.78u t4=0.87u t5=0.96u t6=1.05u width=40n ramp=15p
+* then a burst of 500 MHz clocks in series with the pairs, IN1 5 ps ahead, 100 ps edges. It starts
+* 2 ns after the last pair's inputs have fallen, before the controller raises ARM again, so that
+* the reading it gives is armed while the clocks run; it lasts 80 ns, past that reading's release
+.param tburst=1.092u nburst=40 period=2n edge=100p
 VS1 src1 mid1 PWL(0 0
 + {t1} 0 {t1+ramp} {vdd} {t1+width} {vdd} {t1+width+ramp} 0
 + {t2} 0 {t2+ramp} {vdd} {t2+width} {vdd} {t2+width+ramp} 0
@@ -100,7 +103,7 @@ set num_threads=1
 * whole-macro run keeps ngspice's default relative tolerance and a truncation bound of 1; the
 * amplifier benches, whose figures are the amplifier's own timing, keep the tight ones
 option reltol=1e-3 trtol=1
-tran 2n 1.52u uic
+tran 2n 1.18u uic
 meas tran vd find v(vdda) at=0.5u
 let half = vd / 2
 meas tran caldone when v(cal_done)=$&half rise=1
@@ -109,39 +112,39 @@ meas tran launches when v(xlanta.launch)=$&half rise=4
 * offset code read back, six-bit two's complement
 let offset = 0
 foreach bit 0 1 2 3 4
-  meas tran bitv find v(rd$bit) at=0.7u
+  meas tran bitv find v(rd$bit) at=0.58u
   let offset = offset + (bitv gt half) * 2^$bit
 end
-meas tran signv find v(rd5) at=0.7u
+meas tran signv find v(rd5) at=0.58u
 let offset = offset - (signv gt half) * 32
 echo "offset_code = $&offset"
 
 * one line per reading: the word just after the line has sampled, the outputs before the next pair
 foreach case 0 5 50 -50 200 -200
   if $case eq 0
-    let start = 0.72u
+    let start = 0.60u
   end
   if $case eq 5
-    let start = 0.83u
+    let start = 0.69u
   end
   if $case eq 50
-    let start = 0.94u
+    let start = 0.78u
   end
   if $case eq -50
-    let start = 1.05u
+    let start = 0.87u
   end
   if $case eq 200
-    let start = 1.16u
+    let start = 0.96u
   end
   if $case eq -200
-    let start = 1.27u
+    let start = 1.05u
   end
   meas tran tstart when v(xlanta.start)=$&half rise=1 td=$&start
   meas tran tstop when v(xlanta.stop)=$&half rise=1 td=$&start
   meas tran ttap4 when v(xlanta.xtdl.t4)=$&half rise=1 td=$&start
   meas tran ttap12 when v(xlanta.xtdl.t12)=$&half rise=1 td=$&start
   let sample = tstart + 15n
-  let late = start + 100n
+  let late = start + 60n
   let tout = tstop - tstart
   let tap = (ttap12 - ttap4) / 16
   set line = ""
@@ -167,9 +170,19 @@ end
 
 * burst: every rise of DONE is one reading; the word is sampled after the line has sampled and
 * again just before the controller releases ARM, and the two must agree
-meas tran burst_end when v(in1)=$&half fall=55 td=1.37u
+meas tran burst_end when v(in1)=$&half fall=40 td=1.082u
+* ARM as the burst starts, and the time from the burst's start to the first rise of ARM in it:
+* a reading armed while the clocks run shows ARM low at the start and rising within the burst
+meas tran armv find v(xlanta.arm) at=1.092u
+let armlow = armv lt half
+echo "burst_arm_low_at_start = $&armlow"
+if armlow
+  meas tran tarm when v(xlanta.arm)=$&half rise=1 td=1.092u
+  let armns = (tarm - 1.092u) * 1e9
+  echo "burst_arm_ns = $&armns"
+end
 let readings = 0
-let next = 1.37u
+let next = 1.082u
 dowhile readings lt 8
   let tdone = 0
   meas tran tdone when v(xlanta.done)=$&half rise=1 td=$&next

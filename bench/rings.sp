@@ -137,8 +137,9 @@ alterparam with_tdl = 1
 
 * third to fifth runs, each ring with its own block alone: ring 8 and ring 16 are the line ring
 * at that many stages, ring 1 the calibration ring through path p at mid-code. Each gives its start
-* and its period over two cycles. A line ring runs 30 stages for its start and four periods of
-* 2N + 11 stages (the closure and the entry add 11); the calibration ring runs for 5 ns.
+* and its period over one cycle, from the second rise to the third, by which the ring has left its
+* start. A line ring runs 30 stages for its start and three periods of 2N + 11 stages (the closure
+* and the entry add 11); the calibration ring runs for 3 ns, over seven periods at typical.
 foreach ring 8 16 1
   if $ring eq 1
     alterparam with_tdl = 0
@@ -146,12 +147,12 @@ foreach ring 8 16 1
     alterparam code_a = 1032
     alterparam code_c = 1032
     set node = "xcal.ring"
-    set stop = 10e-9
+    set stop = 8e-9
   else
     alterparam with_cal = 0
     alterparam r$ring = 1
     set node = "xtdl.line"
-    let stoprun = 5n + (30 + 4 * (2 * $ring + 11)) * $stagestart
+    let stoprun = 5n + (30 + 3 * (2 * $ring + 11)) * $stagestart
     set stop = "$&stoprun"
   end
   reset
@@ -175,8 +176,8 @@ foreach ring 8 16 1
   let startrun = tedge - 5n
   set start$ring = "$&startrun"
   meas tran pa when v($node)=$half rise=2 td=5n
-  meas tran pb when v($node)=$half rise=4 td=5n
-  let periodrun = (pb - pa) / 2
+  meas tran pb when v($node)=$half rise=3 td=5n
+  let periodrun = pb - pa
   set period$ring = "$&periodrun"
   if $ring eq 1
     alterparam with_tdl = 1

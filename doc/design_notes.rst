@@ -492,3 +492,56 @@ parameters for subcircuit type lanta_inbuf", because the deck's buffer pair, whi
 calibration outputs, still had the old port list without ARM. The deck now arms that pair with
 the calibration select, as the controller does during launches, and the rings ran at the four
 corners in the sign-off run of commit 14bbb60.
+
+The stop at slow was looked at again with a development copy of cal_check that reads setting 62
+alone: it stopped at 442.12 ns, again 2.12 ns after the inputs fall and 42 ns after the reading,
+so the stop belongs to that setting and not to the run's length. Every node voltage of that run
+(``.save all``) moved smoothly up to the last accepted point; there the losing nodes of both
+latches were being restored through 0.58 V, and the next step, 0.4 ns, was cut 19 times by 8
+without a node or device named as the cause. The stop fell at the same time with ``itl4=50``,
+with ``vntol=1e-4 abstol=1e-10`` and with a sine reference clock, and 0.2 ns later with the
+trapezoidal method; a relative tolerance of 5e-4 ran through. On the whole deck, 5e-4 ran through
+at all four corners (code_error 0.80, 0.38, 0.18 and 0.42 at typ, slow, fast and slow_cold,
+``signoff sim signoff/lanta.toml cal_check`` on a development copy that differs only in the
+solver line), so cal_check now starts with 5e-4 and keeps the other two settings behind it. The
+cause of the stop is still not known.
+
+Whole-macro run time, second cut
+--------------------------------
+
+The CI run of commit 2c33727 took 37.4 minutes and 227 CPU-minutes. signoff starts its runs in the
+order of the rows, so the four macro runs start last, once the other runs have left cores free,
+and the wall time is about the other runs' CPU time over eight cores plus one macro run (16 to 17
+minutes). To see where a macro run spends its time, a copy of the deck of commit d47d4cd with
+``wrdata`` of every time point and ``rusage`` was run at typical: 14242 accepted points and 60321
+iterations.
+The reference clock's edges alone hold about 1.8 points a nanosecond; each reading costs about 540
+points (250 as the line samples, 280 as ARM falls and the pair's inputs fall); the offset step's
+four launches about 2300; and the 110 ns burst of 500 MHz clocks 5666, 40% of the run.
+
+Trials on development copies at typical (``signoff sim`` of each copy): a sine reference clock
+took the points to 12320 but the iterations only to 56706, and at slow_cold the run stopped with a
+time step too small at 3.79 ns, during the supply ramp; a sine burst on top took the points to
+10043 and the iterations to 54161; ``vntol=1e-4 abstol=1e-10`` left the iterations at 54384; the
+trapezoidal method stopped with a time step too small as the burst began. None of these was
+kept. The deck now spends less time instead: the pairs start at 0.60 us, 60 ns after the offset
+step's CAL_DONE, and come 90 ns apart with the outputs read 60 ns after each pair; the burst
+starts 2 ns after the last pair's inputs fall, while ARM is still low, so that its reading is
+armed while the clocks run; and it lasts 80 ns, past that reading's release. The run ends at 1.18
+us instead of 1.52 us. The burst now gives one reading instead of two, and the deck prints
+whether ARM was low as the burst began (burst_arm_low_at_start) and when it rose
+(burst_arm_ns). At the four corners the new deck gave the same codes as before at 5, +-50 and
++-200 ps, OVER at +-200 ps, and a held burst reading (``signoff sim signoff/lanta.toml macro``,
+each corner), with code_error 0.24, 0.49, 0.08 and 0.39 at typ, slow, fast and slow_cold.
+
+The rings deck reads each ring's period over one cycle, from the second rise to the third, and
+runs three periods after the start instead of four, and the calibration ring runs 3 ns instead of
+5 ns; at slow it gave a stage of 87.43 ps and a tap of 44.25 ps, against 87.5 ps and 44.2 ps
+before. The two sign-off configurations now run side by side (``make check``), because the drawn
+core's runs fit in the cores that the last macro runs leave idle.
+
+Every configuration now asks ngspice for its KLU solver (``klu`` in the [spice] options). A copy
+of the new macro deck at typical ran 50323 iterations to 11717 accepted points under both solvers,
+in 905 s with KLU against 1003 s with the default sparse solver, the two runs side by side on the
+same machine; tda_gain at typical gave the same gain (41.27) under both. ngspice's KLU does not
+serve ``.noise``, so a deck that needs ``.noise`` will have to set the sparse solver itself.
