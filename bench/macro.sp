@@ -3,6 +3,10 @@ LANTA whole macro at the lowest gain: offset step, 5 ps, +-50 ps, +-200 ps and a
 .model dac_logic dac_bridge out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p
 .model ctrl_model d_cosim simulation="$ROOT/build/ctrl/lanta_ctrl_cosim.so" delay=100p
 .include $ROOT/spice/lanta.spice
+* the sparse solver, not the configuration's KLU: under KLU the run at slow_cold stopped with a
+* time step too small at 3.79 ns, during the supply ramp (design notes, 'Whole-macro run time,
+* second cut'), and under the sparse solver it ran through at every corner
+.option sparse
 
 * supplies ramp from zero, so the run starts from a consistent all-zero state with no operating point
 VDDA vdda 0 PWL(0 0 10n {vdd})

@@ -4,10 +4,13 @@ TDA gain at the largest load setting
 
 .control
 set num_threads=1
+* a 200 ps step bounds the largest time step between edges; the truncation error control takes
+* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
+* 41.27 with 50 ps)
 foreach t -2e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 2e-12
   alterparam tin=$t
   reset
-  tran 50p 6n
+  tran 200p 6n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

@@ -4,6 +4,9 @@ TDA linearity at the gain-4 setting
 
 .control
 set num_threads=1
+* a 200 ps step bounds the largest time step between edges; the truncation error control takes
+* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
+* 41.27 with 50 ps)
 
 * trim search: the lowest setting whose gain reaches 4, or the one below it if that is closer
 * state lives in shell variables, because vectors stay behind in the plot of each run
@@ -16,14 +19,14 @@ while $setting le 62
   alterparam setting = $setting
   alterparam tin = -0.5e-12
   reset
-  tran 50p 6n
+  tran 200p 6n
   meas tran sa when v(start)=0.6 rise=1
   meas tran sb when v(stop)=0.6 rise=1
   let lowout = sb - sa
   set low = "$&lowout"
   alterparam tin = 0.5e-12
   reset
-  tran 50p 6n
+  tran 200p 6n
   meas tran sa when v(start)=0.6 rise=1
   meas tran sb when v(stop)=0.6 rise=1
   let gain = (sb - sa - $low) / 1e-12
@@ -54,7 +57,7 @@ alterparam setting = $best
 foreach t -12e-12 -10e-12 -8e-12 -6e-12 -4e-12 -2e-12 -0.5e-12 0 0.5e-12 2e-12 4e-12 6e-12 8e-12 10e-12 12e-12
   alterparam tin = $t
   reset
-  tran 50p 6n
+  tran 200p 6n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

@@ -4,6 +4,9 @@ TDA input-referred offset at the largest load setting
 
 .control
 set num_threads=1
+* a 200 ps step bounds the largest time step between edges; the truncation error control takes
+* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
+* 41.27 with 50 ps)
 
 * four bisection steps over +-30 ps, then up to three false-position steps on the output skews at
 * the ends of the bracket, where the amplifier is close to linear; the post script interpolates
@@ -27,7 +30,7 @@ while $count lt 7
   set tin = "$&middle"
   alterparam tin = $tin
   reset
-  tran 50p 8n
+  tran 200p 8n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1
   meas tran t1 when v(in1)=0.6 rise=1

@@ -545,3 +545,22 @@ of the new macro deck at typical ran 50323 iterations to 11717 accepted points u
 in 905 s with KLU against 1003 s with the default sparse solver, the two runs side by side on the
 same machine; tda_gain at typical gave the same gain (41.27) under both. ngspice's KLU does not
 serve ``.noise``, so a deck that needs ``.noise`` will have to set the sparse solver itself.
+
+The ``.ci/run`` of commit 3aa44c5 on a clean clone then failed: the macro run at slow_cold stopped
+with a time step too small at 3.79 ns, during the supply ramp, as the stop that a 1 Tohm shunt and
+a sine reference clock had caused before. At that time the supplies stand at 0.41 V, the
+controller's reset outputs reach the blocks at the full 1.08 V through the output bridges, and
+the line's and the output stage's outputs creep towards the input bridges' lower threshold; the
+cause was again not named by ngspice. The same deck under the sparse solver had run through at
+every corner, so the macro deck sets the sparse solver for itself (``.option sparse``, which
+signoff keeps after the configuration's options), and the other benches keep KLU: in that run
+cal_check gave the same code errors under KLU as under the sparse solver at all four corners,
+and rings, energy and the amplifier benches met their rows. That run took 33.1 minutes and 190
+CPU-minutes without the stopped macro run; its spec check took 31.6 minutes, of which the four
+macro runs, started 15.3 minutes into it, took 14 to 14.5 minutes each.
+
+The amplifier benches (tda_gain, tda_lin4, tda_offset) now give their transients a 200 ps step
+instead of 50 ps. The step bounds the largest time step between edges, and the truncation error
+control takes the edges themselves: tda_gain at typical gave a gain of 41.29 against 41.27 in 61 s
+against 74 s (``signoff sim`` at typical; other runs shared the machine during both, so the
+times are only a guide).
