@@ -564,3 +564,14 @@ instead of 50 ps. The step bounds the largest time step between edges, and the t
 control takes the edges themselves: tda_gain at typical gave a gain of 41.29 against 41.27 in 61 s
 against 74 s (``signoff sim`` at typical; other runs shared the machine during both, so the
 times are only a guide).
+
+With these changes the ``.ci/run`` of commit 9fcebff on a clean clone with an empty HOME exited 0
+after 33.6 minutes and 192.5 CPU-minutes (``/usr/bin/time -v``). The spec check took 32 minutes;
+the four macro runs, on the sparse solver, started 14 to 16 minutes into it and took 14.2 to 16.2
+minutes each, and cal_check took 9.5 to 10.0 minutes at every corner without a stopped run. The
+CPU time is inside the plan's 200 CPU-minutes and the wall time is still over its 30 minutes.
+Because signoff starts the macro runs after every other row's runs, the wall time is about the
+other runs' CPU time over eight cores plus one macro run; reaching 30 minutes needs the macro run
+or the runs before it about 4 minutes shorter, for example a lighter delay line or calibration
+delay (their flip-flops and unit capacitors are most of the 2,700 transistors that each time step
+evaluates), which was not tried.

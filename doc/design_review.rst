@@ -70,7 +70,10 @@ First review
        the sign-off on the CI machine'), and the whole ``.ci/run`` of commit 9cf4530 took 27
        minutes, with no run over 12.3 minutes. With the drawn core, the 32-sample line and the
        burst, the ``.ci/run`` of commit 14bbb60 took 34.5 minutes and 211 CPU-minutes, over the
-       budget of 30 minutes and 200 CPU-minutes.
+       budget of 30 minutes and 200 CPU-minutes. After the whole-macro runs were shortened
+       (design notes, 'Whole-macro run time, second cut'), the ``.ci/run`` of commit 9fcebff on a
+       clean clone took 33.6 minutes and 192.5 CPU-minutes: inside the CPU budget, still over
+       the 30 minutes, and listed as ci_budget in signoff/pending.
    * - R7
      - With a 12 ps tap the 8-tap ring divided by 16 ran above the counters' timing.
      - degrades logic_setup_slack and the tap delay
@@ -140,7 +143,10 @@ Second review
        run, ``signoff sim signoff/lanta.toml macro --corner typ``) took three readings from the
        burst, each word unchanged from one DONE to the release of ARM, within 0.25 codes of the
        output skew over the tap. In the sign-off run of commit 14bbb60 the shorter burst gave two
-       held readings at every corner, within 0.46 codes.
+       held readings at every corner, within 0.46 codes. The burst now starts while ARM is low
+       after the last pair, so that its reading is armed while the clocks run; in the sign-off
+       run of commit 9fcebff ARM was low as the burst began and rose 28.1 ns into it at every
+       corner, and the reading held, within 0.46 codes.
    * - R14
      - Calibration uses single launches, so thermal noise can move the gain slope by about 5.7% rms
        at slow_cold for gain 16.
@@ -214,7 +220,8 @@ Third review
      - degrades function
      - Edge capture in lanta_inbuf under ARM from the controller.
      - macro bench burst
-     - Built. Two held readings at every corner (see R13).
+     - Built. One held reading, armed while the clocks run, at every corner in the sign-off run
+       of commit 9fcebff (see R13).
    * - R21
      - Latch energy grows as G^3 Toff^3 / sigma^2, so an offset-sized latch could break the
        energy row.

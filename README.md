@@ -26,7 +26,7 @@ macro simulates its extracted netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-14bbb60, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+9fcebff, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
 slow_cold. Every bench of that configuration simulates the extracted amplifier core, with the
 buffers, the output stage, the delay line and the calibration delay from their schematics with
 estimated wire loads. signoff labels such a run "on the schematic" because four blocks are not
@@ -35,19 +35,19 @@ drawn. The gain row on the extracted core alone comes from signoff/tda_core.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.206 |  | fast | 38.206 | 52.178 | met on the schematic |
+| Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.12 |  | fast | 38.12 | 52.262 | met on the schematic |
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6483 | % | slow | 0.35144 | 1.6483 | met on the schematic |
-| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9557 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9557 | 8.9557 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.82853 | codes | typ | 0.13939 | 0.82853 | met on the schematic |
+| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9554 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9554 | 8.9554 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.79506 | codes | typ | 0.18015 | 0.79506 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
 | Model gain against extracted transistors at gain 32 | at most 5 |  | % |  |  |  | not measured |
 | Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7059 | pJ | typ | 5.7059 | 5.7059 | met on the schematic |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.2415 | codes | typ | 0.2415 | 0.2415 | met on the schematic |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.48183 | codes | slow | 0.082181 | 0.48183 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.23792 | codes | typ | 0.23792 | 0.23792 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49059 | codes | slow | 0.07677 | 0.49059 | met on the schematic |
 | Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.72375 | ns | slow | 0.33188 | 0.72375 | met on the schematic |
 | Failed self-checks of the controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Self-checks that the controller bench ran | at least 100 |  |  |  |  |  | not measured |
@@ -57,27 +57,28 @@ drawn. The gain row on the extracted core alone comes from signoff/tda_core.toml
 | Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
 
 The drawn core's own configuration (`signoff run signoff/tda_core.toml`, same run) passed DRC,
-LVS and extraction, and gave a gain at setting 62 of 41.3, 42.8, 38.2 and 52.2 on the extracted core at typ, slow,
+LVS and extraction, and gave a gain at setting 62 of 41.3, 42.8, 38.1 and 52.3 on the extracted core at typ, slow,
 fast and slow_cold, and its planted layout fault was caught by LVS. It reads signoff PASS.
 
 Further figures of the same run:
 
 | Figure | typ | slow | fast | slow_cold |
 |---|---|---|---|---|
-| gain at setting 62, least over +-2 ps (tda_gain) | 41.3 | 42.8 | 38.2 | 52.2 |
+| gain at setting 62, least over +-2 ps (tda_gain) | 41.3 | 42.8 | 38.1 | 52.3 |
 | gain at setting 0 (tda_lin4) | 3.69 | 3.57 | 3.63 | 4.21 |
-| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.96 | 0, 4.22 |
-| ratio deviation over +-12 ps at that setting (tda_lin4) | 0.65% | 1.65% | 0.35% | 1.16% |
-| macro: output skew for 5 ps, reading (ones) and CODE | 21.2 ps, 17, 1 | 22.9 ps, 17, 1 | 20.0 ps, 17, 1 | 27.0 ps, 17, 1 |
+| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.97 | 0, 4.21 |
+| ratio deviation over +-12 ps at that setting (tda_lin4) | 0.64% | 1.69% | 0.38% | 1.19% |
+| macro: output skew for 5 ps, reading (ones) and CODE | 21.3 ps, 17, 1 | 22.5 ps, 17, 1 | 19.9 ps, 17, 1 | 26.9 ps, 17, 1 |
 | macro: CODE at +50 and -50 ps (taps) | 7, -7 | 5, -3 | 11, -10 | 5, -5 |
 | macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 |
-| macro: burst of 500 MHz clocks, readings, all held, worst code error | 2, yes, 0.28 | 2, yes, 0.46 | 2, yes, 0.08 | 2, yes, 0.41 |
-| stage delay from the rings, (P16 - P8)/16 | 55.3 ps | 87.5 ps | 36.6 ps | 87.6 ps |
+| macro: burst of 500 MHz clocks, readings, all held, worst code error | 1, yes, 0.28 | 1, yes, 0.46 | 1, yes, 0.08 | 1, yes, 0.39 |
+| macro: ARM low as the burst starts, and its rise into the burst | yes, 28.1 ns | yes, 28.1 ns | yes, 28.1 ns | yes, 28.1 ns |
+| stage delay from the rings, (P16 - P8)/16 | 55.3 ps | 87.4 ps | 36.5 ps | 87.5 ps |
 | tap (LSB, half a stage) | 28.0 ps | 44.2 ps | 18.4 ps | 44.4 ps |
-| ring tap less the tap of a START edge | -0.15 ps | -0.20 ps | -0.11 ps | -0.28 ps |
-| prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.11, 13.0 MHz | 31.99, 31.4 MHz | 32.17, 12.9 MHz |
+| ring tap less the tap of a START edge | -0.17 ps | -0.23 ps | -0.13 ps | -0.31 ps |
+| prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.09, 13.0 MHz | 31.99, 31.4 MHz | 32.22, 12.9 MHz |
 | calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.4, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
-| gain-32 stand-in: setting, gain, reading error (cal_check) | 53, 29.2, 0.83 | 53, 30.6, 0.47 | 53, 26.8, 0.14 | 44, 27.0, 0.43 |
+| gain-32 stand-in: setting, gain, reading error (cal_check) | 53, 28.4, 0.80 | 53, 31.9, 0.38 | 53, 26.4, 0.18 | 44, 28.8, 0.42 |
 
 The offset step stored an offset of 0 taps at every corner, and OVER is set at +-200 ps at every
 corner, from both latches deciding alike or from a full or empty word. The input-referred offset
@@ -141,32 +142,33 @@ blocks are still simulated from their schematics with estimated wire loads.
 
 ## Benches
 
-Times are the wall time of each run in the sign-off run of commit 14bbb60 (`.ci/run` on a clean
-clone), with one thread a run and up to eight runs sharing the 8 cores of the machine, so that a
-run's time is close to its CPU time.
+Times are the wall time of each run in the sign-off run of commit 9fcebff (`.ci/run` on a clean
+clone), with one thread a run. The two configurations run side by side, so in the first minutes
+more runs than the 8 cores shared the machine, and the amplifier runs of that time took longer
+than their CPU time; later a run's time is close to its CPU time. The CPU-minutes are the runs'
+times added up.
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.52 us | 4 corners | 15.6 to 17.4 min | 65.5 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, burst readings, offset code |
-| cal_check | command, whole macro in one transient, three settings | 4 corners | 8.1 to 19.9 min | 51.5 | code_error, trim setting and gain |
-| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 6.5 to 8.0 min | 29.3 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
-| energy | deck, one arm, measurement and release at setting 62 | typ | 8.9 min | 8.9 | energy_pj, leakage_uw |
-| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.8 to 1.1 min | 27.7 | offset_ps |
-| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 2.8 to 3.8 min | 13.6 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
-| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 1.2 to 1.3 min | 5.0, and 5 for the fault | gain_min, races_lost |
-| tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | 1.2 min for the gain runs, seconds for the rest | 5.0 | drc, lvs, gain_min |
+| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.18 us, sparse solver | 4 corners | 14.2 to 16.2 min | 60.5 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
+| cal_check | command, whole macro in one transient, three settings | 4 corners | 9.5 to 10.0 min | 38.8 | code_error, trim setting and gain |
+| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 6.1 to 7.3 min | 27.3 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
+| energy | deck, one arm, measurement and release at setting 62 | typ | 9.3 min | 9.3 | energy_pj, leakage_uw |
+| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.8 to 1.2 min | 28.1 | offset_ps |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 3.6 to 4.6 min | 16.6 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 1.5 to 2.0 min | 7.2, and the fault's rerun within the 77 s of the faults check | gain_min, races_lost |
+| tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | 1.7 to 2.1 min for the gain runs, seconds for the rest | 7.9 | drc, lvs, gain_min |
 
-cal_check at slow and slow_cold includes a first run that stopped with a time step too small and
-was repeated under the next solver setting (design notes, 'Time step too small in the gain-32
-read').
+Every configuration uses ngspice's KLU solver except the macro deck, which sets the sparse solver
+for itself, because under KLU its slow_cold run stopped with a time step too small during the
+supply ramp (design notes, 'Whole-macro run time, second cut').
 
-The whole `.ci/run` of commit 14bbb60, with the build, the unit tests and both sign-off runs with
-their planted faults, took 34.5 minutes and 211 CPU-minutes on the 8-core machine. The last
-check before submission, `.ci/run` of commit 2c33727 on a clean clone with an empty HOME under
-`/usr/bin/time -v`, exited 0 after 37.4 minutes of wall time and 227 CPU-minutes of user
-time. Both are over
-the plan's budget of 30 minutes and 200 CPU-minutes; the whole-macro runs (macro and cal_check,
-117 CPU-minutes together) are the part to shorten next.
+The whole `.ci/run` of commit 9fcebff on a clean clone with an empty HOME, under
+`/usr/bin/time -v`, exited 0 after 33.6 minutes of wall time and 192.5 CPU-minutes of user time.
+The CPU time is inside the plan's 200 CPU-minutes; the wall time is over its 30 minutes. signoff
+starts its runs in the order of the rows, which puts the four macro runs last: they started 14 to
+16 minutes into the sign-off run and took 14 to 16 minutes each. The run before, of commit 2c33727,
+took 37.4 minutes and 227 CPU-minutes.
 
 ## Registers
 
