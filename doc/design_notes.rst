@@ -575,3 +575,11 @@ other runs' CPU time over eight cores plus one macro run; reaching 30 minutes ne
 or the runs before it about 4 minutes shorter, for example a lighter delay line or calibration
 delay (their flip-flops and unit capacitors are most of the 2,700 transistors that each time step
 evaluates), which was not tried.
+
+Two cuts were tried and dropped. Leaving the +-6 and +-10 ps points out of tda_lin4 lowered the
+ratio deviation over +-12 ps at typical from 0.65% to 0.59% (``signoff sim`` at typical on a
+development copy), so one of the dropped points had been the worst, and the points stay. A search
+for tda_offset that starts false position as soon as a bracket exists was compared with the
+present one on the log law of equation 3.6 of the programmable-gain thesis (Toff of 12, 20 and 27
+ps, offsets from -25 to 25 ps, a short script outside the repository): it took 4.2 to 5.2 runs a
+sample on average against 4.8, so no gain, and the search stays.
