@@ -4,9 +4,8 @@ TDA gain at the largest load setting
 
 .control
 set num_threads=1
-* a 200 ps step bounds the largest time step between edges; the truncation error control takes
-* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
-* 41.27 with 50 ps)
+* the 200 ps step only bounds the time step between edges; the truncation error control takes the
+* edges (design notes, 'Whole-macro run time, second cut')
 foreach t -2e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 2e-12
   alterparam tin=$t
   reset

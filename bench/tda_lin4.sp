@@ -4,9 +4,8 @@ TDA linearity at the gain-4 setting
 
 .control
 set num_threads=1
-* a 200 ps step bounds the largest time step between edges; the truncation error control takes
-* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
-* 41.27 with 50 ps)
+* the 200 ps step only bounds the time step between edges; the truncation error control takes the
+* edges (design notes, 'Whole-macro run time, second cut')
 
 * trim search: the lowest setting whose gain reaches 4, or the one below it if that is closer
 * state lives in shell variables, because vectors stay behind in the plot of each run

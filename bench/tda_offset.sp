@@ -4,9 +4,8 @@ TDA input-referred offset at the largest load setting
 
 .control
 set num_threads=1
-* a 200 ps step bounds the largest time step between edges; the truncation error control takes
-* the edges themselves, so a shorter bound only adds time points (gain at typical 41.29 against
-* 41.27 with 50 ps)
+* the 200 ps step only bounds the time step between edges; the truncation error control takes the
+* edges (design notes, 'Whole-macro run time, second cut')
 
 * four bisection steps over +-30 ps, then up to three false-position steps on the output skews at
 * the ends of the bracket, where the amplifier is close to linear; the post script interpolates
