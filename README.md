@@ -165,10 +165,12 @@ supply ramp (design notes, 'Whole-macro run time, second cut').
 
 The whole `.ci/run` of commit 9fcebff on a clean clone with an empty HOME, under
 `/usr/bin/time -v`, exited 0 after 33.6 minutes of wall time and 192.5 CPU-minutes of user time.
-The CPU time is inside the plan's 200 CPU-minutes; the wall time is over its 30 minutes. signoff
-starts its runs in the order of the rows, which puts the four macro runs last: they started 14 to
-16 minutes into the sign-off run and took 14 to 16 minutes each. The run before, of commit 2c33727,
-took 37.4 minutes and 227 CPU-minutes.
+The last check before submission, the same on commit 8d2e641 (which changes only comments and
+documents after 9fcebff), gave the same results table and exited 0 after 33.6 minutes and 195.4
+CPU-minutes of user time. The CPU time is inside the plan's 200 CPU-minutes; the wall time is over
+its 30 minutes. signoff starts its runs in the order of the rows, which puts the four macro runs
+last: they started 14 to 16 minutes into the sign-off run and took 14 to 16 minutes each. The
+run before, of commit 2c33727, took 37.4 minutes and 227 CPU-minutes.
 
 ## Registers
 
