@@ -67,7 +67,8 @@ CRD ring_div 0 5f
 CCD cal_div 0 5f
 
 .save v(vdda) i(VDDA) v(start) v(stop)
-.tran 50p 92n uic
+* the step bound only fills the flat parts; against a bound of 50 ps the energy moved by 0.001 pJ
+.tran 0.5n 92n uic
 .meas tran charge_c integ i(VDDA) from={tb-5n} to={tb-5n+period}
 .meas tran idle_a avg i(VDDA) from={ta-1.5n} to={ta-0.5n}
 .meas tran energy_pj param='-charge_c*vdd*1e12'

@@ -7,6 +7,9 @@ set num_threads=1
 * the 200 ps step only bounds the time step between edges; the truncation error control takes the
 * edges (design notes, 'Whole-macro run time, second cut')
 
+* each run sets a truncation bound of 1 after its reset, which restores the configuration's 0.1:
+* in three samples the zero crossing moved by at most 0.13 ps, and a sample ran in 60% of the time
+
 * four bisection steps over +-30 ps, then up to three false-position steps on the output skews at
 * the ends of the bracket, where the amplifier is close to linear; the post script interpolates
 * the zero crossing between the two closest points of opposite sign
@@ -29,6 +32,7 @@ while $count lt 7
   set tin = "$&middle"
   alterparam tin = $tin
   reset
+  option trtol=1
   tran 200p 8n
   meas tran tstart when v(start)=0.6 rise=1
   meas tran tstop when v(stop)=0.6 rise=1

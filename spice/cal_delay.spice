@@ -4,64 +4,15 @@
 * gate capacitance joins the node; with the switch node high no channel can form. the
 * pmos unit is the mirror image and is on with its switch node high. no switch sits in
 * series with the load and the switch node carries dc only, so the step does not depend
-* on a switch resistance, and one unit is far smaller than the least cap_cmim.
-.subckt cal_delay_cap1 VSS A S l=0.92u
-XN S A S VSS sg13_lv_nmos w=0.15u l={l} ng=1 $ least width, the length sets the step
-.ends cal_delay_cap1
+* on a switch resistance, and one unit is far smaller than the least cap_cmim. the units
+* of one bit are a single kit device with m, which ngspice evaluates once
+.subckt cal_delay_cap VSS A S l=0.92u units=1
+XN S A S VSS sg13_lv_nmos w=0.15u l={l} ng=1 m={units} $ least width, the length sets the step
+.ends cal_delay_cap
 
-.subckt cal_delay_cap2 VSS A S l=0.92u
-X1 VSS A S cal_delay_cap1 l={l}
-X2 VSS A S cal_delay_cap1 l={l}
-.ends cal_delay_cap2
-
-.subckt cal_delay_cap4 VSS A S l=0.92u
-X1 VSS A S cal_delay_cap2 l={l}
-X2 VSS A S cal_delay_cap2 l={l}
-.ends cal_delay_cap4
-
-.subckt cal_delay_cap8 VSS A S l=0.92u
-X1 VSS A S cal_delay_cap4 l={l}
-X2 VSS A S cal_delay_cap4 l={l}
-.ends cal_delay_cap8
-
-.subckt cal_delay_cap16 VSS A S l=0.92u
-X1 VSS A S cal_delay_cap8 l={l}
-X2 VSS A S cal_delay_cap8 l={l}
-.ends cal_delay_cap16
-
-.subckt cal_delay_cap32 VSS A S l=0.92u
-X1 VSS A S cal_delay_cap16 l={l}
-X2 VSS A S cal_delay_cap16 l={l}
-.ends cal_delay_cap32
-
-.subckt cal_delay_pcap1 VDD A S l=0.97u
-XP S A S VDD sg13_lv_pmos w=0.15u l={l} ng=1 $ least width, the length sets the step
-.ends cal_delay_pcap1
-
-.subckt cal_delay_pcap2 VDD A S l=0.97u
-X1 VDD A S cal_delay_pcap1 l={l}
-X2 VDD A S cal_delay_pcap1 l={l}
-.ends cal_delay_pcap2
-
-.subckt cal_delay_pcap4 VDD A S l=0.97u
-X1 VDD A S cal_delay_pcap2 l={l}
-X2 VDD A S cal_delay_pcap2 l={l}
-.ends cal_delay_pcap4
-
-.subckt cal_delay_pcap8 VDD A S l=0.97u
-X1 VDD A S cal_delay_pcap4 l={l}
-X2 VDD A S cal_delay_pcap4 l={l}
-.ends cal_delay_pcap8
-
-.subckt cal_delay_pcap16 VDD A S l=0.97u
-X1 VDD A S cal_delay_pcap8 l={l}
-X2 VDD A S cal_delay_pcap8 l={l}
-.ends cal_delay_pcap16
-
-.subckt cal_delay_pcap32 VDD A S l=0.97u
-X1 VDD A S cal_delay_pcap16 l={l}
-X2 VDD A S cal_delay_pcap16 l={l}
-.ends cal_delay_pcap32
+.subckt cal_delay_pcap VDD A S l=0.97u units=1
+XP S A S VDD sg13_lv_pmos w=0.15u l={l} ng=1 m={units} $ least width, the length sets the step
+.ends cal_delay_pcap
 
 * switch node driver, S = !C
 * the device that holds the on state and the wire load scale with the units, so that
@@ -148,32 +99,32 @@ XPA10 VDD VSS na10 pa10 cal_delay_sw wn=3.2u wp=9.6u ng=4 cw=1.6f $ 32 units
 XNB10 VDD VSS C10 nb10 cal_delay_sw wn=4.8u wp=2.4u ng=2 cw=1.6f $ 32 units
 XPB10 VDD VSS nb10 pb10 cal_delay_sw wn=3.2u wp=9.6u ng=4 cw=1.6f $ 32 units
 
-XA4N VSS A na4 cal_delay_cap1 l=0.92u
-XB4N VSS B nb4 cal_delay_cap1 l=0.92u
-XA5N VSS A na5 cal_delay_cap1 l=0.92u
-XA5P VDD A pa5 cal_delay_pcap1 l=0.97u
-XB5N VSS B nb5 cal_delay_cap1 l=0.92u
-XB5P VDD B pb5 cal_delay_pcap1 l=0.97u
-XA6N VSS A na6 cal_delay_cap2 l=0.92u
-XA6P VDD A pa6 cal_delay_pcap2 l=0.97u
-XB6N VSS B nb6 cal_delay_cap2 l=0.92u
-XB6P VDD B pb6 cal_delay_pcap2 l=0.97u
-XA7N VSS A na7 cal_delay_cap4 l=0.92u
-XA7P VDD A pa7 cal_delay_pcap4 l=0.97u
-XB7N VSS B nb7 cal_delay_cap4 l=0.92u
-XB7P VDD B pb7 cal_delay_pcap4 l=0.97u
-XA8N VSS A na8 cal_delay_cap8 l=0.92u
-XA8P VDD A pa8 cal_delay_pcap8 l=0.97u
-XB8N VSS B nb8 cal_delay_cap8 l=0.92u
-XB8P VDD B pb8 cal_delay_pcap8 l=0.97u
-XA9N VSS A na9 cal_delay_cap16 l=0.92u
-XA9P VDD A pa9 cal_delay_pcap16 l=0.97u
-XB9N VSS B nb9 cal_delay_cap16 l=0.92u
-XB9P VDD B pb9 cal_delay_pcap16 l=0.97u
-XA10N VSS A na10 cal_delay_cap32 l=0.92u
-XA10P VDD A pa10 cal_delay_pcap32 l=0.97u
-XB10N VSS B nb10 cal_delay_cap32 l=0.92u
-XB10P VDD B pb10 cal_delay_pcap32 l=0.97u
+XA4N VSS A na4 cal_delay_cap l=0.92u units=1
+XB4N VSS B nb4 cal_delay_cap l=0.92u units=1
+XA5N VSS A na5 cal_delay_cap l=0.92u units=1
+XA5P VDD A pa5 cal_delay_pcap l=0.97u units=1
+XB5N VSS B nb5 cal_delay_cap l=0.92u units=1
+XB5P VDD B pb5 cal_delay_pcap l=0.97u units=1
+XA6N VSS A na6 cal_delay_cap l=0.92u units=2
+XA6P VDD A pa6 cal_delay_pcap l=0.97u units=2
+XB6N VSS B nb6 cal_delay_cap l=0.92u units=2
+XB6P VDD B pb6 cal_delay_pcap l=0.97u units=2
+XA7N VSS A na7 cal_delay_cap l=0.92u units=4
+XA7P VDD A pa7 cal_delay_pcap l=0.97u units=4
+XB7N VSS B nb7 cal_delay_cap l=0.92u units=4
+XB7P VDD B pb7 cal_delay_pcap l=0.97u units=4
+XA8N VSS A na8 cal_delay_cap l=0.92u units=8
+XA8P VDD A pa8 cal_delay_pcap l=0.97u units=8
+XB8N VSS B nb8 cal_delay_cap l=0.92u units=8
+XB8P VDD B pb8 cal_delay_pcap l=0.97u units=8
+XA9N VSS A na9 cal_delay_cap l=0.92u units=16
+XA9P VDD A pa9 cal_delay_pcap l=0.97u units=16
+XB9N VSS B nb9 cal_delay_cap l=0.92u units=16
+XB9P VDD B pb9 cal_delay_pcap l=0.97u units=16
+XA10N VSS A na10 cal_delay_cap l=0.92u units=32
+XA10P VDD A pa10 cal_delay_pcap l=0.97u units=32
+XB10N VSS B nb10 cal_delay_cap l=0.92u units=32
+XB10P VDD B pb10 cal_delay_pcap l=0.97u units=32
 .ends cal_delay_coarse
 
 * fine bank, nmos units of the least length on the same two nodes
@@ -188,14 +139,14 @@ XNB2 VDD VSS C2 nb2 cal_delay_sw wn=2.4u wp=0.6u ng=1 cw=0.2f $ 4 units
 XNA3 VDD VSS C3 na3 cal_delay_sw wn=4.8u wp=1.2u ng=2 cw=0.4f $ 8 units
 XNB3 VDD VSS C3 nb3 cal_delay_sw wn=4.8u wp=1.2u ng=2 cw=0.4f $ 8 units
 
-XA0 VSS A na0 cal_delay_cap1 l=0.13u
-XB0 VSS B nb0 cal_delay_cap1 l=0.13u
-XA1 VSS A na1 cal_delay_cap2 l=0.13u
-XB1 VSS B nb1 cal_delay_cap2 l=0.13u
-XA2 VSS A na2 cal_delay_cap4 l=0.13u
-XB2 VSS B nb2 cal_delay_cap4 l=0.13u
-XA3 VSS A na3 cal_delay_cap8 l=0.13u
-XB3 VSS B nb3 cal_delay_cap8 l=0.13u
+XA0 VSS A na0 cal_delay_cap l=0.13u units=1
+XB0 VSS B nb0 cal_delay_cap l=0.13u units=1
+XA1 VSS A na1 cal_delay_cap l=0.13u units=2
+XB1 VSS B nb1 cal_delay_cap l=0.13u units=2
+XA2 VSS A na2 cal_delay_cap l=0.13u units=4
+XB2 VSS B nb2 cal_delay_cap l=0.13u units=4
+XA3 VSS A na3 cal_delay_cap l=0.13u units=8
+XB3 VSS B nb3 cal_delay_cap l=0.13u units=8
 .ends cal_delay_fine
 
 * one path, five inverting stages from LAUNCH to OUTN

@@ -1,0 +1,181 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import lanta_char as lc  # noqa: E402
+import lanta_measure as lm  # noqa: E402
+
+
+def law_points(gain, offset, toff, skews):
+    return [(x, lc.law(x, gain, offset, toff)) for x in skews]
+
+
+def test_fit_recovers_a_known_law():
+    points = law_points(32.0, 1.5, 12.0, (-6.0, -2.4, 2.4, 6.0))
+    gain, offset, toff, residual = lc.fit_law(points)
+    assert gain == pytest.approx(32.0, rel=1e-3)
+    assert offset == pytest.approx(1.5, abs=1e-3)
+    assert toff == pytest.approx(12.0, rel=1e-2)
+    assert residual < 1e-3
+
+
+def test_fit_sees_the_sign_of_the_offset_and_a_doubled_gain():
+    points = law_points(8.0, -2.0, 40.0, (-20.0, -8.0, 8.0, 20.0))
+    gain, offset, _, _ = lc.fit_law(points)
+    assert gain == pytest.approx(8.0, rel=1e-3)
+    assert offset == pytest.approx(-2.0, abs=1e-3)
+    doubled = [(x, 2 * y) for x, y in points]
+    assert lc.fit_law(doubled)[0] == pytest.approx(16.0, rel=1e-3)
+
+
+def test_fit_of_a_straight_line_ends_at_the_largest_toff():
+    points = [(x, 4.0 * x + 1.0) for x in (-20.0, -8.0, 8.0, 20.0)]
+    gain, offset, toff, _ = lc.fit_law(points)
+    assert gain == pytest.approx(4.0, rel=1e-3)
+    assert toff == pytest.approx(lc.TOFF_MAX, rel=1e-2)
+
+
+def test_fit_refuses_too_few_or_one_sided_points():
+    with pytest.raises(lc.CharError):
+        lc.fit_law([(-2.0, -60.0), (2.0, 60.0)])
+    with pytest.raises(lc.CharError):
+        lc.fit_law([(1.0, 30.0), (2.0, 60.0), (3.0, 90.0)])
+    with pytest.raises(lc.CharError):
+        lc.fit_law([(-2.0, -60.0), (2.0, 60.0), (2.0, 61.0)])
+
+
+def test_law_table_keeps_fitted_settings_and_interpolates_between():
+    fits = {s: (4.0 * math.exp(s / 25.0), 0.1 * s, 60.0 - 0.5 * s, 0.0) for s in lc.FIT_SETTINGS}
+    table = lc.law_table(fits)
+    assert len(table) == 63
+    assert [row[0] for row in table] == list(range(63))
+    assert table[16][1] == pytest.approx(fits[16][0])
+    assert table[62][3] == pytest.approx(fits[62][2])
+    # an exponential law is a straight line in log gain
+    assert table[20][1] == pytest.approx(4.0 * math.exp(20 / 25.0), rel=1e-3)
+    assert table[20][2] == pytest.approx(2.0, rel=1e-6)
+    gains = [row[1] for row in table]
+    assert gains == sorted(gains)
+
+
+def test_law_table_needs_both_ends():
+    fits = {s: (10.0, 0.0, 50.0, 0.0) for s in lc.FIT_SETTINGS if s != 62}
+    with pytest.raises(lc.CharError):
+        lc.law_table(fits)
+
+
+def amp_log(rows):
+    lines = []
+    for setting, tin, tout, wina, winb in rows:
+        lines.append(f"point setting={setting} tin={tin}e-12 tout={tout}e-12 chain=90e-12 "
+                     f"wina={wina} winb={winb} vdd=1.2")
+    return "\n".join(lines)
+
+
+def test_amp_fits_leaves_out_folded_points():
+    rows = []
+    for setting in lc.FIT_SETTINGS:
+        gain = 4.0 + setting / 2
+        for x in (-10.0, -4.0, 4.0, 10.0):
+            rows.append((setting, x, lc.law(x, gain, 0.5, 30.0), 0.0, 1.2))
+        rows.append((setting, 40.0, 5.0, 1.2, 1.2))
+    fits, chain = lc.amp_fits(amp_log(rows))
+    assert fits[62][0] == pytest.approx(35.0, rel=1e-3)
+    assert fits[0][2] == pytest.approx(30.0, rel=1e-2)
+    assert chain == pytest.approx(90.0)
+
+
+def test_amp_fits_refuses_a_missing_setting_or_field():
+    rows = [(s, x, 10.0 * x, 0.0, 1.2) for s in lc.FIT_SETTINGS[:-1] for x in (-4.0, 2.0, 4.0)]
+    with pytest.raises(lc.CharError):
+        lc.amp_fits(amp_log(rows))
+    with pytest.raises(lm.MeasureError):
+        lc.amp_fits("point setting=0 tin=garbled tout=1")
+
+
+def zero_line(ones, tapfall=27.5e-12, taprise=28.5e-12):
+    bits = " ".join(f"q{k}={1.2 if k < ones else 0.0}" for k in range(32))
+    return f"zero tapfall={tapfall} taprise={taprise} done=6e-10 vdd=1.2 {bits}"
+
+
+def test_line_figures():
+    text = "\n".join([zero_line(17), "ring stages=8 period=1.5e-9"])
+    figures = lc.line_figures(text)
+    assert figures["tap_even_ps"] == pytest.approx(27.5)
+    assert figures["tap_odd_ps"] == pytest.approx(28.5)
+    assert figures["line_offset_ps"] == pytest.approx(-28.0)
+    assert figures["ring8_ps"] == pytest.approx(1500.0)
+    assert figures["ring16_ps"] == pytest.approx(1500.0 + 16 * 56.0)
+    assert figures["done_ps"] == pytest.approx(600.0)
+
+
+def test_line_figures_refuses_a_short_ring_a_broken_word_or_a_missing_ring():
+    with pytest.raises(lc.CharError):
+        lc.line_figures("\n".join([zero_line(16), "ring stages=8 period=0.8e-9"]))
+    broken = zero_line(16).replace("q3=1.2", "q3=0.0")
+    with pytest.raises(lc.CharError):
+        lc.line_figures("\n".join([broken, "ring stages=8 period=1.5e-9"]))
+    with pytest.raises(lm.MeasureError):
+        lc.line_figures(zero_line(16))
+
+
+def cal_log(weights, com_skew=0.05, mid_skew=-0.01):
+    lines = []
+    for code, com in lc.cal_launches():
+        if com:
+            skew = com_skew
+        else:
+            skew = mid_skew
+            for bit in range(lc.CAL_BITS):
+                skew += (((code >> bit) & 1) - ((lc.MID_CODE >> bit) & 1)) * weights[bit]
+        lines.append(f"launch code={code} com={com} p={220e-12 + skew * 1e-12} f=220e-12 skew={skew}")
+    lines.append("calring path=1 period=3.9e-10")
+    return "\n".join(lines)
+
+
+def test_cal_figures_give_each_bit_weight_with_its_sign():
+    weights = [0.02, 0.04, 0.08, 0.16, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0]
+    figures = lc.cal_figures(cal_log(weights))
+    assert figures["cal_bits"] == pytest.approx(weights, abs=1e-9)
+    assert figures["cal_f_ps"] == pytest.approx(220.0)
+    assert figures["cal_p_ps"] == pytest.approx(219.99)
+    assert figures["cal_com_ps"] == pytest.approx(0.05)
+    assert figures["calring_p_ps"] == pytest.approx(390.0)
+    assert figures["calring_f_ps"] == pytest.approx(390.02)
+
+
+def test_cal_figures_refuse_launches_out_of_order():
+    weights = [0.02] * lc.CAL_BITS
+    lines = cal_log(weights).splitlines()
+    lines[1], lines[2] = lines[2], lines[1]
+    with pytest.raises(lc.CharError):
+        lc.cal_figures("\n".join(lines))
+
+
+def test_noise_figures():
+    figures = lc.noise_figures("noise trip=0.52 vout_rms=0.0015 slope=4.8e10 vdd=1.2")
+    assert figures["jitter_ps"] == pytest.approx(math.sqrt(2) * 0.0015 / 4.8e10 * 1e12)
+    with pytest.raises(lc.CharError):
+        lc.noise_figures("noise trip=0.52 vout_rms=0.0015 slope=-4.8e10 vdd=1.2")
+    with pytest.raises(lm.MeasureError):
+        lc.noise_figures("nothing here")
+
+
+def test_parameter_file_has_every_entry_once():
+    parameters = {
+        "corner": "typ",
+        "law": [(s, 4.0 + s, 0.5, 30.0) for s in range(63)],
+        "tap_even_ps": 27.5, "tap_odd_ps": 28.5, "line_offset_ps": 0.0, "ring8_ps": 1500.0,
+        "ring16_ps": 2400.0, "done_ps": 600.0, "chain_ps": 90.0, "jitter_ps": 0.05,
+        "cal_f_ps": 220.0, "cal_p_ps": 220.0, "cal_bits": [0.1 * k for k in range(11)],
+        "cal_com_ps": 0.0, "calring_f_ps": 380.0, "calring_p_ps": 390.0,
+    }
+    text = lc.format_parameters(parameters)
+    keys = [line.split()[0] for line in text.splitlines()]
+    assert keys.count("law") == 63
+    assert keys.count("cal_bit") == 11
+    singles = [k for k in keys if k not in ("law", "cal_bit")]
+    assert len(singles) == len(set(singles)) == 14
