@@ -35,6 +35,7 @@ mc: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	sh tests/ctrl/run.sh
+	sh tests/model/run.sh
 
 # signoff reads the drawn core but does not draw it. The configurations run side by side, because
 # the short one (the drawn core) fits in the cores that the macro's last long runs leave idle; each
