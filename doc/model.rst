@@ -30,7 +30,7 @@ skew. For abs(dTin) < TOFF it is
 
     dTout = B + (A * TOFF / 2) * ln((TOFF + dTin) / (TOFF - dTin))
 
-from equation 3.6 of the programmable-gain thesis, with WINA high and WINB low. Beyond TOFF both
+from equation 3.6 of the programmable-gain thesis, with WINA low and WINB high (latch A keeps IN2 and latch B keeps IN1, as their built-in offsets set). Beyond TOFF both
 latches decide for the same input, WINA and WINB are both high for a positive skew and both low
 for a negative one, and the output folds back:
 

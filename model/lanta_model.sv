@@ -504,8 +504,8 @@ module lanta_analog #(
     launches++;
 
     if (input_skew < law_toff[setting] && input_skew > -law_toff[setting]) begin
-      decide_a = 1'b1;
-      decide_b = 1'b0;
+      decide_a = 1'b0;
+      decide_b = 1'b1;
     end else begin
       decide_a = input_skew > 0.0;
       decide_b = input_skew > 0.0;

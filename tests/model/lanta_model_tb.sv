@@ -149,12 +149,12 @@ module lanta_model_tb;
   // law 21: A 8.4247, B 0.2984, TOFF 24.9194; law 62: A 42, B 0.1, TOFF 15
   // taps 28.0 and 27.6 ps, line_offset_ps 2.0, line thresholds +-14.0, +-41.6, +-69.6 ps and so on
   task automatic test_launch;
-    expect_launch(21, 10.0, 19, 1'b1, 1'b0, 89.5622);
-    expect_launch(21, -10.0, 13, 1'b1, 1'b0, -88.9654);
-    expect_launch(21, 0.0, 16, 1'b1, 1'b0, 0.2984);
-    expect_launch(62, 5.0, 24, 1'b1, 1'b0, 218.4414);
-    expect_launch(62, -5.0, 8, 1'b1, 1'b0, -218.2414);
-    expect_launch(62, 14.9, 32, 1'b1, 1'b0, 446.8);
+    expect_launch(21, 10.0, 19, 1'b0, 1'b1, 89.5622);
+    expect_launch(21, -10.0, 13, 1'b0, 1'b1, -88.9654);
+    expect_launch(21, 0.0, 16, 1'b0, 1'b1, 0.2984);
+    expect_launch(62, 5.0, 24, 1'b0, 1'b1, 218.4414);
+    expect_launch(62, -5.0, 8, 1'b0, 1'b1, -218.2414);
+    expect_launch(62, 14.9, 32, 1'b0, 1'b1, 446.8);
   endtask
 
   task automatic test_foldback;
