@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/tda_core.gds
 
-.PHONY: all build typ corners mc check test layout snapshot crossings cal datasheet clean
+.PHONY: all build typ corners mc check test layout snapshot crossings flow cal datasheet clean
 
 all: build
 
@@ -70,6 +70,12 @@ snapshot: $(CORE_GDS)
 # the amplifier's short benches where the specification's ranges cross; outside CI
 crossings: build $(CORE_GDS)
 	$(SIGNOFF) run bench/crossings.toml
+
+# the controller's OpenROAD flow; the run folder must lie outside the repository
+FLOW_RUN ?= /tmp/lanta_ctrl_flow
+
+flow:
+	$(PYTHON) bench/ctrl_flow.py --work $(FLOW_RUN)
 
 cal:
 	@echo "make cal: the model and its start-up calibration are not built yet (see signoff/pending)" >&2; exit 1
