@@ -129,6 +129,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     work = options.work
+    temporary = False
     if not work:
         # signoff's run folder lies inside the project under signoff run, so the flow then gets its own
         signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -136,6 +137,7 @@ def main(argv=None):
             work = os.path.join(signoff_dir, "orfs")
         else:
             work = tempfile.mkdtemp(prefix="lanta_ctrl_flow_")
+            temporary = True
 
     try:
         if inside(work, ROOT):
@@ -143,13 +145,18 @@ def main(argv=None):
         if not options.report_only:
             os.makedirs(work, exist_ok=True)
             wall, cpu = run_flow(work, os.path.join(work, "flow.log"))
-            print(f"flow run folder: {work}")
+            if not temporary:
+                print(f"flow run folder: {work}")
             print(f"flow_wall_min = {wall / 60:.2f}")
             print(f"flow_cpu_min = {cpu / 60:.2f}")
         figures = results(work)
     except (OSError, FlowError) as error:
-        print(f"ctrl_flow: {error}", file=sys.stderr)
+        print(f"ctrl_flow: {error} (run folder {work})", file=sys.stderr)
         return 1
+
+    # a temporary folder is kept only when the run failed
+    if temporary:
+        shutil.rmtree(work, ignore_errors=True)
 
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
