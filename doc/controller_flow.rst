@@ -87,9 +87,9 @@ Hold slack        0.184 ns       0.043 ns       0.043 ns
 Route violations                                0
 ================  =============  =============  ==========
 
-The reset test prints ``unknown_outputs = 0`` in about a second. A flow run takes 4.3 to 4.6
-minutes of wall time and 4.4 to 4.5 CPU-minutes on one thread, of which detailed routing takes
-about 2.9 minutes. Two runs gave the same figures.
+The reset test prints ``unknown_outputs = 0`` in about a second. Four flow runs took 4.3 to
+4.9 minutes of wall time and 4.4 to 5.0 CPU-minutes on one thread, the longer ones on a loaded
+machine, and gave the same figures. Detailed routing takes about 2.9 minutes of it.
 
 Limits of the flow
 ------------------
