@@ -74,8 +74,10 @@ crossings: build $(CORE_GDS)
 cal:
 	@echo "make cal: the model and its start-up calibration are not built yet (see signoff/pending)" >&2; exit 1
 
+# reads the finished sign-off run in build/signoff, which make check leaves
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (see signoff/pending)" >&2; exit 1
+	commit=$$(git rev-parse --short HEAD) && \
+	  $(PYTHON) doc/make_datasheet.py --run build/signoff --config $(CONFIG) --commit $$commit --out doc
 
 clean:
 	rm -rf build spec

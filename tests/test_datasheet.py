@@ -1,0 +1,241 @@
+import math
+import os
+import shutil
+import struct
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+import make_datasheet as ds  # noqa: E402
+
+CASE = os.path.join(HERE, "cases", "datasheet", "run")
+LAYOUT = os.path.join(ROOT, "doc", "tda_core_layout.png")
+COMMIT = "abc1234"
+SPEC = os.path.join("lanta", "spec")
+
+
+def generate(run, out):
+    return ds.main(["--run", run, "--config", "signoff/lanta.toml",
+                    "--core-config", "signoff/tda_core.toml", "--commit", COMMIT,
+                    "--layout", LAYOUT, "--out", str(out)])
+
+
+def results_table(text):
+    rows = {}
+    section = text.split("## Results", 1)[1].split("\n## ", 1)[0]
+    for line in section.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| ") and cells[0] != "Row":
+            rows[cells[0]] = dict(zip(("limit", "worst", "unit", "where", "source", "status"),
+                                      cells[1:]))
+    return rows
+
+
+def png_text(path):
+    with open(path, "rb") as handle:
+        data = handle.read()
+    chunks = {}
+    position = 8
+    while position < len(data):
+        length, kind = struct.unpack(">I4s", data[position:position + 8])
+        if kind == b"tEXt":
+            key, _, value = data[position + 8:position + 8 + length].partition(b"\0")
+            chunks[key.decode()] = value.decode("latin-1")
+        position += 12 + length
+    return chunks
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture(scope="module")
+def sheet(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sheet")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        assert generate(CASE, out) == 0
+    finally:
+        os.chdir(cwd)
+    with open(out / "datasheet.md") as handle:
+        return out, handle.read()
+
+
+@pytest.fixture
+def tree(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    return run
+
+
+def edit(path, old, new):
+    with open(path) as handle:
+        text = handle.read()
+    assert old in text
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new, 1))
+
+
+# document
+
+def test_first_line_names_generator_and_run(sheet):
+    first = sheet[1].splitlines()[0]
+    assert "doc/make_datasheet.py" in first
+    assert COMMIT in first and "signoff/lanta.toml" in first
+
+
+def test_results_show_limits_worst_and_source(sheet):
+    rows = results_table(sheet[1])
+    gain = rows["Gain at the largest load code, inputs within +-2 ps"]
+    assert (gain["limit"], gain["worst"], gain["where"], gain["source"]) == \
+        ("at least 36", "38.5", "fast", "schematic")
+    offset = rows["Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C"]
+    assert (offset["limit"], offset["worst"], offset["unit"], offset["status"]) == \
+        ("at most 0.8", "1.5305", "ps", "missed")
+    energy = rows["Energy of the analog blocks per measurement, calibration path idle"]
+    assert (energy["limit"], energy["worst"], energy["unit"]) == ("at most 6", "5.6", "pJ")
+    lin4 = rows["Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps"]
+    assert (lin4["worst"], lin4["where"]) == ("1.9", "slow")
+
+
+def test_results_sources(sheet):
+    rows = results_table(sheet[1])
+    assert rows["Calibration on the model converges in every mismatch sample"]["source"] == "model"
+    assert rows["Model gain against extracted transistors at gain 32"]["source"] == \
+        "model against the schematic"
+    core = rows["Gain at the largest load code, inputs within +-2 ps, on the extracted core"]
+    assert (core["worst"], core["source"], core["status"]) == ("38.1", "extracted core", "met")
+    after = rows["Input-referred offset after calibration, on the model"]
+    assert (after["worst"], after["source"], after["status"]) == ("", "", "not measured (stretch)")
+    assert rows["Tap delay over 32, the resolution at the highest gain"]["status"] == \
+        "missed (stretch)"
+
+
+def test_every_limits_row_once(sheet):
+    assert len(results_table(sheet[1])) == 21
+
+
+def test_plots_exist_small_and_named(sheet):
+    out, text = sheet
+    sources = {"datasheet_transfer.png": "model", "datasheet_gain_law.png": "model",
+               "datasheet_offsets.png": "schematic"}
+    for name, source in sources.items():
+        assert f"]({name})" in text
+        path = out / name
+        assert 0 < path.stat().st_size < 200 * 1024
+        label = png_text(path)["Description"]
+        assert label.startswith(source) and COMMIT in label and "signoff/lanta.toml" in label
+    assert "](" + os.path.relpath(LAYOUT, out) + ")" in text
+
+
+def test_offset_caption_statistics(sheet):
+    assert "12 mismatch samples" in sheet[1]
+    assert "mean of 0.188 ps and a sigma of 1.53 ps" in sheet[1]
+
+
+def test_registers_and_pins(sheet):
+    text = sheet[1]
+    assert "| 0xC to 0xF | OFFSET | OFFSET |" in text
+    assert "| GAIN_SEL[1:0] | input |" in text
+
+
+# known answers
+
+def test_law_against_equation():
+    assert ds.transfer(4.0, 0.0, 20.0, 10.0) == pytest.approx(40 * math.log(3), rel=1e-9)
+    assert ds.transfer(4.0, 0.5, 20.0, -10.0) == pytest.approx(0.5 - 40 * math.log(3), rel=1e-9)
+    slope = (ds.transfer(32.0, 0.3, 15.0, 0.01) - ds.transfer(32.0, 0.3, 15.0, -0.01)) / 0.02
+    assert slope == pytest.approx(32.0, rel=1e-4)
+
+
+def test_parameter_file_and_line_range():
+    params = ds.read_params(os.path.join(CASE, SPEC, "cal_check", "typ", "model.params"))
+    assert params["law"][62] == (41.5, pytest.approx(0.09), 15.0)
+    assert params["cal_bit"][10] == 16.0
+    assert ds.line_range(params) == (pytest.approx(3.5 - 444.8), pytest.approx(3.5 + 444.8))
+
+
+def test_calibration_result():
+    found = ds.read_calibration(os.path.join(CASE, SPEC, "cal_check", "slow_cold",
+                                             "calibration.txt"))
+    assert found[4] == (0, 4.2, 0.12)
+    assert found[32][0] == 50
+
+
+def test_source_in_both_orders():
+    layout = ("typ", 1.0, "", "layout")
+    schematic = ("fast", 2.0, "", "schematic")
+    assert ds.source("energy", [layout, schematic]) == "extracted core and schematic"
+    assert ds.source("energy", [schematic, layout]) == "extracted core and schematic"
+
+
+# broken inputs
+
+BROKEN = {
+    "missing values.csv": ("remove", "lanta/spec/values.csv", None, "lanta/spec/values.csv"),
+    "missing core values.csv": ("remove", "tda_core/spec/values.csv", None,
+                                "tda_core/spec/values.csv"),
+    "missing table.md": ("remove", "lanta/spec/table.md", None, "table.md"),
+    "missing params file": ("remove", "lanta/spec/cal_check/slow/model.params", None,
+                            "slow/model.params"),
+    "missing calibration": ("remove", "lanta/spec/cal_check/fast/calibration.txt", None,
+                            "fast/calibration.txt"),
+    "missing offsets": ("remove", "lanta/spec/tda_offset", None, "tda_offset"),
+    "garbled value": ("edit", "lanta/spec/values.csv", ("energy,typ,5.6,", "energy,typ,5.6x,"),
+                      "values.csv: line 29"),
+    "unknown netlist": ("edit", "lanta/spec/values.csv", ("5.6,pJ,schematic", "5.6,pJ,netlist"),
+                        "unknown netlist"),
+    "garbled table row": ("edit", "lanta/spec/table.md", ("| 5.6 | pJ |", "| 5.6 pJ |"),
+                          "table.md: line 12"),
+    "limit not the configuration's": ("edit", "lanta/spec/table.md", ("| at least 36 |",
+                                                                      "| at least 30 |"),
+                                      "not the configuration's at least 36"),
+    "worst without values": ("edit", "lanta/spec/values.csv", ("energy,typ", "energy_x,typ"),
+                             "row 'energy_x'"),
+    "garbled law": ("edit", "lanta/spec/cal_check/typ/model.params", ("law 30 ", "law 30 x"),
+                    "typ/model.params: line"),
+    "missing law": ("edit", "lanta/spec/cal_check/typ/model.params", ("law 17 ", "# law 17 "),
+                    "missing law 17"),
+    "repeated entry": ("edit", "lanta/spec/cal_check/typ/model.params",
+                       ("done_ps 180\n", "done_ps 180\ndone_ps 180\n"), "done_ps is repeated"),
+    "field too many": ("edit", "lanta/spec/cal_check/typ/model.params",
+                       ("chain_ps 420", "chain_ps 420 ps"), "chain_ps takes one value"),
+    "garbled calibration": ("edit", "lanta/spec/cal_check/typ/calibration.txt",
+                            ("target 16 setting 38", "target 16 setting 38x"),
+                            "typ/calibration.txt: line"),
+    "missing target": ("edit", "lanta/spec/cal_check/typ/calibration.txt",
+                       ("target 8 ", "# target 8 "), "missing target 8"),
+    "garbled offset": ("edit", "lanta/spec/tda_offset/typ_temp_-40_vdd_1.08_sample_3/post.log",
+                       ("offset_ps = 2.0", "offset_ps = two"), "sample_3/post.log"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_input_fails(case, tree, tmp_path, capsys):
+    action, relative, change, message = BROKEN[case]
+    path = os.path.join(tree, relative)
+    if action == "remove":
+        shutil.rmtree(path) if os.path.isdir(path) else os.remove(path)
+    else:
+        edit(path, *change)
+    out = tmp_path / "out"
+    assert generate(str(tree), out) == 1
+    error = capsys.readouterr().err
+    assert message in error
+    assert not (out / "datasheet.md").exists()
+
+
+def test_command_line_exit_status(tree, tmp_path):
+    os.remove(os.path.join(tree, SPEC, "values.csv"))
+    result = subprocess.run(
+        [sys.executable, "doc/make_datasheet.py", "--run", str(tree), "--commit", COMMIT,
+         "--layout", LAYOUT, "--out", str(tmp_path / "out")],
+        capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "values.csv: cannot be read" in result.stderr
