@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Gain-32 read check on the whole macro: a transistor trim sweep, and the 2 ps reading at the chosen setting.
+"""Gain-32 read on the whole macro with the setting that the model's calibration finds.
 
-The sweep stands in for the model's calibration until the model exists. Every setting is
-reached through the register port and the controller's safe sequence, in one transient of
-one netlist, so that a mismatch sample keeps one draw. The gain of each setting comes from
-its 0 ps and 2 ps readings, and the 2 ps reading of the chosen setting is the one judged.
+The blocks are characterised at the corner into the model's parameter file, the model runs its
+power-up calibration, and the whole macro on transistors then reads 0, +2 and -2 ps at the kept
+gain-32 setting. The +2 ps word is judged against the tap delay of the same run, and the gain
+from the +-2 ps readings against the model's law at the same inputs, which the fit did not use.
 """
 
 import os
@@ -12,19 +12,23 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanta_cal as cal  # noqa: E402
+import lanta_char as lc  # noqa: E402
 import lanta_measure as lm  # noqa: E402
 
-SETTINGS = [44, 53, 62]
 TARGET_GAIN = 32.0
+TARGET_INDEX = 3
 SKEW = 2e-12
-STEP = SKEW
 
-START = 200e-9
-PERIOD = 420e-9
-WRITE_SETTING = 0
-WRITE_CONTROL = 40e-9
-READINGS = (200e-9, 310e-9)
-SKEWS = (0.0, SKEW)
+# register writes while the power-up calibration is in its quiet phase: the setting that the model
+# calibration found, then measure mode, which ends the calibration
+WRITE_SETTING = 70e-9
+WRITE_CONTROL = 100e-9
+# a first reading at zero skew, which the controller discards and which gives the output offset,
+# then +skew, the judged reading, and -skew for the gain
+READINGS = (300e-9, 390e-9, 480e-9)
+SKEWS = (0.0, SKEW, -SKEW)
+STOP = 540e-9
 HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9
@@ -57,25 +61,17 @@ def edge_pwl(events):
     return "PWL(" + " ".join(points) + ")"
 
 
-def schedule():
-    writes = []
-    in1, in2, reads = [], [], []
-    for index, setting in enumerate(SETTINGS):
-        base = START + index * PERIOD
-        writes.append((base + WRITE_SETTING, 7, setting))
-        writes.append((base + WRITE_CONTROL, 0, 4))
-        for offset, skew in zip(READINGS, SKEWS):
-            at = base + offset
-            in1.append(at)
-            in2.append(at + skew)
-            reads.append((setting, skew, at))
-    stop = START + len(SETTINGS) * PERIOD
-    return writes, in1, in2, reads, stop
+def schedule(setting):
+    writes = [(WRITE_SETTING, 4 + TARGET_INDEX, setting), (WRITE_CONTROL, 0, 4)]
+    in1 = list(READINGS)
+    in2 = [at + skew for at, skew in zip(READINGS, SKEWS)]
+    reads = list(zip(SKEWS, READINGS))
+    return writes, in1, in2, reads, STOP
 
 
-def deck(header, netlist, root, solver=SOLVERS[0]):
-    writes, in1, in2, reads, stop = schedule()
-    lines = ["cal_check: gain-32 trim sweep and 2 ps read on the whole macro"]
+def deck(header, netlist, root, setting, solver=SOLVERS[0]):
+    writes, in1, in2, reads, stop = schedule(setting)
+    lines = ["cal_check: 2 ps read on the whole macro at the calibrated gain-32 setting"]
     lines.append(f".include {header}")
     lines.append(f".include {netlist}")
     lines.append(".model adc_logic adc_bridge in_low={0.3*vdd_logic} in_high={0.7*vdd_logic} rise_delay=10p fall_delay=10p")
@@ -115,7 +111,8 @@ def deck(header, netlist, root, solver=SOLVERS[0]):
     for bit in range(32):
         lines.append(f"CQ{bit} q{bit} 0 5f")
     saves = " ".join(f"v(q{bit})" for bit in range(32))
-    lines.append(f".save v(vdda) v(xlanta.start) v(xlanta.stop) v(xlanta.xtdl.t4) v(xlanta.xtdl.t12) {saves}")
+    lines.append(f".save v(vdda) v(in1) v(in2) v(xlanta.start) v(xlanta.stop) v(xlanta.xtdl.t4) "
+                 f"v(xlanta.xtdl.t12) {saves}")
     lines.append(".control")
     lines.append("set num_threads=1")
     # the judged figure compares the word with the output skew and tap of the same run, so the
@@ -124,23 +121,36 @@ def deck(header, netlist, root, solver=SOLVERS[0]):
     lines.append(f"tran 2n {stop:.6e} uic")
     lines.append("meas tran vd find v(vdda) at=50n")
     lines.append("let half = vd / 2")
-    for setting, skew, at in reads:
+    for skew, at in reads:
         td = f"{at - 1e-9:.6e}"
+        lines.append(f"meas tran t1 when v(in1)=$&half rise=1 td={td}")
+        lines.append(f"meas tran t2 when v(in2)=$&half rise=1 td={td}")
         lines.append(f"meas tran tstart when v(xlanta.start)=$&half rise=1 td={td}")
         lines.append(f"meas tran tstop when v(xlanta.stop)=$&half rise=1 td={td}")
         lines.append(f"meas tran ta when v(xlanta.xtdl.t4)=$&half rise=1 td={td}")
         lines.append(f"meas tran tb when v(xlanta.xtdl.t12)=$&half rise=1 td={td}")
         lines.append("let tout = tstop - tstart")
+        lines.append("let tin = t2 - t1")
         lines.append("let tap = (tb - ta) / 16")
         lines.append("let sample = tstart + 15n")
         fields = []
         for bit in range(32):
             lines.append(f"meas tran q{bit}v find v(q{bit}) at=$&sample")
             fields.append(f"q{bit}=$&q{bit}v")
-        lines.append(f'echo "read setting={setting} skew={skew:.3e} tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
+        lines.append(f'echo "read skew={skew:.3e} tin=$&tin tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def model_law(law, setting):
+    gain, offset, toff = law[setting]
+
+    def output(skew):
+        if abs(skew) >= toff:
+            raise lm.MeasureError(f"{skew:.3f} ps is beyond Toff at setting {setting}")
+        return lc.law(skew, gain, offset, toff)
+    return output
 
 
 def main():
@@ -154,10 +164,33 @@ def main():
     if not os.path.isfile(os.path.join(root, "build/ctrl/lanta_ctrl_cosim.so")):
         print("error: build/ctrl/lanta_ctrl_cosim.so is missing; run make build", file=sys.stderr)
         return 2
+
+    # characterisation and the model's calibration
+    try:
+        values, _ = lc.characterise(folder, header, netlist, root, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        parameters = os.path.join(folder, "model.params")
+        text = lc.format_parameters(values)
+        with open(parameters, "w") as handle:
+            handle.write(text)
+        status, tap, targets = cal.calibrate(folder, parameters, root)
+        law = lc.read_law(text)
+    except (cal.CalError, lc.CharError, lm.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    cal.print_calibration(status, tap, targets)
+    with open(os.path.join(folder, "calibration.txt"), "w") as handle:
+        for gain in cal.TARGETS:
+            point = targets[gain]
+            handle.write(f"target {gain} setting {int(point['setting'])} gain {point['measured']:.6g} "
+                         f"offset_ps {point['offset_ps']:.6g}\n")
+    model = cal.figures(status, tap, targets)
+    setting = int(targets[int(TARGET_GAIN)]["setting"])
+
+    # the whole macro on transistors
     for attempt, solver in enumerate(SOLVERS):
         path = os.path.join(folder, f"cal_check{attempt}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(header, netlist, root, solver))
+            handle.write(deck(header, netlist, root, setting, solver))
         log = os.path.join(folder, f"cal_check{attempt}.log")
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -173,10 +206,12 @@ def main():
         print(f"error: ngspice exited with {result.returncode}; see {log}", file=sys.stderr)
         return 1
     try:
-        figures = lm.trim_read(text, TARGET_GAIN, SKEW, STEP)
+        figures = lm.gain32_read(text, TARGET_GAIN, SKEW, model_law(law, setting))
     except lm.MeasureError as error:
         print(f"error: {error}; see {log}", file=sys.stderr)
         return 1
+    figures["setting"] = setting
+    figures["offset_after_cal_ps"] = model["offset_after_cal_ps"]
     lm.print_figures(figures)
     return 0
 

@@ -238,40 +238,43 @@ def bench_macro(text):
     return figures
 
 
-def trim_read(text, target, skew, step):
-    """Setting whose gain is closest to target, and its reading of a skew against the tap delay."""
-    settings = {}
+def gain32_read(text, target, skew, law):
+    """The reading of a skew at the calibrated setting against the tap delay, and the transistor
+    gain from the readings at +skew and -skew against the model's law at the same inputs.
+
+    law(x) is the model's output skew in ps for an input skew of x ps."""
+    reads = {}
     for read in read_points(text, "read"):
-        for key in ("setting", "skew", "tout", "tap", "vdd"):
+        for key in ("skew", "tin", "tout", "tap", "vdd"):
             if key not in read:
                 raise MeasureError(f"a read has no {key}")
-        settings.setdefault(read["setting"], []).append(read)
-    trials = []
-    for setting, reads in settings.items():
-        by_skew = {round(read["skew"] / PS, 3): read for read in reads}
-        keys = (0.0, round(step / PS, 3), round(skew / PS, 3))
-        if any(key not in by_skew for key in keys):
-            raise MeasureError(f"setting {setting:g} lacks a read")
-        zero, small, main = (by_skew[key] for key in keys)
-        gain = (small["tout"] - zero["tout"]) / step
-        trials.append((abs(gain - target), setting, gain, zero, main))
-    if not trials:
-        raise MeasureError("no settings")
-    trials.sort(key=lambda trial: (trial[0], trial[1]))
-    _, setting, gain, zero, main = trials[0]
-    if main["tap"] <= 0:
+        key = round(read["skew"] / PS, 3)
+        if key in reads:
+            raise MeasureError(f"two reads of {key} ps")
+        reads[key] = read
+    keys = (0.0, round(skew / PS, 3), round(-skew / PS, 3))
+    if any(key not in reads for key in keys):
+        raise MeasureError("the reads of 0, +skew and -skew are needed")
+    zero, high, low = (reads[key] for key in keys)
+    if high["tap"] <= 0:
         raise MeasureError("tap delay is not positive")
-    bits = word_bits(main, main["vdd"])
+    spread = high["tin"] - low["tin"]
+    if spread <= 0:
+        raise MeasureError("the input skews are not in order")
+    gain = (high["tout"] - low["tout"]) / spread
+    model = (law(high["tin"] / PS) - law(low["tin"] / PS)) / (spread / PS)
+    bits = word_bits(high, high["vdd"])
     ones = thermometer_ones(bits)
-    expected = MIDDLE + (zero["tout"] + target * skew) / main["tap"]
+    expected = MIDDLE + (zero["tout"] + target * skew) / high["tap"]
     error = float(WORD) if ones is None else abs(ones - expected)
     return {
         "code_error": error,
-        "trim_setting": setting,
-        "trim_gain": gain,
         "word_ones": -1 if ones is None else ones,
         "expected_code": expected,
-        "tap_ps": main["tap"] / PS,
+        "tap_ps": high["tap"] / PS,
+        "transistor_gain": gain,
+        "model_gain": model,
+        "model_gain_error_pct": abs(model / gain - 1) * 100,
     }
 
 

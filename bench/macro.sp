@@ -31,9 +31,9 @@ VW0 wdata0 0 PWL(0 0 110n 0 110.1n {vdd_logic} 130n {vdd_logic} 130.1n 0)
 * 90 ns apart; the offset step has ended (CAL_DONE) by about 0.54 us
 .param t1=0.60u t2=0.69u t3=0.78u t4=0.87u t5=0.96u t6=1.05u width=40n ramp=15p
 * then a burst of 500 MHz clocks in series with the pairs, IN1 5 ps ahead, 100 ps edges. It starts
-* 2 ns after the last pair's inputs have fallen, before the controller raises ARM again, so that
-* the reading it gives is armed while the clocks run; it lasts 80 ns, past that reading's release
-.param tburst=1.092u nburst=40 period=2n edge=100p
+* 8 ns before the controller raises ARM again, so that the reading it gives is armed while the
+* clocks run, and it lasts 56 ns, past that reading's release
+.param tburst=1.112u nburst=28 period=2n edge=100p
 VS1 src1 mid1 PWL(0 0
 + {t1} 0 {t1+ramp} {vdd} {t1+width} {vdd} {t1+width+ramp} 0
 + {t2} 0 {t2+ramp} {vdd} {t2+width} {vdd} {t2+width+ramp} 0
@@ -107,7 +107,7 @@ set num_threads=1
 * whole-macro run keeps ngspice's default relative tolerance and a truncation bound of 1; the
 * amplifier benches, whose figures are the amplifier's own timing, keep the tight ones
 option reltol=1e-3 trtol=1
-tran 2n 1.18u uic
+tran 2n 1.175u uic
 meas tran vd find v(vdda) at=0.5u
 let half = vd / 2
 meas tran caldone when v(cal_done)=$&half rise=1
@@ -174,19 +174,19 @@ end
 
 * burst: every rise of DONE is one reading; the word is sampled after the line has sampled and
 * again just before the controller releases ARM, and the two must agree
-meas tran burst_end when v(in1)=$&half fall=40 td=1.082u
+meas tran burst_end when v(in1)=$&half fall=28 td=1.102u
 * ARM as the burst starts, and the time from the burst's start to the first rise of ARM in it:
 * a reading armed while the clocks run shows ARM low at the start and rising within the burst
-meas tran armv find v(xlanta.arm) at=1.092u
+meas tran armv find v(xlanta.arm) at=1.112u
 let armlow = armv lt half
 echo "burst_arm_low_at_start = $&armlow"
 if armlow
-  meas tran tarm when v(xlanta.arm)=$&half rise=1 td=1.092u
-  let armns = (tarm - 1.092u) * 1e9
+  meas tran tarm when v(xlanta.arm)=$&half rise=1 td=1.112u
+  let armns = (tarm - 1.112u) * 1e9
   echo "burst_arm_ns = $&armns"
 end
 let readings = 0
-let next = 1.082u
+let next = 1.102u
 dowhile readings lt 8
   let tdone = 0
   meas tran tdone when v(xlanta.done)=$&half rise=1 td=$&next

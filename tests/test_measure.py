@@ -237,39 +237,39 @@ def test_command_line_prints_figures(tmp_path):
     assert "gain_min = 40" in result.stdout
 
 
-def trim_log(gains, ones, tap_ps=50.0, zero_ps=10.0, skews=(0.0, 1.0, 2.0)):
+def gain32_log(gain, ones_high, tap_ps=50.0, zero_ps=10.0, skew=2.0, order=(0.0, 1.0, -1.0)):
     lines = []
-    for setting, gain in gains.items():
-        for skew in skews:
-            tout = (zero_ps + gain * skew) * PS
-            bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(32))
-            lines.append(f"read setting={setting} skew={skew * PS:.3e} tout={tout:.6e} "
-                         f"tap={tap_ps * PS:.6e} vdd=1.2 {bits}")
+    for sign in order:
+        tin = sign * skew
+        tout = (zero_ps + gain * tin) * PS
+        ones = ones_high if sign > 0 else 16
+        bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(32))
+        lines.append(f"read skew={tin * PS:.3e} tin={tin * PS:.6e} tout={tout:.6e} "
+                     f"tap={tap_ps * PS:.6e} vdd=1.2 {bits}")
     return lines
 
 
-def test_trim_picks_the_gain_closest_to_target_in_either_order():
-    gains = {50: 28.0, 52: 31.0, 54: 34.5}
-    lines = trim_log(gains, 18)
-    for text in ("\n".join(lines), "\n".join(reversed(lines))):
-        figures = lm.trim_read(text, 32.0, 2 * PS, 1 * PS)
-        assert figures["trim_setting"] == 52
-        assert figures["trim_gain"] == pytest.approx(31.0, rel=1e-6)
+def linear_law(gain):
+    return lambda x: gain * x
+
+
+def test_gain32_read_against_the_tap_and_the_model():
+    for order in ((0.0, 1.0, -1.0), (-1.0, 1.0, 0.0)):
+        text = "\n".join(gain32_log(31.0, 18, order=order))
+        figures = lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0 * 1.03))
         # expected 16 + (10 + 64) / 50 = 17.48, reading 18
         assert figures["expected_code"] == pytest.approx(17.48, rel=1e-6)
         assert figures["code_error"] == pytest.approx(0.52, abs=1e-6)
+        assert figures["transistor_gain"] == pytest.approx(31.0, rel=1e-6)
+        assert figures["model_gain_error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 
-def test_trim_sees_a_halved_tap_and_a_missing_read():
-    text = "\n".join(trim_log({52: 31.0}, 18, tap_ps=25.0))
-    assert lm.trim_read(text, 32.0, 2 * PS, 1 * PS)["expected_code"] == pytest.approx(18.96, rel=1e-6)
-    lines = trim_log({52: 31.0}, 10)
+def test_gain32_read_sees_a_halved_tap_a_doubled_model_and_a_missing_read():
+    text = "\n".join(gain32_log(31.0, 18, tap_ps=25.0))
+    assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0))["expected_code"] == pytest.approx(18.96, rel=1e-6)
+    assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(62.0))["model_gain_error_pct"] == pytest.approx(100.0)
+    lines = gain32_log(31.0, 18)
     with pytest.raises(lm.MeasureError):
-        lm.trim_read("\n".join(lines[:2]), 32.0, 2 * PS, 1 * PS)
-
-
-def test_trim_with_the_gain_taken_from_the_read_itself():
-    lines = trim_log({46: 26.0, 50: 30.5, 54: 35.0}, 10, skews=(0.0, 2.0))
-    figures = lm.trim_read("\n".join(lines), 32.0, 2 * PS, 2 * PS)
-    assert figures["trim_setting"] == 50
-    assert figures["trim_gain"] == pytest.approx(30.5, rel=1e-6)
+        lm.gain32_read("\n".join(lines[:2]), 32.0, 2 * PS, linear_law(31.0))
+    with pytest.raises(lm.MeasureError):
+        lm.gain32_read("\n".join(lines + lines[1:2]), 32.0, 2 * PS, linear_law(31.0))
