@@ -1,8 +1,12 @@
 module lanta_ctrl #(
-  parameter int SETTLE   = 8,  // transmission-gate banks settle within nanoseconds
-  parameter int TIMEOUT  = 64,
-  parameter int FLUSH    = 2,
-  parameter int LAUNCHES = 4
+  parameter int SETTLE          = 8,  // transmission-gate banks settle within nanoseconds
+  parameter int TIMEOUT         = 64,
+  parameter int FLUSH           = 2,
+  parameter int LAUNCHES        = 4,
+  parameter int QUIET           = 16,
+  parameter int RING_CYCLES     = 65536,
+  parameter int REPEATS         = 8,
+  parameter int OFFSET_LAUNCHES = 64
 ) (
   input  logic        CLK_REF,
   input  logic        RST_N,
@@ -15,10 +19,8 @@ module lanta_ctrl #(
   input  logic        DONE,
   input  logic        WINA,
   input  logic        WINB,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic        RING_DIV,
   input  logic        CAL_DIV,
-  /* verilator lint_on UNUSEDSIGNAL */
   output logic [4:0]  SETA,
   output logic [4:0]  SETB,
   output logic        SEL_CAL,
@@ -38,10 +40,11 @@ module lanta_ctrl #(
 );
 
   localparam logic [10:0] MID_CODE = 11'h408;
+  localparam logic [10:0] TOP_CODE = 11'h7ff;
 
   localparam int COUNT_LIMIT  = (SETTLE > TIMEOUT ? (SETTLE > FLUSH ? SETTLE : FLUSH)
                                                   : (TIMEOUT > FLUSH ? TIMEOUT : FLUSH));
-  localparam int COUNT_BITS   = $clog2(COUNT_LIMIT + 1);
+  localparam int COUNT_BITS   = $clog2((COUNT_LIMIT > QUIET ? COUNT_LIMIT : QUIET) + 1);
   localparam int LAUNCH_BITS  = $clog2(LAUNCHES + 1);
   localparam int SUM_BITS     = $clog2(32 * LAUNCHES + 1);
   localparam int MEAN_SHIFT   = $clog2(LAUNCHES);
@@ -49,8 +52,31 @@ module lanta_ctrl #(
   localparam logic [COUNT_BITS-1:0]  SETTLE_LAST  = COUNT_BITS'(SETTLE - 1);
   localparam logic [COUNT_BITS-1:0]  TIMEOUT_LAST = COUNT_BITS'(TIMEOUT - 1);
   localparam logic [COUNT_BITS-1:0]  FLUSH_LAST   = COUNT_BITS'(FLUSH - 1);
+  localparam logic [COUNT_BITS-1:0]  QUIET_LAST   = COUNT_BITS'(QUIET - 1);
   localparam logic [LAUNCH_BITS-1:0] LAUNCH_LAST  = LAUNCH_BITS'(LAUNCHES - 1);
   localparam logic [SUM_BITS-1:0]    MEAN_HALF    = SUM_BITS'(LAUNCHES / 2);
+
+  // ring counts: a ring runs WARM cycles before the gate opens and DRAIN cycles after it closes,
+  // which covers four periods of the slowest divided ring that still counts in range
+  localparam int WARM        = 256;
+  localparam int DRAIN       = 1024;
+  localparam int RING_BITS   = $clog2(RING_CYCLES) + 3;
+  localparam int WAIT_BITS   = $clog2(RING_CYCLES + DRAIN + 1);
+  localparam int VOTE_BITS   = $clog2(REPEATS + 1);
+  localparam int OFFSET_BITS = $clog2(32 * OFFSET_LAUNCHES + 1);
+  localparam int OFFSET_SHIFT = $clog2(OFFSET_LAUNCHES);
+
+  localparam logic [WAIT_BITS-1:0] WARM_LAST   = WAIT_BITS'(WARM - 1);
+  localparam logic [WAIT_BITS-1:0] WINDOW_LAST = WAIT_BITS'(RING_CYCLES - 1);
+  localparam logic [WAIT_BITS-1:0] DRAIN_LAST  = WAIT_BITS'(DRAIN - 1);
+  localparam logic [RING_BITS-1:0] COUNT_MIN   = RING_BITS'(RING_CYCLES / 256);
+  localparam logic [RING_BITS-1:0] COUNT_MAX   = RING_BITS'(4 * RING_CYCLES);
+  localparam logic [VOTE_BITS-1:0] VOTE_TRUE   = VOTE_BITS'(REPEATS / 2 + 1);
+  localparam logic [VOTE_BITS-1:0] VOTE_FALSE  = VOTE_BITS'(REPEATS - REPEATS / 2);
+  localparam logic [OFFSET_BITS-1:0] OFFSET_LAST = OFFSET_BITS'(OFFSET_LAUNCHES - 1);
+
+  // times are in units of 2^-28 CLK_REF periods, and a ring period is RING_CYCLES * 2^23 / count
+  localparam logic [47:0] PERIOD_NUMERATOR = 48'(RING_CYCLES) << 23;
 
   if (SETTLE < 1 || TIMEOUT < 1 || FLUSH < 1) begin : gen_count_check
     $error("SETTLE, TIMEOUT and FLUSH must be at least 1");
@@ -58,8 +84,21 @@ module lanta_ctrl #(
   if (LAUNCHES < 1 || (LAUNCHES & (LAUNCHES - 1)) != 0) begin : gen_launch_check
     $error("LAUNCHES must be a power of two");
   end
+  if (QUIET < 12) begin : gen_quiet_check
+    $error("QUIET must be at least 12");
+  end
+  if (RING_CYCLES < 1024 || RING_CYCLES > (1 << 24)) begin : gen_ring_check
+    $error("RING_CYCLES must be 1024 to 2^24");
+  end
+  if (REPEATS < 1 || REPEATS > 64) begin : gen_repeat_check
+    $error("REPEATS must be 1 to 64");
+  end
+  if (OFFSET_LAUNCHES < 1 || (OFFSET_LAUNCHES & (OFFSET_LAUNCHES - 1)) != 0 || OFFSET_LAUNCHES > 256)
+  begin : gen_offset_check
+    $error("OFFSET_LAUNCHES must be a power of two up to 256");
+  end
 
-  typedef enum logic [3:0] {
+  typedef enum logic [5:0] {
     IDLE,
     PARK,
     APPLY,
@@ -68,7 +107,49 @@ module lanta_ctrl #(
     RELEASING,
     FLUSHING,
     ENTER,
-    MEASURING
+    MEASURING,
+    CAL_QUIET,
+    CAL_RING_START,
+    CAL_RING_WARM,
+    CAL_RING_GATE,
+    CAL_RING_DRAIN,
+    CAL_RING_CHECK,
+    CAL_RING_DIVIDE,
+    CAL_RING_RESULTS,
+    CAL_TARGET,
+    CAL_SETTING,
+    CAL_SETTLE,
+    CAL_CENTER_LOW,
+    CAL_CENTER_HIGH,
+    CAL_CENTER_FOUND,
+    CAL_CENTER_SECOND,
+    CAL_CENTER_DONE,
+    CAL_WINDOW,
+    CAL_WINDOW_POSITIVE,
+    CAL_WINDOW_NEGATIVE,
+    CAL_END_POSITIVE,
+    CAL_END_NEGATIVE,
+    CAL_TRANSITION,
+    CAL_TRANSITION_FOUND,
+    CAL_TRANSITION_SECOND,
+    CAL_TRANSITION_DONE,
+    CAL_GAIN,
+    CAL_GAIN_DIVIDE,
+    CAL_WALK,
+    CAL_OFFSET,
+    CAL_OFFSET_SUM,
+    CAL_STORE,
+    CAL_BISECT,
+    CAL_BISECT_STEP,
+    CAL_VOTE,
+    CAL_SAR,
+    CAL_SAR_TEST,
+    CAL_EVAL,
+    CAL_LAUNCH_ARM,
+    CAL_LAUNCH_FLUSH,
+    CAL_LAUNCH_WAIT,
+    CAL_LAUNCH_READ,
+    CAL_FAILED
   } state_t;
 
   // asynchronous assertion, release synchronised to CLK_REF
@@ -103,16 +184,54 @@ module lanta_ctrl #(
 
   assign done = done_sync[1];
 
+  // ring counters, each clocked by its own divided ring
+  logic                 counting;
+  logic                 ring_gate;
+  logic [RING_BITS-1:0] line_count;
+  logic [RING_BITS-1:0] path_count;
+
+  lanta_ring_counter #(.WIDTH(RING_BITS)) line_counter (
+    .ring_clock (RING_DIV),
+    .clear_n    (counting),
+    .gate       (ring_gate),
+    .count      (line_count)
+  );
+
+  lanta_ring_counter #(.WIDTH(RING_BITS)) path_counter (
+    .ring_clock (CAL_DIV),
+    .clear_n    (counting),
+    .gate       (ring_gate),
+    .count      (path_count)
+  );
+
+  // shared divider
+  logic        divide_start;
+  logic        divide_busy;
+  logic [47:0] divide_numerator;
+  logic [47:0] divide_denominator;
+  logic [47:0] quotient;
+
+  lanta_divider #(.WIDTH(48)) divider (
+    .clock       (CLK_REF),
+    .reset_n     (reset_n),
+    .start       (divide_start),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .quotient    (quotient),
+    .busy        (divide_busy)
+  );
+
   // registers
-  logic [15:0] tap;
-  logic [15:0] step;
-  logic [5:0]  setting [4];
-  logic [15:0] gain [4];
-  logic [5:0]  offset [4];
-  logic [31:0] raw_word;
-  logic        raw_high;
-  logic        win_a;
-  logic        win_b;
+  logic [15:0]       tap;
+  logic [15:0]       step;
+  logic [5:0]        setting [4];
+  logic [15:0]       gain [4];
+  logic [5:0]        offset [4];
+  logic signed [7:0] residual [4];
+  logic [31:0]       raw_word;
+  logic              raw_high;
+  logic              win_a;
+  logic              win_b;
 
   state_t                 state;
   logic                   offset_mode;
@@ -125,18 +244,23 @@ module lanta_ctrl #(
 
   logic       control_write;
   logic       start_offset;
+  logic       start_calibration;
   logic       start_measure;
+  logic       calibrating;
   logic       busy;
   logic       capture;
   logic       store;
   logic [5:0] offset_mean;
 
-  assign control_write = WE && ADDR == 4'h0;
-  assign start_offset  = control_write && WDATA[0];
-  assign start_measure = control_write && WDATA[2];
-  assign busy          = state != IDLE && state != MEASURING;
-  assign capture       = (state == LAUNCHING && done) || (state == MEASURING && ARM && done && !done_last);
-  assign store         = state == FLUSHING && count == FLUSH_LAST && launch_count == LAUNCH_LAST;
+  assign control_write     = WE && ADDR == 4'h0;
+  assign start_offset      = control_write && WDATA[0];
+  assign start_calibration = control_write && WDATA[1];
+  assign start_measure     = control_write && WDATA[2];
+  assign calibrating       = state >= CAL_QUIET;
+  assign busy              = state != IDLE && state != MEASURING;
+  assign capture           = ((state == LAUNCHING || state == CAL_LAUNCH_WAIT) && done)
+                             || (state == MEASURING && ARM && done && !done_last);
+  assign store             = state == FLUSHING && count == FLUSH_LAST && launch_count == LAUNCH_LAST;
 
   // offset in taps, mean - 16, rounded half up
   logic [SUM_BITS-1:0] mean_sum;
@@ -144,14 +268,90 @@ module lanta_ctrl #(
   assign mean_sum    = sum + MEAN_HALF;
   assign offset_mean = 6'(mean_sum >> MEAN_SHIFT) - 6'd16;
 
+  // calibration state
+  logic [3:0]               ring_index;
+  logic [RING_BITS-1:0]     ring_value;
+  logic [WAIT_BITS-1:0]     wait_count;
+  logic [31:0]              period16;
+  logic [31:0]              period_path;
+  logic [31:0]              line;
+  logic signed [47:0]       skew_mid;
+  logic signed [47:0]       delta [11];
+  logic                     ring_store;
+
+  logic [1:0]               cal_target;
+  logic [5:0]               cal_setting;
+  logic [5:0]               visits;
+  logic                     walk_up;
+  logic                     offset_phase;
+  logic [5:0]               best_setting;
+  logic [15:0]              best_gain;
+  logic [16:0]              best_error;
+  logic [15:0]              measured_gain;
+  logic                     gain_valid;
+  logic [1:0]               widen;
+  logic signed [47:0]       center;
+  logic signed [47:0]       half;
+  logic [10:0]              code_positive;
+  logic [10:0]              code_negative;
+  logic [5:0]               level_positive;
+  logic [5:0]               level_negative;
+  logic [5:0]               first_transition;
+  logic [2:0]               transitions;
+  logic [1:0]               transition_index;
+  logic signed [47:0]       position [4];
+  logic                     cal_store;
+  logic [OFFSET_BITS-1:0]   offset_sum;
+  logic [OFFSET_BITS-1:0]   offset_index;
+
+  assign ring_store = state == CAL_RING_RESULTS;
+  assign cal_store  = state == CAL_STORE;
+
+  state_t                   bisect_return;
+  logic [10:0]              bisect_low;
+  logic [10:0]              bisect_high;
+  logic [5:0]               bisect_level;
+
+  state_t                   vote_return;
+  logic [10:0]              vote_code;
+  logic [VOTE_BITS-1:0]     votes;
+  logic [VOTE_BITS-1:0]     votes_true;
+  logic                     vote_result;
+
+  state_t                   sar_return;
+  logic [3:0]               sar_bit;
+  logic [10:0]              sar_code;
+  logic signed [47:0]       sar_target;
+
+  state_t                   eval_return;
+  logic [10:0]              eval_code;
+  logic [3:0]               eval_index;
+  logic signed [47:0]       eval_sum;
+
+  state_t                   launch_return;
+  logic [10:0]              launch_code;
+  logic [5:0]               reading;
+
+  // offset at the kept setting in 1/256 taps: whole taps rounded, and the remainder
+  logic signed [15:0] offset_fine;
+  logic signed [15:0] offset_rounded;
+  logic [5:0]         offset_whole;
+  logic signed [7:0]  offset_residual;
+
+  assign offset_fine     = $signed(16'((32'(offset_sum) << 8) >> OFFSET_SHIFT)) - 16'sd4096;
+  assign offset_rounded  = (offset_fine + 16'sd128) >>> 8;
+  assign offset_whole    = offset_rounded[5:0];
+  assign offset_residual = 8'(offset_fine - (offset_rounded <<< 8));
+
   always_ff @(posedge CLK_REF or negedge reset_n)
     if (!reset_n) begin
       raw_high <= 1'b0;
       tap  <= 16'h0000;
       step <= 16'h0000;
       for (int i = 0; i < 4; i++) begin
-        setting[i] <= 6'd0;
-        offset[i]  <= 6'd0;
+        setting[i]  <= 6'd0;
+        offset[i]   <= 6'd0;
+        residual[i] <= 8'sd0;
       end
       // gain 4, 8, 16 and 32 in unsigned 7.9 fixed point
       gain[0] <= 16'h0800;
@@ -168,21 +368,37 @@ module lanta_ctrl #(
           end
           2'd1: setting[ADDR[1:0]] <= WDATA[5:0] == 6'd63 ? 6'd62 : WDATA[5:0];
           2'd2: gain[ADDR[1:0]]    <= WDATA;
-          2'd3: offset[ADDR[1:0]]  <= WDATA[5:0];
+          2'd3: begin
+            offset[ADDR[1:0]]   <= WDATA[5:0];
+            residual[ADDR[1:0]] <= $signed(WDATA[15:8]);
+          end
         endcase
-      if (store)
-        offset[target] <= offset_mean;
+      if (store) begin
+        offset[target]   <= offset_mean;
+        residual[target] <= 8'sd0;
+      end
+      if (ring_store) begin
+        tap  <= line[31:26] != 6'd0 ? 16'hffff : line[25:10];
+        step <= delta[4] < 0 ? 16'h0000 : delta[4][47:17] != 31'd0 ? 16'hffff : delta[4][16:1];
+      end
+      if (cal_store) begin
+        setting[cal_target]  <= best_setting;
+        gain[cal_target]     <= best_gain;
+        offset[cal_target]   <= offset_whole;
+        residual[cal_target] <= offset_residual;
+      end
     end
 
   // reading
-  logic [5:0]        ones;
-  logic [5:0]        offset_now;
-  logic signed [7:0] level;
-  logic signed [7:0] difference;
-  logic              word_full;
-  logic              word_empty;
-  logic [5:0]        reading_code;
-  logic              reading_over;
+  logic [5:0]         ones;
+  logic [5:0]         offset_now;
+  logic signed [15:0] offset_target;
+  logic signed [15:0] difference_fine;
+  logic signed [7:0]  difference;
+  logic               word_full;
+  logic               word_empty;
+  logic [5:0]         reading_code;
+  logic               reading_over;
 
   always_comb begin
     ones = 6'd0;
@@ -190,11 +406,13 @@ module lanta_ctrl #(
       ones = ones + 6'(raw_word[i]);
   end
 
-  assign offset_now = offset[target];
-  assign level      = $signed({2'b00, ones}) - 8'sd16;
-  assign difference = level - $signed({{2{offset_now[5]}}, offset_now});
-  assign word_full  = ones == 6'd32;
-  assign word_empty = ones == 6'd0;
+  assign offset_now      = offset[target];
+  assign offset_target   = $signed({{2{offset_now[5]}}, offset_now, 8'd0})
+                           + 16'(residual[target]);
+  assign difference_fine = $signed({2'b00, ones, 8'd0}) - 16'sd4096 - offset_target + 16'sd128;
+  assign difference      = 8'(difference_fine >>> 8);
+  assign word_full       = ones == 6'd32;
+  assign word_empty      = ones == 6'd0;
 
   // both latches alike, or a word past either end of the line, reads as full scale
   always_comb begin
@@ -211,10 +429,55 @@ module lanta_ctrl #(
       reading_code = difference[5:0];
   end
 
+  // calibration reading: both latches alike count as either end of the line
+  logic [5:0] cal_level;
+
+  assign cal_level = win_a && win_b ? 6'd32 : !win_a && !win_b ? 6'd0 : ones;
+
+  // target gain in 7.9, and 5% of it
+  logic [16:0] target_gain;
+  logic [16:0] tolerance;
+  logic [16:0] gain_error;
+  logic        gain_low;
+
+  assign target_gain = 17'h00800 << cal_target;
+  assign tolerance   = 17'((27'(target_gain) * 27'd51) >> 10);
+  assign gain_error  = {1'b0, measured_gain} > target_gain ? {1'b0, measured_gain} - target_gain
+                                                           : target_gain - {1'b0, measured_gain};
+  assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
+
+  // window half-width, 3/4 of a stage at the target gain, doubled on each widening
+  logic signed [47:0] half_width;
+
+  assign half_width = $signed(((48'(line) * 48'd3) << widen) >> (4'd7 + 4'(cal_target)));
+
+  // transitions used: up to four, centred on the one at 16 ones
+  logic signed [6:0] spread;
+  logic [2:0]        used;
+  logic [5:0]        centred;
+  logic [5:0]        lowest;
+
+  assign spread  = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
+  assign used    = spread >= 7'sd4 ? 3'd4 : 3'(spread);
+  assign centred = used == 3'd2 ? 6'd15 : 6'd14;
+  assign lowest  = centred < level_negative ? level_negative
+                 : centred + 6'(used) > level_positive ? level_positive - 6'(used) : centred;
+
+  // sum of the transition spacings and the taps they span
+  logic signed [47:0] spacing;
+  logic [2:0]         taps_spanned;
+
+  always_comb
+    case (transitions)
+      3'd4:    begin spacing = position[3] + position[2] - position[1] - position[0]; taps_spanned = 3'd4; end
+      3'd3:    begin spacing = position[2] - position[0]; taps_spanned = 3'd2; end
+      default: begin spacing = position[1] - position[0]; taps_spanned = 3'd1; end
+    endcase
+
   // sequencer
   always_ff @(posedge CLK_REF or negedge reset_n)
     if (!reset_n) begin
-      state        <= IDLE;
+      state        <= CAL_QUIET;
       offset_mode  <= 1'b0;
       target       <= 2'd0;
       count        <= '0;
@@ -231,13 +494,76 @@ module lanta_ctrl #(
       COM          <= 1'b0;
       SETA         <= 5'd0;
       SETB         <= 5'd0;
+      CAL_CODE     <= MID_CODE;
+      RING8        <= 1'b0;
+      RING16       <= 1'b0;
+      RINGP        <= 1'b0;
+      RINGF        <= 1'b0;
       CODE         <= 6'd0;
       OVER         <= 1'b0;
       VALID        <= 1'b0;
       CAL_DONE     <= 1'b0;
       CAL_FAIL     <= 1'b0;
+
+      counting           <= 1'b0;
+      ring_gate          <= 1'b0;
+      ring_index         <= 4'd0;
+      ring_value         <= '0;
+      wait_count         <= '0;
+      period16           <= 32'd0;
+      period_path        <= 32'd0;
+      line               <= 32'd0;
+      skew_mid           <= 48'sd0;
+      for (int i = 0; i < 11; i++) delta[i] <= 48'sd0;
+      divide_start       <= 1'b0;
+      divide_numerator   <= 48'd0;
+      divide_denominator <= 48'd0;
+      cal_target         <= 2'd0;
+      cal_setting        <= 6'd0;
+      visits             <= 6'd0;
+      walk_up            <= 1'b0;
+      offset_phase       <= 1'b0;
+      best_setting       <= 6'd0;
+      best_gain          <= 16'd0;
+      best_error         <= '1;
+      measured_gain      <= 16'd0;
+      gain_valid         <= 1'b0;
+      widen              <= 2'd0;
+      center             <= 48'sd0;
+      half               <= 48'sd0;
+      code_positive      <= 11'd0;
+      code_negative      <= 11'd0;
+      level_positive     <= 6'd0;
+      level_negative     <= 6'd0;
+      first_transition   <= 6'd0;
+      transitions        <= 3'd0;
+      transition_index   <= 2'd0;
+      for (int i = 0; i < 4; i++) position[i] <= 48'sd0;
+      offset_sum         <= '0;
+      offset_index       <= '0;
+      bisect_return      <= IDLE;
+      bisect_low         <= 11'd0;
+      bisect_high        <= 11'd0;
+      bisect_level       <= 6'd0;
+      vote_return        <= IDLE;
+      vote_code          <= 11'd0;
+      votes              <= '0;
+      votes_true         <= '0;
+      vote_result        <= 1'b0;
+      sar_return         <= IDLE;
+      sar_bit            <= 4'd0;
+      sar_code           <= 11'd0;
+      sar_target         <= 48'sd0;
+      eval_return        <= IDLE;
+      eval_code          <= 11'd0;
+      eval_index         <= 4'd0;
+      eval_sum           <= 48'sd0;
+      launch_return      <= IDLE;
+      launch_code        <= MID_CODE;
+      reading            <= 6'd0;
     end else begin
-      captured <= capture;
+      captured     <= capture;
+      divide_start <= 1'b0;
       if (capture) begin
         raw_word <= Q;
         win_a    <= WINA;
@@ -275,6 +601,13 @@ module lanta_ctrl #(
               CAL_DONE <= 1'b0;
               CAL_FAIL <= 1'b0;
             end
+          end else if (start_calibration) begin
+            state    <= CAL_QUIET;
+            count    <= '0;
+            ARM      <= 1'b0;
+            VALID    <= 1'b0;
+            CAL_DONE <= 1'b0;
+            CAL_FAIL <= 1'b0;
           end
         end
 
@@ -373,8 +706,506 @@ module lanta_ctrl #(
           end
         end
 
+        // quiet start: no ring and no launch while the line flushes
+        CAL_QUIET: begin
+          ARM    <= 1'b0;
+          LAUNCH <= 1'b0;
+          COM    <= 1'b0;
+          if (done) begin
+            count <= '0;
+          end else begin
+            SEL_CAL <= 1'b1;
+            if (count == QUIET_LAST) begin
+              ring_index <= 4'd0;
+              state      <= CAL_RING_START;
+            end else begin
+              count <= count + 1'b1;
+            end
+          end
+        end
+
+        // ring counts: 16 and 8 stages, path F, path P at mid-code, then each bit changed
+        CAL_RING_START: begin
+          counting   <= 1'b1;
+          CAL_CODE   <= ring_index >= 4'd4 ? MID_CODE ^ (11'd1 << (ring_index - 4'd4)) : MID_CODE;
+          RING16     <= ring_index == 4'd0;
+          RING8      <= ring_index == 4'd1;
+          RINGF      <= ring_index == 4'd2;
+          RINGP      <= ring_index >= 4'd3;
+          wait_count <= '0;
+          state      <= CAL_RING_WARM;
+        end
+
+        CAL_RING_WARM: begin
+          wait_count <= wait_count + 1'b1;
+          if (wait_count == WARM_LAST) begin
+            ring_gate  <= 1'b1;
+            wait_count <= '0;
+            state      <= CAL_RING_GATE;
+          end
+        end
+
+        CAL_RING_GATE: begin
+          wait_count <= wait_count + 1'b1;
+          if (wait_count == WINDOW_LAST) begin
+            ring_gate  <= 1'b0;
+            wait_count <= '0;
+            state      <= CAL_RING_DRAIN;
+          end
+        end
+
+        CAL_RING_DRAIN: begin
+          wait_count <= wait_count + 1'b1;
+          if (wait_count == DRAIN_LAST) begin
+            RING16     <= 1'b0;
+            RING8      <= 1'b0;
+            RINGF      <= 1'b0;
+            RINGP      <= 1'b0;
+            ring_value <= ring_index < 4'd2 ? line_count : path_count;
+            state      <= CAL_RING_CHECK;
+          end
+        end
+
+        CAL_RING_CHECK: begin
+          counting <= 1'b0;
+          if (ring_value < COUNT_MIN || ring_value >= COUNT_MAX) begin
+            state <= CAL_FAILED;
+          end else begin
+            divide_numerator   <= PERIOD_NUMERATOR;
+            divide_denominator <= 48'(ring_value);
+            divide_start       <= 1'b1;
+            state              <= CAL_RING_DIVIDE;
+          end
+        end
+
+        // the divider's time also flushes the line after the ring
+        CAL_RING_DIVIDE: begin
+          if (!divide_busy && !divide_start) begin
+            case (ring_index)
+              4'd0: period16 <= quotient[31:0];
+              4'd1: line <= period16 - quotient[31:0];
+              4'd2: period_path <= quotient[31:0];
+              4'd3: begin
+                skew_mid    <= $signed({16'd0, period_path}) - $signed({16'd0, quotient[31:0]});
+                period_path <= quotient[31:0];
+              end
+              default: delta[ring_index - 4'd4] <= $signed({16'd0, quotient[31:0]})
+                                                   - $signed({16'd0, period_path});
+            endcase
+            if (ring_index == 4'd1 && quotient[31:0] >= period16) begin
+              state <= CAL_FAILED;
+            end else if (ring_index == 4'd14) begin
+              state <= CAL_RING_RESULTS;
+            end else begin
+              ring_index <= ring_index + 1'b1;
+              state      <= CAL_RING_START;
+            end
+          end
+        end
+
+        CAL_RING_RESULTS: begin
+          cal_target <= 2'd0;
+          CAL_CODE   <= MID_CODE;
+          state      <= CAL_TARGET;
+        end
+
+        // each target starts from the previous target's setting
+        CAL_TARGET: begin
+          cal_setting  <= cal_target == 2'd0 ? 6'd0 : best_setting;
+          visits       <= 6'd0;
+          best_error   <= '1;
+          offset_phase <= 1'b0;
+          state        <= CAL_SETTING;
+        end
+
+        CAL_SETTING: begin
+          if (!done) begin
+            SETA       <= cal_setting[5:1];
+            SETB       <= 5'((7'(cal_setting) + 7'd1) >> 1);
+            COM        <= offset_phase;
+            count      <= '0;
+            gain_valid <= 1'b0;
+            widen      <= 2'd0;
+            state      <= CAL_SETTLE;
+          end
+        end
+
+        CAL_SETTLE: begin
+          if (count == SETTLE_LAST) begin
+            if (offset_phase) begin
+              offset_sum    <= '0;
+              offset_index  <= '0;
+              launch_code   <= MID_CODE;
+              launch_return <= CAL_OFFSET_SUM;
+              state         <= CAL_LAUNCH_ARM;
+            end else begin
+              vote_code    <= 11'd0;
+              bisect_level <= 6'd15;
+              votes        <= '0;
+              votes_true   <= '0;
+              vote_return  <= CAL_CENTER_LOW;
+              launch_code  <= 11'd0;
+              launch_return <= CAL_VOTE;
+              state        <= CAL_LAUNCH_ARM;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // the transition at 16 ones, over the whole code range
+        CAL_CENTER_LOW: begin
+          if (!vote_result) begin
+            state <= CAL_WALK;
+          end else begin
+            vote_code     <= TOP_CODE;
+            votes         <= '0;
+            votes_true    <= '0;
+            vote_return   <= CAL_CENTER_HIGH;
+            launch_code   <= TOP_CODE;
+            launch_return <= CAL_VOTE;
+            state         <= CAL_LAUNCH_ARM;
+          end
+        end
+
+        CAL_CENTER_HIGH: begin
+          if (vote_result) begin
+            state <= CAL_WALK;
+          end else begin
+            bisect_low    <= 11'd0;
+            bisect_high   <= TOP_CODE;
+            bisect_return <= CAL_CENTER_FOUND;
+            state         <= CAL_BISECT;
+          end
+        end
+
+        CAL_CENTER_FOUND: begin
+          eval_code   <= bisect_low;
+          eval_sum    <= skew_mid;
+          eval_index  <= 4'd0;
+          eval_return <= CAL_CENTER_SECOND;
+          state       <= CAL_EVAL;
+        end
+
+        CAL_CENTER_SECOND: begin
+          center      <= eval_sum;
+          eval_code   <= bisect_high;
+          eval_sum    <= skew_mid;
+          eval_index  <= 4'd0;
+          eval_return <= CAL_CENTER_DONE;
+          state       <= CAL_EVAL;
+        end
+
+        CAL_CENTER_DONE: begin
+          center <= (center + eval_sum) >>> 1;
+          state  <= CAL_WINDOW;
+        end
+
+        // window about the centre, as codes
+        CAL_WINDOW: begin
+          half       <= half_width;
+          sar_target <= center + half_width;
+          sar_return <= CAL_WINDOW_POSITIVE;
+          sar_code   <= 11'd0;
+          sar_bit    <= 4'd10;
+          state      <= CAL_SAR;
+        end
+
+        CAL_WINDOW_POSITIVE: begin
+          code_positive <= sar_code;
+          sar_target    <= center - half;
+          sar_return    <= CAL_WINDOW_NEGATIVE;
+          sar_code      <= 11'd0;
+          sar_bit       <= 4'd10;
+          state         <= CAL_SAR;
+        end
+
+        CAL_WINDOW_NEGATIVE: begin
+          code_negative <= sar_code;
+          launch_code   <= code_positive;
+          launch_return <= CAL_END_POSITIVE;
+          state         <= CAL_LAUNCH_ARM;
+        end
+
+        CAL_END_POSITIVE: begin
+          level_positive <= reading;
+          launch_code    <= code_negative;
+          launch_return  <= CAL_END_NEGATIVE;
+          state          <= CAL_LAUNCH_ARM;
+        end
+
+        CAL_END_NEGATIVE: begin
+          level_negative <= reading;
+          state          <= CAL_TRANSITION;
+          if ($signed({1'b0, level_positive}) - $signed({1'b0, reading}) < 7'sd3
+              && widen != 2'd2 && !(code_positive == 11'd0 && code_negative == TOP_CODE)) begin
+            widen <= widen + 1'b1;
+            state <= CAL_WINDOW;
+          end
+          transition_index <= 2'd0;
+        end
+
+        // each transition by bisection between the window ends
+        CAL_TRANSITION: begin
+          if (transition_index == 2'd0) begin
+            transitions      <= used;
+            first_transition <= lowest;
+          end
+          if (transition_index == 2'd0 && spread < 7'sd2) begin
+            state <= CAL_WALK;
+          end else begin
+            bisect_low    <= code_positive;
+            bisect_high   <= code_negative;
+            bisect_level  <= (transition_index == 2'd0 ? lowest : first_transition)
+                             + 6'(transition_index);
+            bisect_return <= CAL_TRANSITION_FOUND;
+            state         <= CAL_BISECT;
+          end
+        end
+
+        CAL_TRANSITION_FOUND: begin
+          eval_code   <= bisect_low;
+          eval_sum    <= skew_mid;
+          eval_index  <= 4'd0;
+          eval_return <= CAL_TRANSITION_SECOND;
+          state       <= CAL_EVAL;
+        end
+
+        CAL_TRANSITION_SECOND: begin
+          position[transition_index] <= eval_sum;
+          eval_code   <= bisect_high;
+          eval_sum    <= skew_mid;
+          eval_index  <= 4'd0;
+          eval_return <= CAL_TRANSITION_DONE;
+          state       <= CAL_EVAL;
+        end
+
+        CAL_TRANSITION_DONE: begin
+          position[transition_index] <= position[transition_index] + eval_sum;
+          if (3'(transition_index) + 3'd1 == transitions) begin
+            state <= CAL_GAIN;
+          end else begin
+            transition_index <= transition_index + 1'b1;
+            state            <= CAL_TRANSITION;
+          end
+        end
+
+        // gain = taps spanned * tap / skew spanned, in 7.9
+        CAL_GAIN: begin
+          if (spacing <= 48'sd0) begin
+            state <= CAL_WALK;
+          end else begin
+            divide_numerator   <= (48'(line) * 48'(taps_spanned)) << 6;
+            divide_denominator <= 48'(spacing);
+            divide_start       <= 1'b1;
+            state              <= CAL_GAIN_DIVIDE;
+          end
+        end
+
+        CAL_GAIN_DIVIDE: begin
+          if (!divide_busy && !divide_start) begin
+            measured_gain <= quotient[47:16] != 32'd0 ? 16'hffff : quotient[15:0];
+            gain_valid    <= 1'b1;
+            state         <= CAL_WALK;
+          end
+        end
+
+        // walk the law until the gain crosses the target; an unmeasured gain counts as low
+        CAL_WALK: begin
+          visits <= visits + 1'b1;
+          if (gain_valid && {1'b0, gain_error} < {1'b0, best_error}) begin
+            best_error   <= gain_error;
+            best_gain    <= measured_gain;
+            best_setting <= cal_setting;
+          end
+          if (visits == 6'd0)
+            walk_up <= gain_low;
+          if ((visits != 6'd0 && walk_up != gain_low)
+              || (visits == 6'd0 ? (gain_low ? cal_setting == 6'd62 : cal_setting == 6'd0)
+                                 : (walk_up ? cal_setting == 6'd62 : cal_setting == 6'd0))
+              || visits == 6'd62) begin
+            offset_phase <= 1'b1;
+            state        <= CAL_OFFSET;
+          end else begin
+            cal_setting <= (visits == 6'd0 ? gain_low : walk_up) ? cal_setting + 1'b1
+                                                                  : cal_setting - 1'b1;
+            state       <= CAL_SETTING;
+          end
+        end
+
+        // the kept setting's offset with one common edge
+        CAL_OFFSET: begin
+          if (best_error > tolerance)
+            CAL_FAIL <= 1'b1;
+          cal_setting <= best_setting;
+          state       <= CAL_SETTING;
+        end
+
+        CAL_OFFSET_SUM: begin
+          offset_sum <= offset_sum + OFFSET_BITS'(ones);
+          if (offset_index == OFFSET_LAST) begin
+            state <= CAL_STORE;
+          end else begin
+            offset_index  <= offset_index + 1'b1;
+            launch_return <= CAL_OFFSET_SUM;
+            state         <= CAL_LAUNCH_ARM;
+          end
+        end
+
+        CAL_STORE: begin
+          cal_target <= cal_target + 1'b1;
+          if (cal_target == 2'd3) begin
+            CAL_DONE    <= 1'b1;
+            CAL_CODE    <= MID_CODE;
+            offset_mode <= 1'b0;
+            target      <= gain_now;
+            state       <= PARK;
+          end else begin
+            state <= CAL_TARGET;
+          end
+        end
+
+        // bisection: bisect_low reads above bisect_level, bisect_high does not
+        CAL_BISECT: begin
+          if (bisect_high - bisect_low <= 11'd1) begin
+            state <= bisect_return;
+          end else begin
+            vote_code     <= 11'((12'(bisect_low) + 12'(bisect_high)) >> 1);
+            votes         <= '0;
+            votes_true    <= '0;
+            vote_return   <= CAL_BISECT_STEP;
+            launch_code   <= 11'((12'(bisect_low) + 12'(bisect_high)) >> 1);
+            launch_return <= CAL_VOTE;
+            state         <= CAL_LAUNCH_ARM;
+          end
+        end
+
+        CAL_BISECT_STEP: begin
+          if (vote_result) bisect_low  <= vote_code;
+          else             bisect_high <= vote_code;
+          state <= CAL_BISECT;
+        end
+
+        // a reading two or more taps from the level decides alone, others go to a majority
+        CAL_VOTE: begin
+          if (votes == '0 && (reading >= bisect_level + 6'd2 || reading < bisect_level)) begin
+            vote_result <= reading > bisect_level;
+            state       <= vote_return;
+          end else if (votes_true + VOTE_BITS'(reading > bisect_level) >= VOTE_TRUE) begin
+            vote_result <= 1'b1;
+            state       <= vote_return;
+          end else if (votes + 1'b1 - votes_true - VOTE_BITS'(reading > bisect_level) >= VOTE_FALSE) begin
+            vote_result <= 1'b0;
+            state       <= vote_return;
+          end else begin
+            votes         <= votes + 1'b1;
+            votes_true    <= votes_true + VOTE_BITS'(reading > bisect_level);
+            launch_code   <= vote_code;
+            launch_return <= CAL_VOTE;
+            state         <= CAL_LAUNCH_ARM;
+          end
+        end
+
+        // largest code whose skew reaches sar_target, assuming the skew falls with the code
+        CAL_SAR: begin
+          eval_code   <= sar_code | (11'd1 << sar_bit);
+          eval_sum    <= skew_mid;
+          eval_index  <= 4'd0;
+          eval_return <= CAL_SAR_TEST;
+          state       <= CAL_EVAL;
+        end
+
+        CAL_SAR_TEST: begin
+          if (eval_sum >= sar_target)
+            sar_code <= eval_code;
+          if (sar_bit == 4'd0) begin
+            state <= sar_return;
+          end else begin
+            sar_bit <= sar_bit - 1'b1;
+            state   <= CAL_SAR;
+          end
+        end
+
+        // twice the launched skew of eval_code, from the ring periods
+        CAL_EVAL: begin
+          if (eval_code[eval_index] != MID_CODE[eval_index])
+            eval_sum <= eval_sum - delta[eval_index];
+          if (eval_index == 4'd10) state <= eval_return;
+          else                     eval_index <= eval_index + 1'b1;
+        end
+
+        // one launch through the calibration delay
+        CAL_LAUNCH_ARM: begin
+          if (!done) begin
+            CAL_CODE <= launch_code;
+            ARM      <= 1'b1;
+            count    <= '0;
+            state    <= CAL_LAUNCH_FLUSH;
+          end
+        end
+
+        CAL_LAUNCH_FLUSH: begin
+          if (count == FLUSH_LAST) begin
+            LAUNCH <= 1'b1;
+            count  <= '0;
+            state  <= CAL_LAUNCH_WAIT;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        CAL_LAUNCH_WAIT: begin
+          if (done) begin
+            LAUNCH <= 1'b0;
+            ARM    <= 1'b0;
+            state  <= CAL_LAUNCH_READ;
+          end else if (count == TIMEOUT_LAST) begin
+            state <= CAL_FAILED;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        CAL_LAUNCH_READ: begin
+          reading <= cal_level;
+          state   <= launch_return;
+        end
+
+        CAL_FAILED: begin
+          RING16    <= 1'b0;
+          RING8     <= 1'b0;
+          RINGF     <= 1'b0;
+          RINGP     <= 1'b0;
+          LAUNCH    <= 1'b0;
+          ARM       <= 1'b0;
+          COM       <= 1'b0;
+          CAL_CODE  <= MID_CODE;
+          ring_gate <= 1'b0;
+          counting  <= 1'b0;
+          CAL_FAIL  <= 1'b1;
+          state     <= IDLE;
+        end
+
         default: state <= IDLE;
       endcase
+
+      // an offset step ends the calibration at once
+      if (calibrating && start_offset) begin
+        state       <= PARK;
+        offset_mode <= 1'b1;
+        target      <= gain_now;
+        RING16      <= 1'b0;
+        RING8       <= 1'b0;
+        RINGF       <= 1'b0;
+        RINGP       <= 1'b0;
+        LAUNCH      <= 1'b0;
+        ARM         <= 1'b0;
+        CAL_CODE    <= MID_CODE;
+        ring_gate   <= 1'b0;
+        counting    <= 1'b0;
+        CAL_DONE    <= 1'b0;
+        CAL_FAIL    <= 1'b0;
+      end
     end
 
   // status and read back
@@ -395,14 +1226,82 @@ module lanta_ctrl #(
       end
       2'd1:    RDATA = {10'd0, setting[ADDR[1:0]]};
       2'd2:    RDATA = gain[ADDR[1:0]];
-      default: RDATA = {{10{offset[ADDR[1:0]][5]}}, offset[ADDR[1:0]]};
+      default: RDATA = {residual[ADDR[1:0]], {2{offset[ADDR[1:0]][5]}}, offset[ADDR[1:0]]};
     endcase
 
-  // reserved for the power-up calibration
-  assign CAL_CODE = MID_CODE;
-  assign RING8    = 1'b0;
-  assign RING16   = 1'b0;
-  assign RINGP    = 1'b0;
-  assign RINGF    = 1'b0;
+endmodule
+
+/* verilator lint_off DECLFILENAME */
+
+// The count is read in the CLK_REF domain only after the gate has closed and the ring has been
+// stopped, so it needs no synchroniser. The clear is released while the ring is stopped.
+module lanta_ring_counter #(
+  parameter int WIDTH = 19
+) (
+  input  logic             ring_clock,
+  input  logic             clear_n,
+  input  logic             gate,
+  output logic [WIDTH-1:0] count
+);
+
+  logic [1:0] gate_sync;
+
+  always_ff @(posedge ring_clock or negedge clear_n)
+    if (!clear_n) begin
+      gate_sync <= 2'b00;
+      count     <= '0;
+    end else begin
+      gate_sync <= {gate_sync[0], gate};
+      if (gate_sync[1] && count != '1)
+        count <= count + 1'b1;
+    end
+
+endmodule
+
+module lanta_divider #(
+  parameter int WIDTH = 48
+) (
+  input  logic             clock,
+  input  logic             reset_n,
+  input  logic             start,
+  input  logic [WIDTH-1:0] numerator,
+  input  logic [WIDTH-1:0] denominator,
+  output logic [WIDTH-1:0] quotient,
+  output logic             busy
+);
+
+  localparam int STEP_BITS = $clog2(WIDTH + 1);
+
+  logic [WIDTH-1:0]     remainder;
+  logic [WIDTH:0]       shifted;
+  logic [WIDTH-1:0]     divisor;
+  logic [STEP_BITS-1:0] steps;
+
+  assign shifted = {remainder, quotient[WIDTH-1]};
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      remainder <= '0;
+      divisor   <= '0;
+      quotient  <= '0;
+      steps     <= '0;
+      busy      <= 1'b0;
+    end else if (start) begin
+      remainder <= '0;
+      divisor   <= denominator;
+      quotient  <= numerator;
+      steps     <= STEP_BITS'(WIDTH);
+      busy      <= 1'b1;
+    end else if (busy) begin
+      if (shifted >= {1'b0, divisor}) begin
+        remainder <= WIDTH'(shifted - {1'b0, divisor});
+        quotient  <= {quotient[WIDTH-2:0], 1'b1};
+      end else begin
+        remainder <= shifted[WIDTH-1:0];
+        quotient  <= {quotient[WIDTH-2:0], 1'b0};
+      end
+      steps <= steps - 1'b1;
+      busy  <= steps != STEP_BITS'(1);
+    end
 
 endmodule

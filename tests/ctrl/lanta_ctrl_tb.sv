@@ -187,7 +187,17 @@ module lanta_ctrl_tb;
     check("CAL_DONE", cal_done, 0);
     check("CAL_FAIL", cal_fail, 0);
     rst_n = 1'b1;
-    wait_cycles(4);
+
+    // the calibration starts quietly on reset release
+    for (int i = 0; i < 14; i++) begin
+      @(negedge clk);
+      if ({ring8, ring16, ringp, ringf, launch, arm} != 0 || !sel_cal) begin
+        $display("error at %0t: ring, launch or measure mode in the quiet phase", $time);
+        errors++;
+      end
+    end
+    read_register(4'h0, data);
+    check("busy in the calibration", data[0], 1);
 
     // register port
     write_register(4'h1, 16'h1234);
@@ -201,15 +211,20 @@ module lanta_ctrl_tb;
     read_register(4'h5, data);
     check("SETTING[1] after 63", data, 62);
     read_register(4'hf, data);
-    check("OFFSET[3]", signed16(data), -3);
+    check("OFFSET[3]", signed6(data[5:0]), -3);
+    check("OFFSET[3] residual", data[15:6], 'h003);
+    write_register(4'he, 16'hc005);
+    read_register(4'he, data);
+    check("OFFSET[2] with a residual", data, 'hc005);
     read_register(4'h8, data);
     check("GAIN[0]", data, 'h0800);
     read_register(4'hb, data);
     check("GAIN[3]", data, 'h4000);
     read_register(4'h0, data);
-    check("STATUS", data, 0);
+    check("STATUS in the calibration", data, 1);
+    check("rings without RING_DIV", {ring8, ring16, ringp, ringf}, 4'b0100);
 
-    // offset step at target 0
+    // offset step at target 0, which ends the calibration
     write_register(4'h4, 16'd5);
     launches = 0;
     write_register(4'h0, 16'h0001);
@@ -238,6 +253,7 @@ module lanta_ctrl_tb;
     check("VALID before readings", valid, 0);
     read_register(4'hc, data);
     check("OFFSET[0]", signed16(data), 2);
+    check("rings after the offset step", {ring8, ring16, ringp, ringf}, 0);
 
     // readings, CODE = ones - 16 - OFFSET
     reading(24, 1'b1, 1'b0);
@@ -303,7 +319,8 @@ module lanta_ctrl_tb;
     wait_cycles(2);
     wait (cal_done);
     read_register(4'hd, data);
-    check("OFFSET[1] negative", signed16(data), -8);
+    check("OFFSET[1] negative", signed6(data[5:0]), -8);
+    check("OFFSET[1] residual", data[15:8], 0);
 
     // measure mode with stored offsets
     gain_sel = 2'd0;

@@ -174,24 +174,57 @@ run before, of commit 2c33727, took 37.4 minutes and 227 CPU-minutes.
 
 ## Registers
 
-The register port is sampled on the rising edge of CLK_REF with WE high; RDATA shows the register
-at ADDR. CONTROL writes are ignored while the controller is busy.
+The register port is sampled on the rising edge of CLK_REF with WE high, and RDATA shows the
+register at ADDR. SETTING, GAIN, OFFSET, TAP and STEP take a write at any time, and the
+calibration overwrites them with its results. CONTROL writes are ignored while the controller is
+busy, except that bit 0 during the calibration ends it and starts the offset step.
 
 | Address | Read | Write | Bits |
 |---|---|---|---|
-| 0x0 | STATUS | CONTROL | write: 0 starts the offset step, 1 is reserved for the full calibration, 2 enters measure mode with the stored offsets, 3 selects the half of the word that RAW shows; read: 0 busy, 1 CAL_DONE, 2 CAL_FAIL, 3 VALID, 4 OVER, 5 measure mode, 7:6 target in use, 8 and 9 last WINA and WINB, 15:10 CODE |
-| 0x1 | TAP | TAP | tap delay, reserved for the calibration |
-| 0x2 | STEP | STEP | calibration step, reserved for the calibration |
+| 0x0 | STATUS | CONTROL | write: 0 starts the offset step, 1 starts the full calibration, 2 enters measure mode with the stored offsets, 3 selects the half of the word that RAW shows; read: 0 busy, 1 CAL_DONE, 2 CAL_FAIL, 3 VALID, 4 OVER, 5 measure mode, 7:6 target in use, 8 and 9 last WINA and WINB, 15:10 CODE |
+| 0x1 | TAP | TAP | mean tap delay (half a stage) in units of 2^-23 CLK_REF periods |
+| 0x2 | STEP | STEP | delay of CAL_CODE bit 4, the coarse step, in units of 2^-28 CLK_REF periods |
 | 0x3 | RAW | | last captured Q, bits 15:0 or 31:16 as CONTROL bit 3 selects |
 | 0x4 to 0x7 | SETTING | SETTING | 5:0, load setting of the targets 4, 8, 16 and 32 (0 to 62; 63 is stored as 62) |
-| 0x8 to 0xB | GAIN | GAIN | gain of each target in unsigned 7.9 fixed point, reserved for the calibration |
-| 0xC to 0xF | OFFSET | OFFSET | 5:0, offset of each target in taps, two's complement |
+| 0x8 to 0xB | GAIN | GAIN | measured gain of each target in unsigned 7.9 fixed point |
+| 0xC to 0xF | OFFSET | OFFSET | 5:0, offset of each target in whole taps, two's complement and rounded; 15:8, the remainder in 1/256 tap, two's complement; 7:6 read as bit 5 |
+
+The offset is whole + remainder/256 taps. CODE is ones - 16 - offset, rounded half up and
+saturated to -32 to 31, and it reads full scale with OVER set when both latches decide for the
+same input, and when the word is all ones (31) or all zeros (-32). With a 100 MHz CLK_REF one
+TAP unit is 1.19 fs and one STEP unit 0.037 fs.
 
 A setting reaches the banks through the safe sequence only: ARM low so that both amplifier inputs
 fall, SEL_CAL high, the new bank codes, 8 CLK_REF cycles, SEL_CAL low, and the first reading
 discarded before VALID rises. In measure mode the controller raises ARM, takes the word, WINA and
-WINB one DONE later, lowers ARM, and raises it again once DONE has fallen. CODE is ones - 16 -
-OFFSET in taps, saturated to -32 to 31. It reads full scale with OVER set when both latches decide
-for the same input, and when the word is all ones (31) or all zeros (-32). The offset step raises
-ARM before each of its four launches through the calibration delay and stores the rounded mean of
-ones - 16.
+WINB one DONE later, lowers ARM, and raises it again once DONE has fallen. The offset step raises
+ARM before each of its four launches with COM high, stores the rounded mean of ones - 16 as whole
+taps with a zero remainder, sets CAL_DONE and enters measure mode.
+
+### Calibration
+
+The calibration starts on reset release and on CONTROL bit 1. For its first 16 CLK_REF cycles
+SEL_CAL is high and no ring, ARM or LAUNCH is raised. It then counts the divided ring for 65536
+CLK_REF cycles in each of fifteen configurations: the line at 16 and at 8 stages (RING_DIV), path
+F, path P at mid-code 0x408, and path P with each of the 11 bits of CAL_CODE changed from
+mid-code (CAL_DIV). Each count must lie between 1/256 and 4 times the window, and the 16-stage
+ring must be the slower, or CAL_FAIL is set and the controller stops with SEL_CAL high. The tap
+is (P16 - P8)/32. The launched skew of a code is half the difference of the path F ring period and
+the path P ring period at that code, which is built from the mid-code period and the change of
+each bit.
+
+Each target G of 4, 8, 16 and 32 starts at the previous target's setting (setting 0 for gain 4)
+and walks the law one setting at a time, upwards while the measured gain is below G, until the
+gain crosses G, an end of the law is reached or 63 settings have been visited. At each setting
+the transition from 15 to 16 ones is found by bisection over the whole code range, and the sweep
+is centred on it with a half-width of 3/4 of a stage at gain G, doubled up to twice when it holds
+fewer than three transitions. The transitions inside the sweep, at most four about the centre,
+are found by bisection on CAL_CODE. A launch that reads two or more taps from the level decides
+alone, and the others are repeated up to 8 times and decided by majority. The gain is the number
+of taps spanned by pairs of transitions a whole stage apart over their launched skew, so the
+difference between the two half-stage taps does not enter it. A setting with fewer than two
+transitions counts as a gain below G. The setting whose gain is closest to G is kept, and its
+offset is the mean of ones - 16 over 64 launches with COM high. CAL_FAIL is set when the kept
+gain is more than 5% from G, and CAL_DONE at the end, after which the controller enters measure
+mode at GAIN_SEL. The calibration takes about 11.5 ms with a 100 MHz CLK_REF, of which the ring
+counts take 10 ms.
