@@ -296,7 +296,6 @@ module lanta_ctrl #(
   logic [10:0]              code_negative;
   logic [5:0]               level_positive;
   logic [5:0]               level_negative;
-  logic [5:0]               first_transition;
   logic [2:0]               transitions;
   logic [1:0]               transition_index;
   logic signed [47:0]       position [4];
@@ -446,32 +445,36 @@ module lanta_ctrl #(
                                                            : target_gain - {1'b0, measured_gain};
   assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
 
-  // window half-width, 3/4 of a stage at the target gain, doubled on each widening
+  // window half-width, one stage at the target gain, doubled on each widening
   logic signed [47:0] half_width;
 
-  assign half_width = $signed(((48'(line) * 48'd3) << widen) >> (4'd7 + 4'(cal_target)));
+  assign half_width = $signed((48'(line) << widen) >> (4'd5 + 4'(cal_target)));
 
-  // transitions used: up to four, centred on the one at 16 ones
+  // transitions used: the lowest two and the highest two in the window
   logic signed [6:0] spread;
   logic [2:0]        used;
-  logic [5:0]        centred;
-  logic [5:0]        lowest;
+  logic [5:0]        transition_level;
 
-  assign spread  = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
-  assign used    = spread >= 7'sd4 ? 3'd4 : 3'(spread);
-  assign centred = used == 3'd2 ? 6'd15 : 6'd14;
-  assign lowest  = centred < level_negative ? level_negative
-                 : centred + 6'(used) > level_positive ? level_positive - 6'(used) : centred;
+  assign spread = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
+  assign used   = spread >= 7'sd4 ? 3'd4 : 3'(spread);
+  always_comb
+    if (transition_index < 2'd2)
+      transition_level = level_negative + 6'(transition_index);
+    else if (3'(transition_index) + 3'd1 == transitions)
+      transition_level = level_positive - 6'd1;
+    else
+      transition_level = level_positive - 6'd2;
 
-  // sum of the transition spacings and the taps they span
+  // pairs a whole stage apart span 2 * (spread - 2) taps, from the outer transitions
   logic signed [47:0] spacing;
-  logic [2:0]         taps_spanned;
+  logic [5:0]         taps_spanned;
 
   always_comb
     case (transitions)
-      3'd4:    begin spacing = position[3] + position[2] - position[1] - position[0]; taps_spanned = 3'd4; end
-      3'd3:    begin spacing = position[2] - position[0]; taps_spanned = 3'd2; end
-      default: begin spacing = position[1] - position[0]; taps_spanned = 3'd1; end
+      3'd4:    begin spacing = position[3] + position[2] - position[1] - position[0];
+                     taps_spanned = 6'(spread - 7'sd2) << 1; end
+      3'd3:    begin spacing = position[2] - position[0]; taps_spanned = 6'd2; end
+      default: begin spacing = position[1] - position[0]; taps_spanned = 6'd1; end
     endcase
 
   // sequencer
@@ -535,7 +538,6 @@ module lanta_ctrl #(
       code_negative      <= 11'd0;
       level_positive     <= 6'd0;
       level_negative     <= 6'd0;
-      first_transition   <= 6'd0;
       transitions        <= 3'd0;
       transition_index   <= 2'd0;
       for (int i = 0; i < 4; i++) position[i] <= 48'sd0;
@@ -947,17 +949,14 @@ module lanta_ctrl #(
 
         // each transition by bisection between the window ends
         CAL_TRANSITION: begin
-          if (transition_index == 2'd0) begin
-            transitions      <= used;
-            first_transition <= lowest;
-          end
+          if (transition_index == 2'd0)
+            transitions <= used;
           if (transition_index == 2'd0 && spread < 7'sd2) begin
             state <= CAL_WALK;
           end else begin
             bisect_low    <= code_positive;
             bisect_high   <= code_negative;
-            bisect_level  <= (transition_index == 2'd0 ? lowest : first_transition)
-                             + 6'(transition_index);
+            bisect_level  <= transition_level;
             bisect_return <= CAL_TRANSITION_FOUND;
             state         <= CAL_BISECT;
           end

@@ -2,7 +2,9 @@
 
 module lanta_cal_tb;
 
-  parameter int RING_CYCLES = 65536;
+  parameter int  RING_CYCLES = 65536;
+  parameter int  SEED        = 7;
+  parameter real JITTER      = 0.15;
 
   localparam real PERIOD = 10000.0;
 
@@ -74,7 +76,7 @@ module lanta_cal_tb;
     .CAL_FAIL (cal_fail)
   );
 
-  analog_stand_in analog (
+  analog_stand_in #(.SEED(SEED), .JITTER(JITTER)) analog (
     .SETA     (seta),
     .SETB     (setb),
     .SEL_CAL  (sel_cal),
@@ -192,8 +194,9 @@ module lanta_cal_tb;
     start_time = $realtime;
 
     // calibration from reset release
+    @(negedge clk);
     fork
-      wait (cal_done || cal_fail);
+      wait (!dut.calibrating);
       #(100.0 * 1e9);
     join_any
     disable fork;
