@@ -357,6 +357,49 @@ module ctrl_bench_tb;
     check("rings stop on the offset step", {macro.ring8, macro.ring16, macro.ringp, macro.ringf} == 4'b0);
     wait (cal_done);
     check("offset step after the restart", cal_fail === 1'b0);
+    wait (macro.ctrl.state == macro.ctrl.MEASURING);
+
+    // a part whose chain adds 20 ps at the line, about 0.7 tap, recalibrated with CONTROL bit 1
+    for (int s = 0; s < 63; s++) macro.analog.law_offset[s] += 20.0;
+    write_register(4'h0, 16'h0002);
+    fork
+      wait (cal_done || (cal_fail && !macro.ctrl.calibrating));
+      #(WORST_CYCLES * PERIOD);
+    join_any
+    disable fork;
+    check("CAL_DONE with an output offset", cal_done === 1'b1 && cal_fail === 1'b0);
+    for (int t = 0; t < 4; t++) begin
+      target = 4.0 * (2 ** t);
+      read_register(4'(4 + t), data);
+      kept[t] = data;
+      read_register(4'(8 + t), data);
+      check($sformatf("gain %0d with an output offset", int'(target)), near(data / 512.0, target, 0.05));
+      read_register(4'(12 + t), data);
+      offset_taps[t] = signed6(data[5:0]) + $signed(data[15:8]) / 256.0;
+      offset_expected = expected_offset(kept[t]);
+      $display("offset part, target %0d: setting %0d, offset %0.3f taps (expected %0.3f)", int'(target),
+               kept[t], offset_taps[t], offset_expected);
+      check($sformatf("offset at gain %0d with an output offset", int'(target)),
+            magnitude(offset_taps[t] - offset_expected) < 0.15,
+            $sformatf("%0.3f against %0.3f taps", offset_taps[t], offset_expected));
+    end
+    for (int t = 0; t < 4; t++) begin
+      target = 4.0 * (2 ** t);
+      gain_sel = 2'(t);
+      repeat (4) @(negedge clk);
+      wait (macro.ctrl.state == macro.ctrl.MEASURING);
+      pair(0.0);
+      for (int k = -1; k <= 1; k++) begin
+        skew = k * 12.0 / target;
+        pair(skew);
+        check($sformatf("CODE at %0.3f ps, gain %0d, with an output offset", skew, int'(target)),
+              valid === 1'b1 && over === 1'b0
+              && signed6(code) - expected_code(kept[t], skew, offset_taps[t]) <= 1
+              && expected_code(kept[t], skew, offset_taps[t]) - signed6(code) <= 1
+              && signed6(code) - expected_code(kept[t], skew, 0.0) <= 0,
+              $sformatf("%0d against %0d", signed6(code), expected_code(kept[t], skew, offset_taps[t])));
+      end
+    end
     check("sequence rules", breaches == 0, $sformatf("%0d breaches", breaches));
 
     $display("calibration_ms = %0.3f", calibration_ms);

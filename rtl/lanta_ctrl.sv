@@ -119,11 +119,6 @@ module lanta_ctrl #(
     CAL_TARGET,
     CAL_SETTING,
     CAL_SETTLE,
-    CAL_CENTER_LOW,
-    CAL_CENTER_HIGH,
-    CAL_CENTER_FOUND,
-    CAL_CENTER_SECOND,
-    CAL_CENTER_DONE,
     CAL_WINDOW,
     CAL_WINDOW_POSITIVE,
     CAL_WINDOW_NEGATIVE,
@@ -290,7 +285,6 @@ module lanta_ctrl #(
   logic [15:0]              measured_gain;
   logic                     gain_valid;
   logic [1:0]               widen;
-  logic signed [47:0]       center;
   logic signed [47:0]       half;
   logic [10:0]              code_positive;
   logic [10:0]              code_negative;
@@ -445,10 +439,10 @@ module lanta_ctrl #(
                                                            : target_gain - {1'b0, measured_gain};
   assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
 
-  // window half-width, one stage at the target gain, doubled on each widening
+  // window half-width, 3/4 of a stage at the target gain, doubled on each widening
   logic signed [47:0] half_width;
 
-  assign half_width = $signed((48'(line) << widen) >> (4'd5 + 4'(cal_target)));
+  assign half_width = $signed(((48'(line) * 48'd3) << widen) >> (4'd7 + 4'(cal_target)));
 
   // transitions used: the lowest two and the highest two in the window
   logic signed [6:0] spread;
@@ -532,7 +526,6 @@ module lanta_ctrl #(
       measured_gain      <= 16'd0;
       gain_valid         <= 1'b0;
       widen              <= 2'd0;
-      center             <= 48'sd0;
       half               <= 48'sd0;
       code_positive      <= 11'd0;
       code_negative      <= 11'd0;
@@ -841,72 +834,17 @@ module lanta_ctrl #(
               launch_return <= CAL_OFFSET_SUM;
               state         <= CAL_LAUNCH_ARM;
             end else begin
-              vote_code    <= 11'd0;
-              bisect_level <= 6'd15;
-              votes        <= '0;
-              votes_true   <= '0;
-              vote_return  <= CAL_CENTER_LOW;
-              launch_code  <= 11'd0;
-              launch_return <= CAL_VOTE;
-              state        <= CAL_LAUNCH_ARM;
+              state <= CAL_WINDOW;
             end
           end else begin
             count <= count + 1'b1;
           end
         end
 
-        // the transition at 16 ones, over the whole code range
-        CAL_CENTER_LOW: begin
-          if (!vote_result) begin
-            state <= CAL_WALK;
-          end else begin
-            vote_code     <= TOP_CODE;
-            votes         <= '0;
-            votes_true    <= '0;
-            vote_return   <= CAL_CENTER_HIGH;
-            launch_code   <= TOP_CODE;
-            launch_return <= CAL_VOTE;
-            state         <= CAL_LAUNCH_ARM;
-          end
-        end
-
-        CAL_CENTER_HIGH: begin
-          if (vote_result) begin
-            state <= CAL_WALK;
-          end else begin
-            bisect_low    <= 11'd0;
-            bisect_high   <= TOP_CODE;
-            bisect_return <= CAL_CENTER_FOUND;
-            state         <= CAL_BISECT;
-          end
-        end
-
-        CAL_CENTER_FOUND: begin
-          eval_code   <= bisect_low;
-          eval_sum    <= skew_mid;
-          eval_index  <= 4'd0;
-          eval_return <= CAL_CENTER_SECOND;
-          state       <= CAL_EVAL;
-        end
-
-        CAL_CENTER_SECOND: begin
-          center      <= eval_sum;
-          eval_code   <= bisect_high;
-          eval_sum    <= skew_mid;
-          eval_index  <= 4'd0;
-          eval_return <= CAL_CENTER_DONE;
-          state       <= CAL_EVAL;
-        end
-
-        CAL_CENTER_DONE: begin
-          center <= (center + eval_sum) >>> 1;
-          state  <= CAL_WINDOW;
-        end
-
-        // window about the centre, as codes
+        // window about zero skew, as codes
         CAL_WINDOW: begin
           half       <= half_width;
-          sar_target <= center + half_width;
+          sar_target <= half_width;
           sar_return <= CAL_WINDOW_POSITIVE;
           sar_code   <= 11'd0;
           sar_bit    <= 4'd10;
@@ -915,7 +853,7 @@ module lanta_ctrl #(
 
         CAL_WINDOW_POSITIVE: begin
           code_positive <= sar_code;
-          sar_target    <= center - half;
+          sar_target    <= -half;
           sar_return    <= CAL_WINDOW_NEGATIVE;
           sar_code      <= 11'd0;
           sar_bit       <= 4'd10;

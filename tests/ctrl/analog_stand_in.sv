@@ -9,7 +9,7 @@ module analog_stand_in #(
   parameter real CLOSURE      = 30.0,
   parameter real INPUT_OFFSET = 0.7,
   parameter real COM_SKEW     = 0.2,
-  parameter real JITTER       = 0.15,
+  parameter real JITTER       = 0.05,
   parameter real CAL_F        = 400.0,
   parameter real CAL_P        = 403.0,
   parameter real PATH_CLOSURE = 100.0

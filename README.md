@@ -216,15 +216,21 @@ each bit.
 Each target G of 4, 8, 16 and 32 starts at the previous target's setting (setting 0 for gain 4)
 and walks the law one setting at a time, upwards while the measured gain is below G, until the
 gain crosses G, an end of the law is reached or 63 settings have been visited. At each setting
-the transition from 15 to 16 ones is found by bisection over the whole code range, and the sweep
-is centred on it with a half-width of 3/4 of a stage at gain G, doubled up to twice when it holds
-fewer than three transitions. The transitions inside the sweep, at most four about the centre,
-are found by bisection on CAL_CODE. A launch that reads two or more taps from the level decides
-alone, and the others are repeated up to 8 times and decided by majority. The gain is the number
-of taps spanned by pairs of transitions a whole stage apart over their launched skew, so the
-difference between the two half-stage taps does not enter it. A setting with fewer than two
+the sweep is centred on zero launched skew with a half-width of 3/4 of a stage at gain G, and it
+is doubled up to twice when it holds fewer than three transitions. Its end codes come from the bit
+weights by successive approximation. The lowest two and the highest two transitions inside the
+sweep are found by bisection on CAL_CODE. A launch that reads two or more taps from the level
+decides alone, and the others are repeated up to 8 times and decided by majority. The gain is the
+number of taps spanned by the pairs of transitions a whole stage apart over their launched skew,
+so the difference between the two half-stage taps does not enter it. A setting with fewer than two
 transitions counts as a gain below G. The setting whose gain is closest to G is kept, and its
 offset is the mean of ones - 16 over 64 launches with COM high. CAL_FAIL is set when the kept
 gain is more than 5% from G, and CAL_DONE at the end, after which the controller enters measure
-mode at GAIN_SEL. The calibration takes about 11.5 ms with a 100 MHz CLK_REF, of which the ring
-counts take 10 ms.
+mode at GAIN_SEL.
+
+Note that a pair a whole stage apart reads the chord of the law, which exceeds the small-signal
+gain by about 0.6 (tap/(G Toff))^2 because the pair always reaches 1.5 taps from zero. This is
+3.4% at gain 4 with Toff at 30 ps and a 28 ps tap, so the kept setting at gain 4 can sit one below
+the closest one. The ring counts are good to one divided period, which is about 0.007 ps on a
+bit weight with a 370 ps path ring and a 100 MHz CLK_REF. The calibration takes 11.4 ms with a
+100 MHz CLK_REF, of which the ring counts take 10 ms, and twice that at 50 MHz.
