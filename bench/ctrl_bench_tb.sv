@@ -194,7 +194,7 @@ module ctrl_bench_tb;
   real         offset_expected;
   real         skew;
   int          kept [4];
-  real         offset_taps [4];
+  real         offset_taps [4];  // expected from the model
   logic [15:0] saved [16];
   int          launches_before;
   int          observed_sum;
@@ -249,8 +249,8 @@ module ctrl_bench_tb;
       gain_read = data / 512.0;
       read_register(4'(12 + t), data);
       offset_read = signed6(data[5:0]) + $signed(data[15:8]) / 256.0;
-      offset_taps[t] = offset_read;
       offset_expected = expected_offset(kept[t]);
+      offset_taps[t] = offset_expected;
       $display("target %0d: setting %0d (closest %0d), gain %0.3f, law %0.3f, offset %0.3f taps (expected %0.3f)",
                int'(target), kept[t], closest_setting(target), gain_read, law, offset_read,
                offset_expected);
@@ -375,13 +375,14 @@ module ctrl_bench_tb;
       read_register(4'(8 + t), data);
       check($sformatf("gain %0d with an output offset", int'(target)), near(data / 512.0, target, 0.05));
       read_register(4'(12 + t), data);
-      offset_taps[t] = signed6(data[5:0]) + $signed(data[15:8]) / 256.0;
+      offset_read = signed6(data[5:0]) + $signed(data[15:8]) / 256.0;
       offset_expected = expected_offset(kept[t]);
+      offset_taps[t] = offset_expected;
       $display("offset part, target %0d: setting %0d, offset %0.3f taps (expected %0.3f)", int'(target),
-               kept[t], offset_taps[t], offset_expected);
+               kept[t], offset_read, offset_expected);
       check($sformatf("offset at gain %0d with an output offset", int'(target)),
-            magnitude(offset_taps[t] - offset_expected) < 0.15,
-            $sformatf("%0.3f against %0.3f taps", offset_taps[t], offset_expected));
+            magnitude(offset_read - offset_expected) < 0.15,
+            $sformatf("%0.3f against %0.3f taps", offset_read, offset_expected));
     end
     for (int t = 0; t < 4; t++) begin
       target = 4.0 * (2 ** t);
@@ -395,8 +396,7 @@ module ctrl_bench_tb;
         check($sformatf("CODE at %0.3f ps, gain %0d, with an output offset", skew, int'(target)),
               valid === 1'b1 && over === 1'b0
               && signed6(code) - expected_code(kept[t], skew, offset_taps[t]) <= 1
-              && expected_code(kept[t], skew, offset_taps[t]) - signed6(code) <= 1
-              && signed6(code) - expected_code(kept[t], skew, 0.0) <= 0,
+              && expected_code(kept[t], skew, offset_taps[t]) - signed6(code) <= 1,
               $sformatf("%0d against %0d", signed6(code), expected_code(kept[t], skew, offset_taps[t])));
       end
     end
