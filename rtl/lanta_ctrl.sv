@@ -325,7 +325,7 @@ module lanta_ctrl #(
   logic [10:0]              launch_code;
   logic [5:0]               reading;
 
-  // offset at the kept setting in 1/256 taps: whole taps rounded, and the remainder
+  // offset in 1/256 taps, split into rounded whole taps and a remainder
   logic signed [15:0] offset_fine;
   logic signed [15:0] offset_rounded;
   logic [5:0]         offset_whole;
@@ -927,7 +927,7 @@ module lanta_ctrl #(
           end
         end
 
-        // gain = taps spanned * tap / skew spanned, in 7.9
+        // gain in 7.9
         CAL_GAIN: begin
           if (spacing <= 48'sd0) begin
             state <= CAL_WALK;
@@ -947,7 +947,8 @@ module lanta_ctrl #(
           end
         end
 
-        // walk the law until the gain crosses the target; an unmeasured gain counts as low
+        // walk the law until the gain crosses the target
+        // A setting whose gain could not be measured counts as below the target.
         CAL_WALK: begin
           visits <= visits + 1'b1;
           if (gain_valid && {1'b0, gain_error} < {1'b0, best_error}) begin
@@ -1023,7 +1024,8 @@ module lanta_ctrl #(
           state <= CAL_BISECT;
         end
 
-        // a reading two or more taps from the level decides alone, others go to a majority
+        // majority vote near the level
+        // A first reading two taps or more from the level decides alone.
         CAL_VOTE: begin
           if (votes == '0 && (reading >= bisect_level + 6'd2 || reading < bisect_level)) begin
             vote_result <= reading > bisect_level;
