@@ -130,6 +130,7 @@ module lanta_ctrl #(
     CAL_TRANSITION_DONE,
     CAL_GAIN,
     CAL_GAIN_DIVIDE,
+    CAL_ERROR,
     CAL_WALK,
     CAL_OFFSET,
     CAL_OFFSET_SUM,
@@ -140,6 +141,7 @@ module lanta_ctrl #(
     CAL_SAR,
     CAL_SAR_TEST,
     CAL_EVAL,
+    CAL_EVAL_LAST,
     CAL_LAUNCH_ARM,
     CAL_LAUNCH_FLUSH,
     CAL_LAUNCH_WAIT,
@@ -203,10 +205,10 @@ module lanta_ctrl #(
   logic        divide_start;
   logic        divide_busy;
   logic [47:0] divide_numerator;
-  logic [47:0] divide_denominator;
+  logic [23:0] divide_denominator;
   logic [47:0] quotient;
 
-  lanta_divider #(.WIDTH(48)) divider (
+  lanta_divider #(.WIDTH(48), .DIVISOR_BITS(24)) divider (
     .clock       (CLK_REF),
     .reset_n     (reset_n),
     .start       (divide_start),
@@ -270,8 +272,9 @@ module lanta_ctrl #(
   logic [31:0]              period16;
   logic [31:0]              period_path;
   logic [31:0]              line;
-  logic signed [47:0]       skew_mid;
-  logic signed [47:0]       delta [11];
+  logic [33:0]              line_three;
+  logic signed [31:0]       skew_mid;
+  logic signed [31:0]       delta [11];
   logic                     ring_store;
 
   logic [1:0]               cal_target;
@@ -283,16 +286,17 @@ module lanta_ctrl #(
   logic [15:0]              best_gain;
   logic [16:0]              best_error;
   logic [15:0]              measured_gain;
+  logic [16:0]              gain_error;
   logic                     gain_valid;
   logic [1:0]               widen;
-  logic signed [47:0]       half;
+  logic signed [31:0]       half;
   logic [10:0]              code_positive;
   logic [10:0]              code_negative;
   logic [5:0]               level_positive;
   logic [5:0]               level_negative;
   logic [2:0]               transitions;
   logic [1:0]               transition_index;
-  logic signed [47:0]       position [4];
+  logic signed [31:0]       spacing;
   logic                     cal_store;
   logic [OFFSET_BITS-1:0]   offset_sum;
   logic [OFFSET_BITS-1:0]   offset_index;
@@ -314,12 +318,13 @@ module lanta_ctrl #(
   state_t                   sar_return;
   logic [3:0]               sar_bit;
   logic [10:0]              sar_code;
-  logic signed [47:0]       sar_target;
+  logic signed [31:0]       sar_target;
 
   state_t                   eval_return;
   logic [10:0]              eval_code;
   logic [3:0]               eval_index;
-  logic signed [47:0]       eval_sum;
+  logic signed [31:0]       eval_sum;
+  logic signed [31:0]       eval_term;
 
   state_t                   launch_return;
   logic [10:0]              launch_code;
@@ -372,7 +377,7 @@ module lanta_ctrl #(
       end
       if (ring_store) begin
         tap  <= line[31:26] != 6'd0 ? 16'hffff : line[25:10];
-        step <= delta[4] < 0 ? 16'h0000 : delta[4][47:17] != 31'd0 ? 16'hffff : delta[4][16:1];
+        step <= delta[4] < 0 ? 16'h0000 : delta[4][31:17] != 15'd0 ? 16'hffff : delta[4][16:1];
       end
       if (cal_store) begin
         setting[cal_target]  <= best_setting;
@@ -430,46 +435,37 @@ module lanta_ctrl #(
   // target gain in 7.9, and 5% of it
   logic [16:0] target_gain;
   logic [16:0] tolerance;
-  logic [16:0] gain_error;
   logic        gain_low;
 
   assign target_gain = 17'h00800 << cal_target;
-  assign tolerance   = 17'((27'(target_gain) * 27'd51) >> 10);
-  assign gain_error  = {1'b0, measured_gain} > target_gain ? {1'b0, measured_gain} - target_gain
-                                                           : target_gain - {1'b0, measured_gain};
   assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
 
+  always_comb
+    case (cal_target)
+      2'd0:    tolerance = 17'd102;
+      2'd1:    tolerance = 17'd204;
+      2'd2:    tolerance = 17'd409;
+      default: tolerance = 17'd819;
+    endcase
+
   // window half-width, 3/4 of a stage at the target gain, doubled on each widening
-  logic signed [47:0] half_width;
+  logic [31:0] half_width;
 
-  assign half_width = $signed(((48'(line) * 48'd3) << widen) >> (4'd7 + 4'(cal_target)));
+  assign half_width = 32'(({2'b00, line_three} << widen) >> (4'd7 + 4'(cal_target)));
 
-  // transitions used: the lowest two and the highest two in the window
+  // up to four consecutive transitions, centred in the window
   logic signed [6:0] spread;
   logic [2:0]        used;
-  logic [5:0]        transition_level;
+  logic [5:0]        first_level;
+  logic              lower_pair;
+  logic              upper_pair;
 
-  assign spread = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
-  assign used   = spread >= 7'sd4 ? 3'd4 : 3'(spread);
-  always_comb
-    if (transition_index < 2'd2)
-      transition_level = level_negative + 6'(transition_index);
-    else if (3'(transition_index) + 3'd1 == transitions)
-      transition_level = level_positive - 6'd1;
-    else
-      transition_level = level_positive - 6'd2;
-
-  // pairs a whole stage apart span 2 * (spread - 2) taps, from the outer transitions
-  logic signed [47:0] spacing;
-  logic [5:0]         taps_spanned;
-
-  always_comb
-    case (transitions)
-      3'd4:    begin spacing = position[3] + position[2] - position[1] - position[0];
-                     taps_spanned = 6'(spread - 7'sd2) << 1; end
-      3'd3:    begin spacing = position[2] - position[0]; taps_spanned = 6'd2; end
-      default: begin spacing = position[1] - position[0]; taps_spanned = 6'd1; end
-    endcase
+  assign spread      = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
+  assign used        = spread >= 7'sd4 ? 3'd4 : 3'(spread);
+  assign first_level = spread > 7'sd4 ? level_negative + 6'((spread - 7'sd4) >>> 1) : level_negative;
+  assign lower_pair  = transition_index == 2'd0 || (transitions == 3'd4 && transition_index == 2'd1);
+  assign upper_pair  = 3'(transition_index) + 3'd1 == transitions
+                       || (transitions == 3'd4 && transition_index == 2'd2);
 
   // sequencer
   always_ff @(posedge CLK_REF or negedge reset_n)
@@ -510,11 +506,12 @@ module lanta_ctrl #(
       period16           <= 32'd0;
       period_path        <= 32'd0;
       line               <= 32'd0;
-      skew_mid           <= 48'sd0;
-      for (int i = 0; i < 11; i++) delta[i] <= 48'sd0;
+      line_three         <= 34'd0;
+      skew_mid           <= 32'sd0;
+      for (int i = 0; i < 11; i++) delta[i] <= 32'sd0;
       divide_start       <= 1'b0;
       divide_numerator   <= 48'd0;
-      divide_denominator <= 48'd0;
+      divide_denominator <= 24'd0;
       cal_target         <= 2'd0;
       cal_setting        <= 6'd0;
       visits             <= 6'd0;
@@ -524,16 +521,17 @@ module lanta_ctrl #(
       best_gain          <= 16'd0;
       best_error         <= '1;
       measured_gain      <= 16'd0;
+      gain_error         <= 17'd0;
       gain_valid         <= 1'b0;
       widen              <= 2'd0;
-      half               <= 48'sd0;
+      half               <= 32'sd0;
       code_positive      <= 11'd0;
       code_negative      <= 11'd0;
       level_positive     <= 6'd0;
       level_negative     <= 6'd0;
       transitions        <= 3'd0;
       transition_index   <= 2'd0;
-      for (int i = 0; i < 4; i++) position[i] <= 48'sd0;
+      spacing            <= 32'sd0;
       offset_sum         <= '0;
       offset_index       <= '0;
       bisect_return      <= IDLE;
@@ -548,11 +546,12 @@ module lanta_ctrl #(
       sar_return         <= IDLE;
       sar_bit            <= 4'd0;
       sar_code           <= 11'd0;
-      sar_target         <= 48'sd0;
+      sar_target         <= 32'sd0;
       eval_return        <= IDLE;
       eval_code          <= 11'd0;
       eval_index         <= 4'd0;
-      eval_sum           <= 48'sd0;
+      eval_sum           <= 32'sd0;
+      eval_term          <= 32'sd0;
       launch_return      <= IDLE;
       launch_code        <= MID_CODE;
       reading            <= 6'd0;
@@ -703,6 +702,7 @@ module lanta_ctrl #(
 
         // quiet start: no ring and no launch while the line flushes
         CAL_QUIET: begin
+          eval_term <= 32'sd0;
           ARM    <= 1'b0;
           LAUNCH <= 1'b0;
           COM    <= 1'b0;
@@ -767,7 +767,7 @@ module lanta_ctrl #(
             state <= CAL_FAILED;
           end else begin
             divide_numerator   <= PERIOD_NUMERATOR;
-            divide_denominator <= 48'(ring_value);
+            divide_denominator <= 24'(ring_value);
             divide_start       <= 1'b1;
             state              <= CAL_RING_DIVIDE;
           end
@@ -781,11 +781,10 @@ module lanta_ctrl #(
               4'd1: line <= period16 - quotient[31:0];
               4'd2: period_path <= quotient[31:0];
               4'd3: begin
-                skew_mid    <= $signed({16'd0, period_path}) - $signed({16'd0, quotient[31:0]});
+                skew_mid    <= $signed(period_path - quotient[31:0]);
                 period_path <= quotient[31:0];
               end
-              default: delta[ring_index - 4'd4] <= $signed({16'd0, quotient[31:0]})
-                                                   - $signed({16'd0, period_path});
+              default: delta[ring_index - 4'd4] <= $signed(quotient[31:0] - period_path);
             endcase
             if (ring_index == 4'd1 && quotient[31:0] >= period16) begin
               state <= CAL_FAILED;
@@ -799,6 +798,7 @@ module lanta_ctrl #(
         end
 
         CAL_RING_RESULTS: begin
+          line_three <= {2'b00, line} + {1'b0, line, 1'b0};
           cal_target <= 2'd0;
           CAL_CODE   <= MID_CODE;
           state      <= CAL_TARGET;
@@ -843,8 +843,8 @@ module lanta_ctrl #(
 
         // window about zero skew, as codes
         CAL_WINDOW: begin
-          half       <= half_width;
-          sar_target <= half_width;
+          half       <= $signed(half_width);
+          sar_target <= $signed(half_width);
           sar_return <= CAL_WINDOW_POSITIVE;
           sar_code   <= 11'd0;
           sar_bit    <= 4'd10;
@@ -887,19 +887,22 @@ module lanta_ctrl #(
 
         // each transition by bisection between the window ends
         CAL_TRANSITION: begin
-          if (transition_index == 2'd0)
+          if (transition_index == 2'd0) begin
             transitions <= used;
+            spacing     <= 32'sd0;
+          end
           if (transition_index == 2'd0 && spread < 7'sd2) begin
             state <= CAL_WALK;
           end else begin
             bisect_low    <= code_positive;
             bisect_high   <= code_negative;
-            bisect_level  <= transition_level;
+            bisect_level  <= first_level + 6'(transition_index);
             bisect_return <= CAL_TRANSITION_FOUND;
             state         <= CAL_BISECT;
           end
         end
 
+        // the skews on both sides of a transition go into the spacing of the stage pairs
         CAL_TRANSITION_FOUND: begin
           eval_code   <= bisect_low;
           eval_sum    <= skew_mid;
@@ -909,7 +912,8 @@ module lanta_ctrl #(
         end
 
         CAL_TRANSITION_SECOND: begin
-          position[transition_index] <= eval_sum;
+          if (lower_pair) spacing <= spacing - eval_sum;
+          if (upper_pair) spacing <= spacing + eval_sum;
           eval_code   <= bisect_high;
           eval_sum    <= skew_mid;
           eval_index  <= 4'd0;
@@ -918,7 +922,8 @@ module lanta_ctrl #(
         end
 
         CAL_TRANSITION_DONE: begin
-          position[transition_index] <= position[transition_index] + eval_sum;
+          if (lower_pair) spacing <= spacing - eval_sum;
+          if (upper_pair) spacing <= spacing + eval_sum;
           if (3'(transition_index) + 3'd1 == transitions) begin
             state <= CAL_GAIN;
           end else begin
@@ -927,13 +932,13 @@ module lanta_ctrl #(
           end
         end
 
-        // gain in 7.9
+        // gain in 7.9, from four, two or one taps spanned
         CAL_GAIN: begin
-          if (spacing <= 48'sd0) begin
+          if (spacing <= 32'sd0 || spacing[31:24] != 8'd0) begin
             state <= CAL_WALK;
           end else begin
-            divide_numerator   <= (48'(line) * 48'(taps_spanned)) << 6;
-            divide_denominator <= 48'(spacing);
+            divide_numerator   <= 48'(line) << (transitions == 3'd4 ? 4'd8 : transitions == 3'd3 ? 4'd7 : 4'd6);
+            divide_denominator <= spacing[23:0];
             divide_start       <= 1'b1;
             state              <= CAL_GAIN_DIVIDE;
           end
@@ -943,15 +948,21 @@ module lanta_ctrl #(
           if (!divide_busy && !divide_start) begin
             measured_gain <= quotient[47:16] != 32'd0 ? 16'hffff : quotient[15:0];
             gain_valid    <= 1'b1;
-            state         <= CAL_WALK;
+            state         <= CAL_ERROR;
           end
+        end
+
+        CAL_ERROR: begin
+          gain_error <= {1'b0, measured_gain} > target_gain ? {1'b0, measured_gain} - target_gain
+                                                            : target_gain - {1'b0, measured_gain};
+          state      <= CAL_WALK;
         end
 
         // walk the law until the gain crosses the target
         // A setting whose gain could not be measured counts as below the target.
         CAL_WALK: begin
           visits <= visits + 1'b1;
-          if (gain_valid && {1'b0, gain_error} < {1'b0, best_error}) begin
+          if (gain_valid && gain_error < best_error) begin
             best_error   <= gain_error;
             best_gain    <= measured_gain;
             best_setting <= cal_setting;
@@ -1066,11 +1077,18 @@ module lanta_ctrl #(
         end
 
         // twice the launched skew of eval_code, from the ring periods
+        // The term is registered a cycle ahead of its subtraction to keep the adder off the mux.
         CAL_EVAL: begin
-          if (eval_code[eval_index] != MID_CODE[eval_index])
-            eval_sum <= eval_sum - delta[eval_index];
-          if (eval_index == 4'd10) state <= eval_return;
+          eval_term <= eval_code[eval_index] != MID_CODE[eval_index] ? delta[eval_index] : 32'sd0;
+          eval_sum  <= eval_sum - eval_term;
+          if (eval_index == 4'd10) state <= CAL_EVAL_LAST;
           else                     eval_index <= eval_index + 1'b1;
+        end
+
+        CAL_EVAL_LAST: begin
+          eval_sum  <= eval_sum - eval_term;
+          eval_term <= 32'sd0;
+          state     <= eval_return;
         end
 
         // one launch through the calibration delay
@@ -1198,25 +1216,28 @@ module lanta_ring_counter #(
 endmodule
 
 module lanta_divider #(
-  parameter int WIDTH = 48
+  parameter int WIDTH        = 48,
+  parameter int DIVISOR_BITS = 24
 ) (
-  input  logic             clock,
-  input  logic             reset_n,
-  input  logic             start,
-  input  logic [WIDTH-1:0] numerator,
-  input  logic [WIDTH-1:0] denominator,
-  output logic [WIDTH-1:0] quotient,
-  output logic             busy
+  input  logic                    clock,
+  input  logic                    reset_n,
+  input  logic                    start,
+  input  logic [WIDTH-1:0]        numerator,
+  input  logic [DIVISOR_BITS-1:0] denominator,
+  output logic [WIDTH-1:0]        quotient,
+  output logic                    busy
 );
 
   localparam int STEP_BITS = $clog2(WIDTH + 1);
 
-  logic [WIDTH-1:0]     remainder;
-  logic [WIDTH:0]       shifted;
-  logic [WIDTH-1:0]     divisor;
-  logic [STEP_BITS-1:0] steps;
+  logic [DIVISOR_BITS-1:0] remainder;
+  logic [DIVISOR_BITS:0]   shifted;
+  logic [DIVISOR_BITS:0]   trial;
+  logic [DIVISOR_BITS-1:0] divisor;
+  logic [STEP_BITS-1:0]    steps;
 
   assign shifted = {remainder, quotient[WIDTH-1]};
+  assign trial   = shifted - {1'b0, divisor};
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -1232,15 +1253,10 @@ module lanta_divider #(
       steps     <= STEP_BITS'(WIDTH);
       busy      <= 1'b1;
     end else if (busy) begin
-      if (shifted >= {1'b0, divisor}) begin
-        remainder <= WIDTH'(shifted - {1'b0, divisor});
-        quotient  <= {quotient[WIDTH-2:0], 1'b1};
-      end else begin
-        remainder <= shifted[WIDTH-1:0];
-        quotient  <= {quotient[WIDTH-2:0], 1'b0};
-      end
-      steps <= steps - 1'b1;
-      busy  <= steps != STEP_BITS'(1);
+      remainder <= trial[DIVISOR_BITS] ? shifted[DIVISOR_BITS-1:0] : trial[DIVISOR_BITS-1:0];
+      quotient  <= {quotient[WIDTH-2:0], !trial[DIVISOR_BITS]};
+      steps     <= steps - 1'b1;
+      busy      <= steps != STEP_BITS'(1);
     end
 
 endmodule
