@@ -213,24 +213,26 @@ is (P16 - P8)/32. The launched skew of a code is half the difference of the path
 the path P ring period at that code, which is built from the mid-code period and the change of
 each bit.
 
-Each target G of 4, 8, 16 and 32 starts at the previous target's setting (setting 0 for gain 4)
-and walks the law one setting at a time, upwards while the measured gain is below G, until the
-gain crosses G, an end of the law is reached or 63 settings have been visited. At each setting
-the sweep is centred on zero launched skew with a half-width of 3/4 of a stage at gain G, and it
-is doubled up to twice when it holds fewer than three transitions. Its end codes come from the bit
-weights by successive approximation. The lowest two and the highest two transitions inside the
-sweep are found by bisection on CAL_CODE. A launch that reads two or more taps from the level
-decides alone, and the others are repeated up to 8 times and decided by majority. The gain is the
-number of taps spanned by the pairs of transitions a whole stage apart over their launched skew,
-so the difference between the two half-stage taps does not enter it. A setting with fewer than two
-transitions counts as a gain below G. The setting whose gain is closest to G is kept, and its
-offset is the mean of ones - 16 over 64 launches with COM high. CAL_FAIL is set when the kept
-gain is more than 5% from G, and CAL_DONE at the end, after which the controller enters measure
-mode at GAIN_SEL.
+Each target G of 4, 8, 16 and 32 starts at the previous target's setting (setting 0 for gain 4) and
+walks the law one setting at a time, upwards while the measured gain is below G, until the gain
+crosses G, an end of the law is reached or 63 settings have been visited. At each setting the sweep
+is centred on zero launched skew with a half-width of 3/4 of a stage at gain G, and it is doubled up
+to twice when it holds fewer than three transitions. Its end codes come from the bit weights by
+successive approximation. Up to four consecutive transitions, centred in the sweep, are found by
+bisection on CAL_CODE. A first launch that reads two taps or more from the level decides alone, and
+the others are repeated up to 8 times and decided by majority. The gain is taken from the pairs of
+transitions a whole stage apart (two pairs of four transitions, one of three), as the taps they span
+over their launched skew, so the difference between the two half-stage taps does not enter it. Two
+transitions alone give one tap over their spacing. A setting with fewer than two transitions counts
+as a gain below G. The setting whose gain is closest to G is kept, and its offset is the mean of
+ones - 16 over 64 launches with COM high. CAL_FAIL is set when the kept gain is more than 5% from G,
+and CAL_DONE at the end, after which the controller enters measure mode at GAIN_SEL.
 
-Note that a pair a whole stage apart reads the chord of the law, which exceeds the small-signal
-gain by about 0.6 (tap/(G Toff))^2 because the pair always reaches 1.5 taps from zero. This is
-3.4% at gain 4 with Toff at 30 ps and a 28 ps tap, so the kept setting at gain 4 can sit one below
-the closest one. The ring counts are good to one divided period, which is about 0.007 ps on a
-bit weight with a 370 ps path ring and a 100 MHz CLK_REF. The calibration takes 11.4 ms with a
-100 MHz CLK_REF, of which the ring counts take 10 ms, and twice that at 50 MHz.
+Note that a pair a whole stage apart reads the chord of the law, which exceeds the small-signal gain
+by about 0.6 (tap/(G Toff))^2 because the pair always reaches 1.5 taps from zero. This is 3.4% at
+gain 4 with Toff at 30 ps and a 28 ps tap, so the kept setting at gain 4 can sit one below the
+closest one. The offset has a fraction of a tap only as far as the jitter spreads the common-edge
+readings over a tap edge, and it is whole taps otherwise. The ring counts are good to one divided
+period, which is about 0.007 ps on a bit weight with a 370 ps path ring and a 100 MHz CLK_REF. The
+calibration takes 11.5 ms with a 100 MHz CLK_REF, of which the ring counts take 10 ms, and twice
+that at 50 MHz.
