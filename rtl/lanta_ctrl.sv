@@ -73,6 +73,7 @@ module lanta_ctrl #(
   localparam logic [RING_BITS-1:0] COUNT_MAX   = RING_BITS'(4 * RING_CYCLES);
   localparam logic [VOTE_BITS-1:0] VOTE_TRUE   = VOTE_BITS'(REPEATS / 2 + 1);
   localparam logic [VOTE_BITS-1:0] VOTE_FALSE  = VOTE_BITS'(REPEATS - REPEATS / 2);
+  localparam logic [VOTE_BITS-1:0] REPEAT_LAST = VOTE_BITS'(REPEATS - 1);
   localparam logic [OFFSET_BITS-1:0] OFFSET_LAST = OFFSET_BITS'(OFFSET_LAUNCHES - 1);
 
   // times are in units of 2^-28 CLK_REF periods, and a ring period is RING_CYCLES * 2^23 / count
@@ -452,6 +453,10 @@ module lanta_ctrl #(
   logic [31:0] half_width;
 
   assign half_width = 32'(({2'b00, line_three} << widen) >> (4'd7 + 4'(cal_target)));
+
+  logic [5:0] negative_next;
+
+  assign negative_next = reading > level_negative ? reading : level_negative;
 
   // up to four consecutive transitions, centred in the window
   logic signed [6:0] spread;
@@ -860,29 +865,43 @@ module lanta_ctrl #(
           state         <= CAL_SAR;
         end
 
+        // each end is read REPEATS times, and only the transitions that every reading clears are used
         CAL_WINDOW_NEGATIVE: begin
-          code_negative <= sar_code;
-          launch_code   <= code_positive;
-          launch_return <= CAL_END_POSITIVE;
-          state         <= CAL_LAUNCH_ARM;
-        end
-
-        CAL_END_POSITIVE: begin
-          level_positive <= reading;
-          launch_code    <= code_negative;
-          launch_return  <= CAL_END_NEGATIVE;
+          code_negative  <= sar_code;
+          level_positive <= 6'd32;
+          votes          <= '0;
+          launch_code    <= code_positive;
+          launch_return  <= CAL_END_POSITIVE;
           state          <= CAL_LAUNCH_ARM;
         end
 
-        CAL_END_NEGATIVE: begin
-          level_negative <= reading;
-          state          <= CAL_TRANSITION;
-          if ($signed({1'b0, level_positive}) - $signed({1'b0, reading}) < 7'sd3
-              && widen != 2'd2 && !(code_positive == 11'd0 && code_negative == TOP_CODE)) begin
-            widen <= widen + 1'b1;
-            state <= CAL_WINDOW;
+        CAL_END_POSITIVE: begin
+          if (reading < level_positive)
+            level_positive <= reading;
+          votes <= votes + 1'b1;
+          if (votes == REPEAT_LAST) begin
+            level_negative <= 6'd0;
+            votes          <= '0;
+            launch_code    <= code_negative;
+            launch_return  <= CAL_END_NEGATIVE;
           end
-          transition_index <= 2'd0;
+          state <= CAL_LAUNCH_ARM;
+        end
+
+        CAL_END_NEGATIVE: begin
+          if (reading > level_negative)
+            level_negative <= reading;
+          votes <= votes + 1'b1;
+          state <= CAL_LAUNCH_ARM;
+          if (votes == REPEAT_LAST) begin
+            state            <= CAL_TRANSITION;
+            transition_index <= 2'd0;
+            if ($signed({1'b0, level_positive}) - $signed({1'b0, negative_next}) < 7'sd3
+                && widen != 2'd2 && !(code_positive == 11'd0 && code_negative == TOP_CODE)) begin
+              widen <= widen + 1'b1;
+              state <= CAL_WINDOW;
+            end
+          end
         end
 
         // each transition by bisection between the window ends

@@ -218,15 +218,16 @@ walks the law one setting at a time, upwards while the measured gain is below G,
 crosses G, an end of the law is reached or 63 settings have been visited. At each setting the sweep
 is centred on zero launched skew with a half-width of 3/4 of a stage at gain G, and it is doubled up
 to twice when it holds fewer than three transitions. Its end codes come from the bit weights by
-successive approximation. Up to four consecutive transitions, centred in the sweep, are found by
-bisection on CAL_CODE. A first launch that reads two taps or more from the level decides alone, and
-the others are repeated up to 8 times and decided by majority. The gain is taken from the pairs of
-transitions a whole stage apart (two pairs of four transitions, one of three), as the taps they span
-over their launched skew, so the difference between the two half-stage taps does not enter it. Two
-transitions alone give one tap over their spacing. A setting with fewer than two transitions counts
-as a gain below G. The setting whose gain is closest to G is kept, and its offset is the mean of
-ones - 16 over 64 launches with COM high. CAL_FAIL is set when the kept gain is more than 5% from G,
-and CAL_DONE at the end, after which the controller enters measure mode at GAIN_SEL.
+successive approximation, and each end is read 8 times, so that only transitions that every reading
+clears are used. Up to four consecutive transitions, centred in the sweep, are found by bisection on
+CAL_CODE. A first launch that reads two taps or more from the level decides alone, and the others
+are repeated up to 8 times and decided by majority. The gain is taken from the pairs of transitions
+a whole stage apart (two pairs of four transitions, one of three), as the taps they span over their
+launched skew, so the difference between the two half-stage taps does not enter it. Two transitions
+alone give one tap over their spacing. A setting with fewer than two transitions counts as a gain
+below G. The setting whose gain is closest to G is kept, and its offset is the mean of ones - 16
+over 64 launches with COM high. CAL_FAIL is set when the kept gain is more than 5% from G, and
+CAL_DONE at the end, after which the controller enters measure mode at GAIN_SEL.
 
 Note that a pair a whole stage apart reads the chord of the law, which exceeds the small-signal gain
 by about 0.6 (tap/(G Toff))^2 because the pair always reaches 1.5 taps from zero. This is 3.4% at
