@@ -78,8 +78,11 @@ FLOW_RUN ?= /tmp/lanta_ctrl_flow
 flow:
 	$(PYTHON) bench/ctrl_flow.py --work $(FLOW_RUN)
 
-cal:
-	@echo "make cal: the model and its start-up calibration are not built yet (see signoff/pending)" >&2; exit 1
+# the blocks characterised at one corner, then the model's power-up calibration with them
+CORNER ?= typ
+
+cal: build $(CORE_GDS)
+	$(SIGNOFF) sim bench/cal.toml model_cal --corner $(CORNER) --out build/cal/$(CORNER)
 
 # reads the finished sign-off run in build/signoff, which make check leaves
 datasheet:

@@ -359,6 +359,17 @@ module ctrl_bench_tb;
     check("offset step after the restart", cal_fail === 1'b0);
     wait (macro.ctrl.state == macro.ctrl.MEASURING);
 
+    // a restart, which measure mode ends during the rings with the stored results
+    write_register(4'h0, 16'h0002);
+    wait (macro.ring16);
+    write_register(4'h0, 16'h0004);
+    check("rings stop on measure mode", {macro.ring8, macro.ring16, macro.ringp, macro.ringf} == 4'b0);
+    wait (macro.ctrl.state == macro.ctrl.MEASURING);
+    check("measure mode after an ended calibration", cal_done === 1'b0 && !macro.ctrl.calibrating
+          && macro.com === 1'b0);
+    check("stored setting in the banks after an ended calibration",
+          int'(macro.seta) == kept[3] / 2 && int'(macro.setb) == (kept[3] + 1) / 2);
+
     // a part whose chain adds 20 ps at the line, about 0.7 tap, recalibrated with CONTROL bit 1
     for (int s = 0; s < 63; s++) macro.analog.law_offset[s] += 20.0;
     write_register(4'h0, 16'h0002);

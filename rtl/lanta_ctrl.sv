@@ -1165,10 +1165,11 @@ module lanta_ctrl #(
         default: state <= IDLE;
       endcase
 
-      // an offset step ends the calibration at once
-      if (calibrating && start_offset) begin
+      // an offset step or measure mode ends the calibration at once, so that results written
+      // through the register port are used as they stand
+      if (calibrating && (start_offset || start_measure)) begin
         state       <= PARK;
-        offset_mode <= 1'b1;
+        offset_mode <= start_offset;
         target      <= gain_now;
         RING16      <= 1'b0;
         RING8       <= 1'b0;

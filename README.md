@@ -177,7 +177,7 @@ run before, of commit 2c33727, took 37.4 minutes and 227 CPU-minutes.
 The register port is sampled on the rising edge of CLK_REF with WE high, and RDATA shows the
 register at ADDR. SETTING, GAIN, OFFSET, TAP and STEP take a write at any time, and the
 calibration overwrites them with its results. CONTROL writes are ignored while the controller is
-busy, except that bit 0 during the calibration ends it and starts the offset step.
+busy, except that bit 0 or bit 2 during the calibration ends it and starts the offset step or measure mode.
 
 | Address | Read | Write | Bits |
 |---|---|---|---|
