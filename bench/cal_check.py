@@ -2,9 +2,9 @@
 """Gain-32 read on the whole macro with the setting that the model's calibration finds.
 
 The blocks are characterised at the corner into the model's parameter file, the model runs its
-power-up calibration, and the whole macro on transistors then reads 0, +2 and -2 ps at the kept
+power-up calibration, and the whole macro on transistors then reads 0 and +2 ps at the kept
 gain-32 setting. The +2 ps word is judged against the tap delay of the same run, and the gain
-from the +-2 ps readings against the model's law at the same inputs, which the fit did not use.
+between the two readings against the model's law at the same inputs, which the fit did not use.
 """
 
 import os
@@ -20,15 +20,16 @@ TARGET_GAIN = 32.0
 TARGET_INDEX = 3
 SKEW = 2e-12
 
-# register writes while the power-up calibration is in its quiet phase: the setting that the model
-# calibration found, then measure mode, which ends the calibration
-WRITE_SETTING = 70e-9
-WRITE_CONTROL = 100e-9
+# register writes once the reset release has passed its synchroniser and while the power-up
+# calibration is in its quiet phase: the setting that the model calibration found, then measure
+# mode, which ends the calibration
+WRITE_SETTING = 80e-9
+WRITE_CONTROL = 120e-9
 # a first reading at zero skew, which the controller discards and which gives the output offset,
-# then +skew, the judged reading, and -skew for the gain
-READINGS = (300e-9, 390e-9, 480e-9)
-SKEWS = (0.0, SKEW, -SKEW)
-STOP = 540e-9
+# then +skew, the judged reading; the gain is taken between the two
+READINGS = (300e-9, 390e-9)
+SKEWS = (0.0, SKEW)
+STOP = 450e-9
 HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9

@@ -19,7 +19,7 @@ def main():
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     root = os.getcwd()
-    name = f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')} seed {os.environ.get('SIGNOFF_SEED', '-')}"
+    name = f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}_seed_{os.environ.get('SIGNOFF_SEED', 'none')}"
     try:
         values, _ = lc.characterise(folder, header, netlist, root, name)
         parameters = os.path.join(folder, "model.params")

@@ -32,10 +32,14 @@ class CharError(Exception):
 # amplifier chain
 
 def probe_skews(setting):
-    """Input skews in ps: the outer one at half a low estimate of Toff, on both sides, and an
-    inner one, which with the pair fixes gain, offset and Toff."""
+    """Input skews in ps: the outer ones at half a low estimate of Toff, on both sides, and an
+    inner one, which with the pair fixes gain, offset and Toff. From setting 40 up an inner one on
+    each side, because a mismatch sample's tie can sit close to one of them, where the latches
+    resolve too late to be read."""
     low_toff = 40.0 * (14.0 / 40.0) ** (setting / 62.0)
     outer = 0.5 * low_toff
+    if setting >= 40:
+        return (-outer, -0.4 * outer, 0.4 * outer, outer)
     return (-outer, 0.4 * outer, outer)
 
 
@@ -60,15 +64,15 @@ def amp_deck(header, netlist, root):
         # reset restores the configuration's options, so the truncation bound follows it
         lines.append("option trtol=1")
         lines.append("save v(in1) v(in2) v(a) v(start) v(stop) v(wina) v(winb) v(vdda)")
-        lines.append("tran 200p 6n")
+        lines.append("tran 200p 10n")
         lines.append("meas tran tstart when v(start)=0.6 rise=1")
         lines.append("meas tran tstop when v(stop)=0.6 rise=1")
         lines.append("meas tran t1 when v(in1)=0.6 rise=1")
         lines.append("meas tran t2 when v(in2)=0.6 rise=1")
         lines.append("meas tran tref when v(a)=0.6 rise=1")
-        lines.append("meas tran wa find v(wina) at=5.9n")
-        lines.append("meas tran wb find v(winb) at=5.9n")
-        lines.append("meas tran vd find v(vdda) at=5.9n")
+        lines.append("meas tran wa find v(wina) at=9.9n")
+        lines.append("meas tran wb find v(winb) at=9.9n")
+        lines.append("meas tran vd find v(vdda) at=9.9n")
         lines.append("let tinr = t2 - t1")
         lines.append("let tout = tstop - tstart")
         lines.append("let chain = tstart - tref")
@@ -184,9 +188,24 @@ def law_table(fits):
     return table
 
 
+def _resolved(text):
+    """The 'point' lines whose latches resolved within the run: a run that ends before START or
+    STOP rises leaves those fields empty, and the point is left out."""
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "point":
+            continue
+        fields = dict(word.partition("=")[::2] for word in words[1:])
+        if fields.get("tout") == "" or fields.get("chain") == "":
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
 def amp_fits(text):
-    """Fitted law per setting, from the 'point' lines; folded points are left out."""
-    points = lm.read_points(text, "point")
+    """Fitted law per setting, from the 'point' lines; folded and unresolved points are left out."""
+    points = lm.read_points(_resolved(text), "point")
     by_setting = {}
     chains = []
     for point in points:
@@ -203,8 +222,8 @@ def amp_fits(text):
             chains.append(point["chain"] / PS)
     fits = {}
     for setting in FIT_SETTINGS:
-        if setting not in by_setting:
-            raise CharError(f"no points at setting {setting}")
+        if len(by_setting.get(setting, [])) < 3:
+            raise CharError(f"fewer than three resolved points at setting {setting}")
         fits[setting] = fit_law(by_setting[setting])
     if not chains:
         raise CharError("no chain delay")

@@ -240,7 +240,7 @@ def bench_macro(text):
 
 def gain32_read(text, target, skew, law):
     """The reading of a skew at the calibrated setting against the tap delay, and the transistor
-    gain from the readings at +skew and -skew against the model's law at the same inputs.
+    gain between the readings at zero and at the skew against the model's law at the same inputs.
 
     law(x) is the model's output skew in ps for an input skew of x ps."""
     reads = {}
@@ -252,10 +252,11 @@ def gain32_read(text, target, skew, law):
         if key in reads:
             raise MeasureError(f"two reads of {key} ps")
         reads[key] = read
-    keys = (0.0, round(skew / PS, 3), round(-skew / PS, 3))
+    keys = (0.0, round(skew / PS, 3))
     if any(key not in reads for key in keys):
-        raise MeasureError("the reads of 0, +skew and -skew are needed")
-    zero, high, low = (reads[key] for key in keys)
+        raise MeasureError("the reads of zero and of the skew are needed")
+    low, high = (reads[key] for key in keys)
+    zero = low
     if high["tap"] <= 0:
         raise MeasureError("tap delay is not positive")
     spread = high["tin"] - low["tin"]

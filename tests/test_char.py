@@ -192,3 +192,15 @@ def test_read_law_round_trip_and_refusals():
         lc.read_law(text + "law 5 9.0 0.5 30.0\n")
     with pytest.raises(lc.CharError):
         lc.read_law(text.replace("law 7 11.0", "law 7 eleven"))
+
+
+def test_amp_fits_leaves_out_an_unresolved_point_and_needs_three():
+    rows = []
+    for setting in lc.FIT_SETTINGS:
+        for x in (-10.0, -4.0, 4.0, 10.0):
+            rows.append((setting, x, lc.law(x, 20.0, 0.5, 30.0), 0.0, 1.2))
+    text = amp_log(rows) + "\npoint setting=62 tin=1e-12 tout= chain= wina=0 winb=1.2 vdd=1.2"
+    assert lc.amp_fits(text)[0][62][0] == pytest.approx(20.0, rel=1e-3)
+    short = [row for row in rows if not (row[0] == 8 and row[1] > 0)]
+    with pytest.raises(lc.CharError):
+        lc.amp_fits(amp_log(short))

@@ -237,7 +237,7 @@ def test_command_line_prints_figures(tmp_path):
     assert "gain_min = 40" in result.stdout
 
 
-def gain32_log(gain, ones_high, tap_ps=50.0, zero_ps=10.0, skew=2.0, order=(0.0, 1.0, -1.0)):
+def gain32_log(gain, ones_high, tap_ps=50.0, zero_ps=10.0, skew=2.0, order=(0.0, 1.0)):
     lines = []
     for sign in order:
         tin = sign * skew
@@ -254,7 +254,7 @@ def linear_law(gain):
 
 
 def test_gain32_read_against_the_tap_and_the_model():
-    for order in ((0.0, 1.0, -1.0), (-1.0, 1.0, 0.0)):
+    for order in ((0.0, 1.0), (1.0, 0.0)):
         text = "\n".join(gain32_log(31.0, 18, order=order))
         figures = lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0 * 1.03))
         # expected 16 + (10 + 64) / 50 = 17.48, reading 18
@@ -270,6 +270,6 @@ def test_gain32_read_sees_a_halved_tap_a_doubled_model_and_a_missing_read():
     assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(62.0))["model_gain_error_pct"] == pytest.approx(100.0)
     lines = gain32_log(31.0, 18)
     with pytest.raises(lm.MeasureError):
-        lm.gain32_read("\n".join(lines[:2]), 32.0, 2 * PS, linear_law(31.0))
+        lm.gain32_read("\n".join(lines[:1]), 32.0, 2 * PS, linear_law(31.0))
     with pytest.raises(lm.MeasureError):
         lm.gain32_read("\n".join(lines + lines[1:2]), 32.0, 2 * PS, linear_law(31.0))
