@@ -5,6 +5,7 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(LANTA_ROOT)/rtl/lanta_ctrl.sv
 export SDC_FILE           = $(LANTA_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 
 # corners
 export CORNERS        = slow fast
@@ -13,7 +14,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # die, a square of CTRL_SIDE um inside the platform's 17.5 um core margin; a larger
 # controller needs only a larger CTRL_SIDE
-CTRL_SIDE ?= 270
+CTRL_SIDE ?= 490
 CTRL_CORE := $(shell awk 'BEGIN { print $(CTRL_SIDE) - 17.5 }')
 export DIE_AREA  = 0 0 $(CTRL_SIDE) $(CTRL_SIDE)
 export CORE_AREA = 17.5 17.5 $(CTRL_CORE) $(CTRL_CORE)

@@ -74,7 +74,7 @@ module lanta_ctrl #(
   localparam logic [VOTE_BITS-1:0] VOTE_TRUE   = VOTE_BITS'(REPEATS / 2 + 1);
   localparam logic [VOTE_BITS-1:0] VOTE_FALSE  = VOTE_BITS'(REPEATS - REPEATS / 2);
   localparam logic [VOTE_BITS-1:0] REPEAT_LAST = VOTE_BITS'(REPEATS - 1);
-  localparam logic [OFFSET_BITS-1:0] OFFSET_LAST = OFFSET_BITS'(OFFSET_LAUNCHES - 1);
+  localparam logic [WAIT_BITS-1:0]   OFFSET_LAST = WAIT_BITS'(OFFSET_LAUNCHES - 1);
 
   // times are in units of 2^-28 CLK_REF periods, and a ring period is RING_CYCLES * 2^23 / count
   localparam logic [47:0] PERIOD_NUMERATOR = 48'(RING_CYCLES) << 23;
@@ -131,7 +131,6 @@ module lanta_ctrl #(
     CAL_TRANSITION_DONE,
     CAL_GAIN,
     CAL_GAIN_DIVIDE,
-    CAL_ERROR,
     CAL_WALK,
     CAL_OFFSET,
     CAL_OFFSET_SUM,
@@ -140,9 +139,9 @@ module lanta_ctrl #(
     CAL_BISECT_STEP,
     CAL_VOTE,
     CAL_SAR,
+    CAL_SAR_HALF,
     CAL_SAR_TEST,
     CAL_EVAL,
-    CAL_EVAL_LAST,
     CAL_LAUNCH_ARM,
     CAL_LAUNCH_FLUSH,
     CAL_LAUNCH_WAIT,
@@ -182,41 +181,22 @@ module lanta_ctrl #(
 
   assign done = done_sync[1];
 
-  // ring counters, each clocked by its own divided ring
+  // one ring counter for both rings
+  // Only one ring runs at a time, and the select moves while both are stopped and the counter is
+  // cleared, so a glitch on the mux can only reach a cleared counter whose gate is closed.
   logic                 counting;
   logic                 ring_gate;
-  logic [RING_BITS-1:0] line_count;
-  logic [RING_BITS-1:0] path_count;
+  logic                 ring_clock;
+  logic [RING_BITS-1:0] ring_count;
+  logic [3:0]           ring_index;
 
-  lanta_ring_counter #(.WIDTH(RING_BITS)) line_counter (
-    .ring_clock (RING_DIV),
+  assign ring_clock = ring_index < 4'd2 ? RING_DIV : CAL_DIV;
+
+  lanta_ring_counter #(.WIDTH(RING_BITS)) ring_counter (
+    .ring_clock (ring_clock),
     .clear_n    (counting),
     .gate       (ring_gate),
-    .count      (line_count)
-  );
-
-  lanta_ring_counter #(.WIDTH(RING_BITS)) path_counter (
-    .ring_clock (CAL_DIV),
-    .clear_n    (counting),
-    .gate       (ring_gate),
-    .count      (path_count)
-  );
-
-  // shared divider
-  logic        divide_start;
-  logic        divide_busy;
-  logic [47:0] divide_numerator;
-  logic [23:0] divide_denominator;
-  logic [47:0] quotient;
-
-  lanta_divider #(.WIDTH(48), .DIVISOR_BITS(24)) divider (
-    .clock       (CLK_REF),
-    .reset_n     (reset_n),
-    .start       (divide_start),
-    .numerator   (divide_numerator),
-    .denominator (divide_denominator),
-    .quotient    (quotient),
-    .busy        (divide_busy)
+    .count      (ring_count)
   );
 
   // registers
@@ -267,15 +247,16 @@ module lanta_ctrl #(
   assign offset_mean = 6'(mean_sum >> MEAN_SHIFT) - 6'd16;
 
   // calibration state
-  logic [3:0]               ring_index;
-  logic [RING_BITS-1:0]     ring_value;
+  // The accumulator holds a ring period during the counts, then the skew sums of the search, the
+  // spacing of the transitions and the sum of the offset launches in turn.
   logic [WAIT_BITS-1:0]     wait_count;
-  logic [31:0]              period16;
-  logic [31:0]              period_path;
-  logic [31:0]              line;
-  logic [33:0]              line_three;
+  logic signed [31:0]       accumulator;
+  logic [31:0]              operand;
+  logic                     subtract;
+  logic [31:0]              sum_out;
+  logic [30:0]              line;
   logic signed [31:0]       skew_mid;
-  logic signed [31:0]       delta [11];
+  logic [31:0]              weight_flat;
   logic                     ring_store;
 
   logic [1:0]               cal_target;
@@ -286,61 +267,187 @@ module lanta_ctrl #(
   logic [5:0]               best_setting;
   logic [15:0]              best_gain;
   logic [16:0]              best_error;
-  logic [15:0]              measured_gain;
-  logic [16:0]              gain_error;
   logic                     gain_valid;
   logic [1:0]               widen;
-  logic signed [31:0]       half;
   logic [10:0]              code_positive;
   logic [10:0]              code_negative;
   logic [5:0]               level_positive;
   logic [5:0]               level_negative;
   logic [2:0]               transitions;
   logic [1:0]               transition_index;
-  logic signed [31:0]       spacing;
   logic                     cal_store;
-  logic [OFFSET_BITS-1:0]   offset_sum;
-  logic [OFFSET_BITS-1:0]   offset_index;
 
   assign ring_store = state == CAL_RING_RESULTS;
   assign cal_store  = state == CAL_STORE;
 
-  state_t                   bisect_return;
   logic [10:0]              bisect_low;
   logic [10:0]              bisect_high;
-  logic [5:0]               bisect_level;
-
-  state_t                   vote_return;
-  logic [10:0]              vote_code;
   logic [VOTE_BITS-1:0]     votes;
   logic [VOTE_BITS-1:0]     votes_true;
   logic                     vote_result;
 
-  state_t                   sar_return;
+  logic                     sar_negative;
   logic [3:0]               sar_bit;
-  logic [10:0]              sar_code;
-  logic signed [31:0]       sar_target;
 
   state_t                   eval_return;
-  logic [10:0]              eval_code;
+  logic                     eval_negate;
   logic [3:0]               eval_index;
-  logic signed [31:0]       eval_sum;
-  logic signed [31:0]       eval_term;
 
   state_t                   launch_return;
-  logic [10:0]              launch_code;
   logic [5:0]               reading;
 
-  // offset in 1/256 taps, split into rounded whole taps and a remainder
-  logic signed [15:0] offset_fine;
-  logic signed [15:0] offset_rounded;
-  logic [5:0]         offset_whole;
-  logic signed [7:0]  offset_residual;
+  // shared divider, one quotient bit a cycle, numerator bits taken in place
+  logic                 dividing;
+  logic [5:0]           divide_bit;
+  logic [23:0]          remainder;
+  logic [31:0]          quotient;
+  logic                 quotient_over;
+  logic                 numerator_bit;
+  logic [23:0]          divisor;
+  logic [24:0]          shifted;
+  logic [24:0]          trial;
+  logic [47:0]          gain_numerator;
+  logic [15:0]          measured_gain;
 
+  assign gain_numerator = 48'(line) << (transitions == 3'd4 ? 4'd8 : transitions == 3'd3 ? 4'd7 : 4'd6);
+  assign numerator_bit  = state == CAL_GAIN_DIVIDE ? gain_numerator[divide_bit]
+                                                   : PERIOD_NUMERATOR[divide_bit];
+  assign divisor        = state == CAL_GAIN_DIVIDE ? accumulator[23:0] : 24'(ring_count);
+  assign shifted        = {remainder, numerator_bit};
+  assign trial          = shifted - {1'b0, divisor};
+  assign measured_gain  = quotient_over || quotient[31:16] != 16'd0 ? 16'hffff : quotient[15:0];
+
+  // bit weights, each as the change of the path P period from mid-code
+  // Bit k is kept in 14 + k bits, which is the range of STEP at bit 4 scaled by the binary weight.
+  // A change outside its field sets CAL_FAIL.
+  logic signed [23:0] weight [11];
+  logic               weight_fits [11];
+
+  for (genvar k = 0; k < 11; k++) begin : gen_weight
+    logic signed [13+k:0] field;
+
+    always_ff @(posedge CLK_REF or negedge reset_n)
+      if (!reset_n)
+        field <= '0;
+      else if (state == CAL_RING_DIVIDE && !dividing && ring_index == 4'(k + 4))
+        field <= weight_flat[13+k:0];
+
+    assign weight[k]      = 24'(field);
+    assign weight_fits[k] = weight_flat[31:13+k] == {(19-k){weight_flat[13+k]}};
+  end
+
+  // offset in 1/256 taps, split into rounded whole taps and a remainder
+  logic [OFFSET_BITS-1:0] offset_sum;
+  logic signed [15:0]     offset_fine;
+  logic signed [15:0]     offset_rounded;
+  logic [5:0]             offset_whole;
+  logic signed [7:0]      offset_residual;
+
+  assign offset_sum      = accumulator[OFFSET_BITS-1:0];
   assign offset_fine     = $signed(16'((32'(offset_sum) << 8) >> OFFSET_SHIFT)) - 16'sd4096;
   assign offset_rounded  = (offset_fine + 16'sd128) >>> 8;
   assign offset_whole    = offset_rounded[5:0];
   assign offset_residual = 8'(offset_fine - (offset_rounded <<< 8));
+
+  // target gain in 7.9, and 5% of it
+  logic [16:0] target_gain;
+  logic [16:0] tolerance;
+  logic [16:0] gain_error;
+  logic        gain_low;
+
+  assign target_gain = 17'h00800 << cal_target;
+  assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
+  assign gain_error  = {1'b0, measured_gain} > target_gain ? {1'b0, measured_gain} - target_gain
+                                                           : target_gain - {1'b0, measured_gain};
+
+  always_comb
+    case (cal_target)
+      2'd0:    tolerance = 17'd102;
+      2'd1:    tolerance = 17'd204;
+      2'd2:    tolerance = 17'd409;
+      default: tolerance = 17'd819;
+    endcase
+
+  // window half-width, 3/4 of a stage at the target gain, doubled on each widening
+  // It is held in the idle divider's quotient while the window ends are searched.
+  logic [32:0] line_three;
+  logic [31:0] half_width;
+  logic [31:0] half;
+
+  assign line_three = {2'b00, line} + {1'b0, line, 1'b0};
+  assign half_width = 32'(({2'b00, line_three} << widen) >> (4'd7 + 4'(cal_target)));
+  assign half       = quotient;
+
+  logic [5:0] negative_next;
+
+  assign negative_next = reading > level_negative ? reading : level_negative;
+
+  // up to four consecutive transitions, centred in the window
+  logic signed [6:0] spread;
+  logic [2:0]        used;
+  logic [5:0]        first_level;
+  logic [5:0]        bisect_level;
+  logic              lower_pair;
+  logic              upper_pair;
+
+  assign spread       = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
+  assign used         = spread >= 7'sd4 ? 3'd4 : 3'(spread);
+  assign first_level  = spread > 7'sd4 ? level_negative + 6'((spread - 7'sd4) >>> 1) : level_negative;
+  assign bisect_level = first_level + 6'(transition_index);
+  assign lower_pair   = transition_index == 2'd0 || (transitions == 3'd4 && transition_index == 2'd1);
+  assign upper_pair   = 3'(transition_index) + 3'd1 == transitions
+                        || (transitions == 3'd4 && transition_index == 2'd2);
+
+  // codes of the search
+  logic [10:0] sar_code;
+  logic [10:0] sar_trial;
+  logic [10:0] bisect_mid;
+  logic [10:0] eval_code;
+  logic [10:0] launch_code;
+
+  assign sar_code    = sar_negative ? code_negative : code_positive;
+  assign sar_trial   = sar_code | (11'd1 << sar_bit);
+  assign bisect_mid  = 11'((12'(bisect_low) + 12'(bisect_high)) >> 1);
+  assign eval_code   = eval_return == CAL_SAR_TEST ? sar_trial
+                       : eval_return == CAL_TRANSITION_SECOND ? bisect_low : bisect_high;
+  assign weight_flat = ~sum_out;
+
+  always_comb
+    case (launch_return)
+      CAL_OFFSET_SUM:   launch_code = MID_CODE;
+      CAL_END_POSITIVE: launch_code = code_positive;
+      CAL_END_NEGATIVE: launch_code = code_negative;
+      default:          launch_code = bisect_mid;
+    endcase
+
+  // divider
+  logic divide_start;
+
+  assign divide_start = (state == CAL_RING_CHECK && ring_count >= COUNT_MIN && ring_count < COUNT_MAX)
+                        || (state == CAL_GAIN && accumulator > 32'sd0 && accumulator[31:24] == 8'd0);
+
+  always_ff @(posedge CLK_REF or negedge reset_n)
+    if (!reset_n) begin
+      dividing      <= 1'b0;
+      divide_bit    <= 6'd0;
+      remainder     <= 24'd0;
+      quotient      <= 32'd0;
+      quotient_over <= 1'b0;
+    end else if (divide_start) begin
+      dividing      <= 1'b1;
+      divide_bit    <= 6'd47;
+      remainder     <= 24'd0;
+      quotient      <= 32'd0;
+      quotient_over <= 1'b0;
+    end else if (dividing) begin
+      remainder     <= trial[24] ? shifted[23:0] : trial[23:0];
+      quotient      <= {quotient[30:0], !trial[24]};
+      quotient_over <= quotient_over || quotient[31];
+      divide_bit    <= divide_bit - 1'b1;
+      dividing      <= divide_bit != 6'd0;
+    end else if (state == CAL_WINDOW) begin
+      quotient <= half_width;
+    end
 
   always_ff @(posedge CLK_REF or negedge reset_n)
     if (!reset_n) begin
@@ -377,8 +484,8 @@ module lanta_ctrl #(
         residual[target] <= 8'sd0;
       end
       if (ring_store) begin
-        tap  <= line[31:26] != 6'd0 ? 16'hffff : line[25:10];
-        step <= delta[4] < 0 ? 16'h0000 : delta[4][31:17] != 15'd0 ? 16'hffff : delta[4][16:1];
+        tap  <= line[30:26] != 5'd0 ? 16'hffff : line[25:10];
+        step <= weight[4] < 24'sd0 ? 16'h0000 : weight[4][16:1];
       end
       if (cal_store) begin
         setting[cal_target]  <= best_setting;
@@ -433,44 +540,36 @@ module lanta_ctrl #(
 
   assign cal_level = win_a && win_b ? 6'd32 : !win_a && !win_b ? 6'd0 : ones;
 
-  // target gain in 7.9, and 5% of it
-  logic [16:0] target_gain;
-  logic [16:0] tolerance;
-  logic        gain_low;
-
-  assign target_gain = 17'h00800 << cal_target;
-  assign gain_low    = !gain_valid || {1'b0, measured_gain} < target_gain;
-
-  always_comb
-    case (cal_target)
-      2'd0:    tolerance = 17'd102;
-      2'd1:    tolerance = 17'd204;
-      2'd2:    tolerance = 17'd409;
-      default: tolerance = 17'd819;
+  // shared adder, with the operand inverted and a carry in to subtract
+  // During the ring divisions the carry is left off for the bit weights, so that the inverted sum
+  // gives quotient - accumulator.
+  always_comb begin
+    operand  = 32'd0;
+    subtract = 1'b0;
+    case (state)
+      CAL_RING_DIVIDE: begin
+        operand  = quotient;
+        subtract = 1'b1;
+      end
+      CAL_SAR_HALF: begin
+        operand  = half;
+        subtract = !sar_negative;
+      end
+      CAL_TRANSITION_FOUND, CAL_TRANSITION_SECOND: begin
+        operand  = skew_mid;
+        subtract = !upper_pair;
+      end
+      CAL_EVAL: begin
+        operand  = eval_code[eval_index] != MID_CODE[eval_index] ? 32'(weight[eval_index]) : 32'd0;
+        subtract = !eval_negate;
+      end
+      CAL_OFFSET_SUM: operand = 32'(ones);
+      default: ;
     endcase
+  end
 
-  // window half-width, 3/4 of a stage at the target gain, doubled on each widening
-  logic [31:0] half_width;
-
-  assign half_width = 32'(({2'b00, line_three} << widen) >> (4'd7 + 4'(cal_target)));
-
-  logic [5:0] negative_next;
-
-  assign negative_next = reading > level_negative ? reading : level_negative;
-
-  // up to four consecutive transitions, centred in the window
-  logic signed [6:0] spread;
-  logic [2:0]        used;
-  logic [5:0]        first_level;
-  logic              lower_pair;
-  logic              upper_pair;
-
-  assign spread      = $signed({1'b0, level_positive}) - $signed({1'b0, level_negative});
-  assign used        = spread >= 7'sd4 ? 3'd4 : 3'(spread);
-  assign first_level = spread > 7'sd4 ? level_negative + 6'((spread - 7'sd4) >>> 1) : level_negative;
-  assign lower_pair  = transition_index == 2'd0 || (transitions == 3'd4 && transition_index == 2'd1);
-  assign upper_pair  = 3'(transition_index) + 3'd1 == transitions
-                       || (transitions == 3'd4 && transition_index == 2'd2);
+  assign sum_out = accumulator + (subtract ? ~operand : operand)
+                   + 32'(subtract && !(state == CAL_RING_DIVIDE && ring_index >= 4'd4));
 
   // sequencer
   always_ff @(posedge CLK_REF or negedge reset_n)
@@ -503,66 +602,43 @@ module lanta_ctrl #(
       CAL_DONE     <= 1'b0;
       CAL_FAIL     <= 1'b0;
 
-      counting           <= 1'b0;
-      ring_gate          <= 1'b0;
-      ring_index         <= 4'd0;
-      ring_value         <= '0;
-      wait_count         <= '0;
-      period16           <= 32'd0;
-      period_path        <= 32'd0;
-      line               <= 32'd0;
-      line_three         <= 34'd0;
-      skew_mid           <= 32'sd0;
-      for (int i = 0; i < 11; i++) delta[i] <= 32'sd0;
-      divide_start       <= 1'b0;
-      divide_numerator   <= 48'd0;
-      divide_denominator <= 24'd0;
-      cal_target         <= 2'd0;
-      cal_setting        <= 6'd0;
-      visits             <= 6'd0;
-      walk_up            <= 1'b0;
-      offset_phase       <= 1'b0;
-      best_setting       <= 6'd0;
-      best_gain          <= 16'd0;
-      best_error         <= '1;
-      measured_gain      <= 16'd0;
-      gain_error         <= 17'd0;
-      gain_valid         <= 1'b0;
-      widen              <= 2'd0;
-      half               <= 32'sd0;
-      code_positive      <= 11'd0;
-      code_negative      <= 11'd0;
-      level_positive     <= 6'd0;
-      level_negative     <= 6'd0;
-      transitions        <= 3'd0;
-      transition_index   <= 2'd0;
-      spacing            <= 32'sd0;
-      offset_sum         <= '0;
-      offset_index       <= '0;
-      bisect_return      <= IDLE;
-      bisect_low         <= 11'd0;
-      bisect_high        <= 11'd0;
-      bisect_level       <= 6'd0;
-      vote_return        <= IDLE;
-      vote_code          <= 11'd0;
-      votes              <= '0;
-      votes_true         <= '0;
-      vote_result        <= 1'b0;
-      sar_return         <= IDLE;
-      sar_bit            <= 4'd0;
-      sar_code           <= 11'd0;
-      sar_target         <= 32'sd0;
-      eval_return        <= IDLE;
-      eval_code          <= 11'd0;
-      eval_index         <= 4'd0;
-      eval_sum           <= 32'sd0;
-      eval_term          <= 32'sd0;
-      launch_return      <= IDLE;
-      launch_code        <= MID_CODE;
-      reading            <= 6'd0;
+      counting         <= 1'b0;
+      ring_gate        <= 1'b0;
+      ring_index       <= 4'd0;
+      wait_count       <= '0;
+      accumulator      <= 32'sd0;
+      line             <= 31'd0;
+      skew_mid         <= 32'sd0;
+      cal_target       <= 2'd0;
+      cal_setting      <= 6'd0;
+      visits           <= 6'd0;
+      walk_up          <= 1'b0;
+      offset_phase     <= 1'b0;
+      best_setting     <= 6'd0;
+      best_gain        <= 16'd0;
+      best_error       <= '1;
+      gain_valid       <= 1'b0;
+      widen            <= 2'd0;
+      code_positive    <= 11'd0;
+      code_negative    <= 11'd0;
+      level_positive   <= 6'd0;
+      level_negative   <= 6'd0;
+      transitions      <= 3'd0;
+      transition_index <= 2'd0;
+      bisect_low       <= 11'd0;
+      bisect_high      <= 11'd0;
+      votes            <= '0;
+      votes_true       <= '0;
+      vote_result      <= 1'b0;
+      sar_negative     <= 1'b0;
+      sar_bit          <= 4'd0;
+      eval_return      <= IDLE;
+      eval_negate      <= 1'b0;
+      eval_index       <= 4'd0;
+      launch_return    <= IDLE;
+      reading          <= 6'd0;
     end else begin
       captured     <= capture;
-      divide_start <= 1'b0;
       if (capture) begin
         raw_word <= Q;
         win_a    <= WINA;
@@ -707,7 +783,6 @@ module lanta_ctrl #(
 
         // quiet start: no ring and no launch while the line flushes
         CAL_QUIET: begin
-          eval_term <= 32'sd0;
           ARM    <= 1'b0;
           LAUNCH <= 1'b0;
           COM    <= 1'b0;
@@ -757,41 +832,35 @@ module lanta_ctrl #(
         CAL_RING_DRAIN: begin
           wait_count <= wait_count + 1'b1;
           if (wait_count == DRAIN_LAST) begin
-            RING16     <= 1'b0;
-            RING8      <= 1'b0;
-            RINGF      <= 1'b0;
-            RINGP      <= 1'b0;
-            ring_value <= ring_index < 4'd2 ? line_count : path_count;
-            state      <= CAL_RING_CHECK;
+            RING16 <= 1'b0;
+            RING8  <= 1'b0;
+            RINGF  <= 1'b0;
+            RINGP  <= 1'b0;
+            state  <= CAL_RING_CHECK;
           end
         end
 
+        // the count stays in the stopped counter until its division ends
         CAL_RING_CHECK: begin
-          counting <= 1'b0;
-          if (ring_value < COUNT_MIN || ring_value >= COUNT_MAX) begin
-            state <= CAL_FAILED;
-          end else begin
-            divide_numerator   <= PERIOD_NUMERATOR;
-            divide_denominator <= 24'(ring_value);
-            divide_start       <= 1'b1;
-            state              <= CAL_RING_DIVIDE;
-          end
+          if (divide_start) state <= CAL_RING_DIVIDE;
+          else              state <= CAL_FAILED;
         end
 
         // the divider's time also flushes the line after the ring
         CAL_RING_DIVIDE: begin
-          if (!divide_busy && !divide_start) begin
+          if (!dividing) begin
+            counting <= 1'b0;
             case (ring_index)
-              4'd0: period16 <= quotient[31:0];
-              4'd1: line <= period16 - quotient[31:0];
-              4'd2: period_path <= quotient[31:0];
+              4'd0, 4'd2: accumulator <= $signed(quotient);
+              4'd1:       line        <= sum_out[30:0];
               4'd3: begin
-                skew_mid    <= $signed(period_path - quotient[31:0]);
-                period_path <= quotient[31:0];
+                skew_mid    <= sum_out;
+                accumulator <= $signed(quotient);
               end
-              default: delta[ring_index - 4'd4] <= $signed(quotient[31:0] - period_path);
+              default: ;
             endcase
-            if (ring_index == 4'd1 && quotient[31:0] >= period16) begin
+            if ((ring_index == 4'd1 && quotient >= accumulator)
+                || (ring_index >= 4'd4 && !weight_fits[ring_index - 4'd4])) begin
               state <= CAL_FAILED;
             end else if (ring_index == 4'd14) begin
               state <= CAL_RING_RESULTS;
@@ -803,7 +872,6 @@ module lanta_ctrl #(
         end
 
         CAL_RING_RESULTS: begin
-          line_three <= {2'b00, line} + {1'b0, line, 1'b0};
           cal_target <= 2'd0;
           CAL_CODE   <= MID_CODE;
           state      <= CAL_TARGET;
@@ -833,9 +901,8 @@ module lanta_ctrl #(
         CAL_SETTLE: begin
           if (count == SETTLE_LAST) begin
             if (offset_phase) begin
-              offset_sum    <= '0;
-              offset_index  <= '0;
-              launch_code   <= MID_CODE;
+              accumulator   <= 32'sd0;
+              wait_count    <= '0;
               launch_return <= CAL_OFFSET_SUM;
               state         <= CAL_LAUNCH_ARM;
             end else begin
@@ -848,29 +915,23 @@ module lanta_ctrl #(
 
         // window about zero skew, as codes
         CAL_WINDOW: begin
-          half       <= $signed(half_width);
-          sar_target <= $signed(half_width);
-          sar_return <= CAL_WINDOW_POSITIVE;
-          sar_code   <= 11'd0;
-          sar_bit    <= 4'd10;
-          state      <= CAL_SAR;
+          code_positive <= 11'd0;
+          sar_negative  <= 1'b0;
+          sar_bit       <= 4'd10;
+          state         <= CAL_SAR;
         end
 
         CAL_WINDOW_POSITIVE: begin
-          code_positive <= sar_code;
-          sar_target    <= -half;
-          sar_return    <= CAL_WINDOW_NEGATIVE;
-          sar_code      <= 11'd0;
+          code_negative <= 11'd0;
+          sar_negative  <= 1'b1;
           sar_bit       <= 4'd10;
           state         <= CAL_SAR;
         end
 
         // each end is read REPEATS times, and only the transitions that every reading clears are used
         CAL_WINDOW_NEGATIVE: begin
-          code_negative  <= sar_code;
           level_positive <= 6'd32;
           votes          <= '0;
-          launch_code    <= code_positive;
           launch_return  <= CAL_END_POSITIVE;
           state          <= CAL_LAUNCH_ARM;
         end
@@ -882,7 +943,6 @@ module lanta_ctrl #(
           if (votes == REPEAT_LAST) begin
             level_negative <= 6'd0;
             votes          <= '0;
-            launch_code    <= code_negative;
             launch_return  <= CAL_END_NEGATIVE;
           end
           state <= CAL_LAUNCH_ARM;
@@ -908,41 +968,35 @@ module lanta_ctrl #(
         CAL_TRANSITION: begin
           if (transition_index == 2'd0) begin
             transitions <= used;
-            spacing     <= 32'sd0;
+            accumulator <= 32'sd0;
           end
           if (transition_index == 2'd0 && spread < 7'sd2) begin
             state <= CAL_WALK;
           end else begin
-            bisect_low    <= code_positive;
-            bisect_high   <= code_negative;
-            bisect_level  <= first_level + 6'(transition_index);
-            bisect_return <= CAL_TRANSITION_FOUND;
-            state         <= CAL_BISECT;
+            bisect_low  <= code_positive;
+            bisect_high <= code_negative;
+            state       <= CAL_BISECT;
           end
         end
 
         // the skews on both sides of a transition go into the spacing of the stage pairs
         CAL_TRANSITION_FOUND: begin
-          eval_code   <= bisect_low;
-          eval_sum    <= skew_mid;
+          if (upper_pair || lower_pair) accumulator <= sum_out;
+          eval_negate <= !upper_pair;
           eval_index  <= 4'd0;
           eval_return <= CAL_TRANSITION_SECOND;
-          state       <= CAL_EVAL;
+          if (upper_pair || lower_pair) state <= CAL_EVAL;
+          else                          state <= CAL_TRANSITION_DONE;
         end
 
         CAL_TRANSITION_SECOND: begin
-          if (lower_pair) spacing <= spacing - eval_sum;
-          if (upper_pair) spacing <= spacing + eval_sum;
-          eval_code   <= bisect_high;
-          eval_sum    <= skew_mid;
+          accumulator <= sum_out;
           eval_index  <= 4'd0;
           eval_return <= CAL_TRANSITION_DONE;
           state       <= CAL_EVAL;
         end
 
         CAL_TRANSITION_DONE: begin
-          if (lower_pair) spacing <= spacing - eval_sum;
-          if (upper_pair) spacing <= spacing + eval_sum;
           if (3'(transition_index) + 3'd1 == transitions) begin
             state <= CAL_GAIN;
           end else begin
@@ -953,28 +1007,15 @@ module lanta_ctrl #(
 
         // gain in 7.9, from four, two or one taps spanned
         CAL_GAIN: begin
-          if (spacing <= 32'sd0 || spacing[31:24] != 8'd0) begin
-            state <= CAL_WALK;
-          end else begin
-            divide_numerator   <= 48'(line) << (transitions == 3'd4 ? 4'd8 : transitions == 3'd3 ? 4'd7 : 4'd6);
-            divide_denominator <= spacing[23:0];
-            divide_start       <= 1'b1;
-            state              <= CAL_GAIN_DIVIDE;
-          end
+          if (divide_start) state <= CAL_GAIN_DIVIDE;
+          else              state <= CAL_WALK;
         end
 
         CAL_GAIN_DIVIDE: begin
-          if (!divide_busy && !divide_start) begin
-            measured_gain <= quotient[47:16] != 32'd0 ? 16'hffff : quotient[15:0];
-            gain_valid    <= 1'b1;
-            state         <= CAL_ERROR;
+          if (!dividing) begin
+            gain_valid <= 1'b1;
+            state      <= CAL_WALK;
           end
-        end
-
-        CAL_ERROR: begin
-          gain_error <= {1'b0, measured_gain} > target_gain ? {1'b0, measured_gain} - target_gain
-                                                            : target_gain - {1'b0, measured_gain};
-          state      <= CAL_WALK;
         end
 
         // walk the law until the gain crosses the target
@@ -1010,11 +1051,11 @@ module lanta_ctrl #(
         end
 
         CAL_OFFSET_SUM: begin
-          offset_sum <= offset_sum + OFFSET_BITS'(ones);
-          if (offset_index == OFFSET_LAST) begin
+          accumulator <= sum_out;
+          if (wait_count == OFFSET_LAST) begin
             state <= CAL_STORE;
           end else begin
-            offset_index  <= offset_index + 1'b1;
+            wait_count    <= wait_count + 1'b1;
             launch_return <= CAL_OFFSET_SUM;
             state         <= CAL_LAUNCH_ARM;
           end
@@ -1036,21 +1077,18 @@ module lanta_ctrl #(
         // bisection: bisect_low reads above bisect_level, bisect_high does not
         CAL_BISECT: begin
           if (bisect_high - bisect_low <= 11'd1) begin
-            state <= bisect_return;
+            state <= CAL_TRANSITION_FOUND;
           end else begin
-            vote_code     <= 11'((12'(bisect_low) + 12'(bisect_high)) >> 1);
             votes         <= '0;
             votes_true    <= '0;
-            vote_return   <= CAL_BISECT_STEP;
-            launch_code   <= 11'((12'(bisect_low) + 12'(bisect_high)) >> 1);
             launch_return <= CAL_VOTE;
             state         <= CAL_LAUNCH_ARM;
           end
         end
 
         CAL_BISECT_STEP: begin
-          if (vote_result) bisect_low  <= vote_code;
-          else             bisect_high <= vote_code;
+          if (vote_result) bisect_low  <= bisect_mid;
+          else             bisect_high <= bisect_mid;
           state <= CAL_BISECT;
         end
 
@@ -1059,55 +1097,55 @@ module lanta_ctrl #(
         CAL_VOTE: begin
           if (votes == '0 && (reading >= bisect_level + 6'd2 || reading < bisect_level)) begin
             vote_result <= reading > bisect_level;
-            state       <= vote_return;
+            state       <= CAL_BISECT_STEP;
           end else if (votes_true + VOTE_BITS'(reading > bisect_level) >= VOTE_TRUE) begin
             vote_result <= 1'b1;
-            state       <= vote_return;
+            state       <= CAL_BISECT_STEP;
           end else if (votes + 1'b1 - votes_true - VOTE_BITS'(reading > bisect_level) >= VOTE_FALSE) begin
             vote_result <= 1'b0;
-            state       <= vote_return;
+            state       <= CAL_BISECT_STEP;
           end else begin
             votes         <= votes + 1'b1;
             votes_true    <= votes_true + VOTE_BITS'(reading > bisect_level);
-            launch_code   <= vote_code;
             launch_return <= CAL_VOTE;
             state         <= CAL_LAUNCH_ARM;
           end
         end
 
-        // largest code whose skew reaches sar_target, assuming the skew falls with the code
+        // largest code whose skew reaches the window end, assuming the skew falls with the code
+        // The end is taken off first, so the test is on the sign of the sum.
         CAL_SAR: begin
-          eval_code   <= sar_code | (11'd1 << sar_bit);
-          eval_sum    <= skew_mid;
+          accumulator <= skew_mid;
+          state       <= CAL_SAR_HALF;
+        end
+
+        CAL_SAR_HALF: begin
+          accumulator <= sum_out;
+          eval_negate <= 1'b0;
           eval_index  <= 4'd0;
           eval_return <= CAL_SAR_TEST;
           state       <= CAL_EVAL;
         end
 
         CAL_SAR_TEST: begin
-          if (eval_sum >= sar_target)
-            sar_code <= eval_code;
+          if (!accumulator[31]) begin
+            if (sar_negative) code_negative <= sar_trial;
+            else              code_positive <= sar_trial;
+          end
           if (sar_bit == 4'd0) begin
-            state <= sar_return;
+            if (sar_negative) state <= CAL_WINDOW_NEGATIVE;
+            else              state <= CAL_WINDOW_POSITIVE;
           end else begin
             sar_bit <= sar_bit - 1'b1;
             state   <= CAL_SAR;
           end
         end
 
-        // twice the launched skew of eval_code, from the ring periods
-        // The term is registered a cycle ahead of its subtraction to keep the adder off the mux.
+        // skew sum of eval_code, from the ring periods
         CAL_EVAL: begin
-          eval_term <= eval_code[eval_index] != MID_CODE[eval_index] ? delta[eval_index] : 32'sd0;
-          eval_sum  <= eval_sum - eval_term;
-          if (eval_index == 4'd10) state <= CAL_EVAL_LAST;
-          else                     eval_index <= eval_index + 1'b1;
-        end
-
-        CAL_EVAL_LAST: begin
-          eval_sum  <= eval_sum - eval_term;
-          eval_term <= 32'sd0;
-          state     <= eval_return;
+          accumulator <= sum_out;
+          eval_index  <= eval_index + 1'b1;
+          if (eval_index == 4'd10) state <= eval_return;
         end
 
         // one launch through the calibration delay
@@ -1231,52 +1269,6 @@ module lanta_ring_counter #(
       gate_sync <= {gate_sync[0], gate};
       if (gate_sync[1] && count != '1)
         count <= count + 1'b1;
-    end
-
-endmodule
-
-module lanta_divider #(
-  parameter int WIDTH        = 48,
-  parameter int DIVISOR_BITS = 24
-) (
-  input  logic                    clock,
-  input  logic                    reset_n,
-  input  logic                    start,
-  input  logic [WIDTH-1:0]        numerator,
-  input  logic [DIVISOR_BITS-1:0] denominator,
-  output logic [WIDTH-1:0]        quotient,
-  output logic                    busy
-);
-
-  localparam int STEP_BITS = $clog2(WIDTH + 1);
-
-  logic [DIVISOR_BITS-1:0] remainder;
-  logic [DIVISOR_BITS:0]   shifted;
-  logic [DIVISOR_BITS:0]   trial;
-  logic [DIVISOR_BITS-1:0] divisor;
-  logic [STEP_BITS-1:0]    steps;
-
-  assign shifted = {remainder, quotient[WIDTH-1]};
-  assign trial   = shifted - {1'b0, divisor};
-
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) begin
-      remainder <= '0;
-      divisor   <= '0;
-      quotient  <= '0;
-      steps     <= '0;
-      busy      <= 1'b0;
-    end else if (start) begin
-      remainder <= '0;
-      divisor   <= denominator;
-      quotient  <= numerator;
-      steps     <= STEP_BITS'(WIDTH);
-      busy      <= 1'b1;
-    end else if (busy) begin
-      remainder <= trial[DIVISOR_BITS] ? shifted[DIVISOR_BITS-1:0] : trial[DIVISOR_BITS-1:0];
-      quotient  <= {quotient[WIDTH-2:0], !trial[DIVISOR_BITS]};
-      steps     <= steps - 1'b1;
-      busy      <= steps != STEP_BITS'(1);
     end
 
 endmodule
