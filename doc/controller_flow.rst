@@ -41,7 +41,8 @@ Port delays                       2.0 ns at most and 0 ns at least, on every inp
 Port drive and load               sg13g2_buf_4 on inputs, 10 fF on outputs
 Derates                           0.95 early and 1.05 late, on cells and nets
 Corners                           slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-Die                               270 um square, core margin 17.5 um
+Die                               490 um square, core margin 17.5 um
+Synthesis                         ABC_AREA 1 (area-oriented ABC script)
 Placement density                 0.60
 Clock tree                        CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um
 Routing tracks                    0.48 um in x and 0.42 um in y on Metal1 to Metal5
@@ -69,10 +70,10 @@ Die size
 ~~~~~~~~
 
 The die is a square of CTRL_SIDE um (flow/config.mk), and the core is the die less the
-platform's 17.5 um margin on each side. The controller synthesises to 26,500 um² of cells
-(239 flip-flops), and after the clock tree and timing repair it fills 54% of the core at
-CTRL_SIDE = 270. A larger controller needs only a larger CTRL_SIDE, chosen so that the cell
-area in synth_stat.txt stays near half of the core::
+platform's 17.5 um margin on each side. With the power-up calibration the controller
+synthesises to 103,600 um² of cells (855 flip-flops) in synth_stat.txt with ABC_AREA set, and
+to 120,500 um² with the flow's default speed script. CTRL_SIDE is chosen so that the cell area
+stays near half of the core::
 
     CTRL_SIDE = sqrt(2 * cell area) + 35
 
@@ -87,6 +88,9 @@ Hold slack        0.184 ns       0.043 ns       0.043 ns
 Route violations                                0
 ================  =============  =============  ==========
 
+These figures and times are from the controller before the power-up calibration (239
+flip-flops) at CTRL_SIDE = 270, and they do not yet cover the present controller.
+
 The reset test prints ``unknown_outputs = 0`` in about a second. Four flow runs took 4.3 to
 4.9 minutes of wall time and 4.4 to 5.0 CPU-minutes on one thread, the longer ones on a loaded
 machine, and gave the same figures. Detailed routing takes about 2.9 minutes of it.
@@ -94,10 +98,11 @@ machine, and gave the same figures. Detailed routing takes about 2.9 minutes of 
 Limits of the flow
 ------------------
 
-RING_DIV and CAL_DIV reach no register yet, and they carry only the port delays against
-CLK_REF. The ring counters of the power-up calibration will need their own clocks on these
-ports, at the divided ring frequency of at most 170 MHz at fast (LANTA architecture, Budgets),
-and a constraint on their crossing into the CLK_REF domain.
+RING_DIV and CAL_DIV clock the calibration's ring counter through a mux, and no clock is
+defined on them, so the counter's own paths are not timed. They will need their own clocks, at
+the divided ring frequency of at most 170 MHz at fast (LANTA architecture, Budgets). The count
+is read in the CLK_REF domain only after the ring has stopped, which the constraints must then
+declare as a false path.
 
 The stock flow places its fill cells after detailed routing, and neither the flow's KLayout DRC
 nor its LVS (which fails as installed) is run, so the violation count covers the router's own

@@ -208,7 +208,10 @@ SEL_CAL is high and no ring, ARM or LAUNCH is raised. It then counts the divided
 CLK_REF cycles in each of fifteen configurations: the line at 16 and at 8 stages (RING_DIV), path
 F, path P at mid-code 0x408, and path P with each of the 11 bits of CAL_CODE changed from
 mid-code (CAL_DIV). Each count must lie between 1/256 and 4 times the window, and the 16-stage
-ring must be the slower, or CAL_FAIL is set and the controller stops with SEL_CAL high. The tap
+ring must be the slower, or CAL_FAIL is set and the controller stops with SEL_CAL high. The
+change of the path P period that bit k makes is kept in 14 + k bits, two's complement, in units of
+2^-28 CLK_REF periods, so bit 4 holds exactly the range of STEP and each other bit that range
+scaled by its binary weight. A change outside its field stops the calibration in the same way. The tap
 is (P16 - P8)/32. The launched skew of a code is half the difference of the path F ring period and
 the path P ring period at that code, which is built from the mid-code period and the change of
 each bit.
