@@ -89,7 +89,11 @@ Route violations                                0
 ================  =============  =============  ==========
 
 These figures and times are from the controller before the power-up calibration (239
-flip-flops) at CTRL_SIDE = 270, and they do not yet cover the present controller.
+flip-flops) at CTRL_SIDE = 270, and they do not yet cover the present controller. One run of the
+present controller at CTRL_SIDE = 490 placed it at 51% utilisation, and its first global route
+had no overflow. The incremental global route after timing repair then stopped with GRT-0116
+(congestion), so the run gave no slack or violation figure. It had taken 4.7 CPU-minutes by then,
+of which global routing took 2.9, before any detailed routing.
 
 The reset test prints ``unknown_outputs = 0`` in about a second. Four flow runs took 4.3 to
 4.9 minutes of wall time and 4.4 to 5.0 CPU-minutes on one thread, the longer ones on a loaded
