@@ -3,7 +3,7 @@
 
 Each block runs in one ngspice process for all its transients, so that a mismatch sample
 keeps one draw per block: the amplifier chain at every eighth setting and both ends, the
-delay line with its rings, and the calibration delay with its rings. The input buffer's
+delay line from one start edge, and the calibration delay with its ring. The input buffer's
 first stage gives the jitter estimate from .noise.
 """
 
@@ -22,6 +22,7 @@ MID_CODE = 0x408
 CAL_BITS = 11
 RAMP_PS = 15.0
 TOFF_MAX = 1000.0
+RING_CLOSURE = 11
 STEP_STOP = "Timestep too small"
 
 
@@ -236,18 +237,15 @@ def line_deck(header, netlist):
     lines = ["LANTA characterisation, delay line"]
     lines.append(f".include {header}")
     lines.append(f".include {netlist}")
-    lines.append(".param r8=0 r16=0 edges=1")
     lines.append("VDDA vdda 0 PWL(0 0 3n {vdd})")
     lines.append("VLO lo 0 0")
-    lines.append("VR8 r8s 0 PWL(0 0 5n 0 5.05n {r8*vdd})")
-    lines.append("VR16 r16s 0 PWL(0 0 5n 0 5.05n {r16*vdd})")
-    lines.append("RR8 r8s ring8 50")
-    lines.append("RR16 r16s ring16 50")
+    lines.append("RR8 lo ring8 50")
+    lines.append("RR16 lo ring16 50")
     # a start pulse first, whose falling edge resets the stop latch as a release of ARM does,
     # then start and stop step together, the zero of the line
-    lines.append("VST sts 0 PWL(0 0 3.5n 0 3.515n {edges*vdd} 4.5n {edges*vdd} 4.515n 0 "
-                 "6n 0 6.015n {edges*vdd})")
-    lines.append("VSP sps 0 PWL(0 0 6n 0 6.015n {edges*vdd})")
+    lines.append("VST sts 0 PWL(0 0 3.5n 0 3.515n {vdd} 4.5n {vdd} 4.515n 0 "
+                 "6n 0 6.015n {vdd})")
+    lines.append("VSP sps 0 PWL(0 0 6n 0 6.015n {vdd})")
     lines.append("RST sts start 50")
     lines.append("RSP sps stop 50")
     qs = " ".join(f"q{bit}" for bit in range(32))
@@ -269,7 +267,6 @@ def line_deck(header, netlist):
     lines.append("meas tran ta when v(xtdl.t4)=$half rise=1 td=5n")
     lines.append("meas tran tb when v(xtdl.t12)=$half rise=1 td=5n")
     lines.append("let stage = (tb - ta) / 8")
-    lines.append('set stage = "$&stage"')
     lines.append("let fallsum = 0")
     for k in range(5, 13):
         lines.append(f"meas tran fin when v(xtdl.t{k - 1})=$half rise=1 td=5n")
@@ -286,23 +283,6 @@ def line_deck(header, netlist):
         lines.append(f"meas tran qv{bit} find v(q{bit}) at=$&sample")
         fields.append(f"q{bit}=$&qv{bit}")
     lines.append(f'echo "zero tapfall=$&tapfall taprise=$&taprise done=$&done vdd=$&vd {" ".join(fields)}"')
-    # the 8-stage ring alone, its period from the second rise to the third; the 16-stage ring's
-    # period follows from it and the stage delay of the start edge
-    for ring in (8,):
-        lines.append("alterparam edges=0")
-        lines.append(f"alterparam r{ring}=1")
-        lines.append("reset")
-        lines.append("option trtol=1")
-        lines.append("save v(xtdl.line)")
-        # 30 stages for the start, then three periods of 2N + 11 stages with the closure
-        lines.append(f"let stoprun = 5n + {30 + 3 * (2 * ring + 11)} * $stage")
-        lines.append('set stop = "$&stoprun"')
-        lines.append("tran 100p $stop uic")
-        lines.append("meas tran pa when v(xtdl.line)=$half rise=2 td=5n")
-        lines.append("meas tran pb when v(xtdl.line)=$half rise=3 td=5n")
-        lines.append("let period = pb - pa")
-        lines.append(f'echo "ring stages={ring} period=$&period"')
-        lines.append(f"alterparam r{ring}=0")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -320,21 +300,14 @@ def line_figures(text):
     ones = lm.thermometer_ones(bits)
     if ones is None:
         raise CharError("the word at zero skew is not a thermometer code")
-    rings = {}
-    for point in lm.read_points(text, "ring"):
-        if "stages" not in point or "period" not in point:
-            raise CharError("a ring line is incomplete")
-        rings[int(round(point["stages"]))] = point["period"] / PS
-    if set(rings) != {8}:
-        raise CharError("expected one 8-stage ring line")
     tap_even = zero["tapfall"] / PS
     tap_odd = zero["taprise"] / PS
     if not 0 < tap_even < 200 or not 0 < tap_odd < 200:
         raise CharError("a half-stage tap is out of range")
-    if rings[8] <= 16 * (tap_even + tap_odd):
-        raise CharError("the 8-stage ring is faster than its stages")
-    # eight more stages, each passed twice in a period
-    rings[16] = rings[8] + 16 * (tap_even + tap_odd)
+    # a ring of N stages passes each stage twice a period, and the closing gate with the entry
+    # adds about 11 stage delays; only the difference of the two periods enters the tap
+    stage = tap_even + tap_odd
+    rings = {stages: (2 * stages + RING_CLOSURE) * stage for stages in (8, 16)}
     return {
         "tap_even_ps": tap_even,
         "tap_odd_ps": tap_odd,

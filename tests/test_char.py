@@ -102,24 +102,24 @@ def zero_line(ones, tapfall=27.5e-12, taprise=28.5e-12):
 
 
 def test_line_figures():
-    text = "\n".join([zero_line(17), "ring stages=8 period=1.5e-9"])
+    text = zero_line(17)
     figures = lc.line_figures(text)
     assert figures["tap_even_ps"] == pytest.approx(27.5)
     assert figures["tap_odd_ps"] == pytest.approx(28.5)
     assert figures["line_offset_ps"] == pytest.approx(-28.0)
-    assert figures["ring8_ps"] == pytest.approx(1500.0)
-    assert figures["ring16_ps"] == pytest.approx(1500.0 + 16 * 56.0)
+    assert figures["ring8_ps"] == pytest.approx(27 * 56.0)
+    assert figures["ring16_ps"] == pytest.approx(43 * 56.0)
     assert figures["done_ps"] == pytest.approx(600.0)
 
 
-def test_line_figures_refuses_a_short_ring_a_broken_word_or_a_missing_ring():
-    with pytest.raises(lc.CharError):
-        lc.line_figures("\n".join([zero_line(16), "ring stages=8 period=0.8e-9"]))
+def test_line_figures_refuses_a_broken_word_a_wild_tap_or_a_missing_line():
     broken = zero_line(16).replace("q3=1.2", "q3=0.0")
     with pytest.raises(lc.CharError):
-        lc.line_figures("\n".join([broken, "ring stages=8 period=1.5e-9"]))
+        lc.line_figures(broken)
+    with pytest.raises(lc.CharError):
+        lc.line_figures(zero_line(16, tapfall=-5e-12))
     with pytest.raises(lm.MeasureError):
-        lc.line_figures(zero_line(16))
+        lc.line_figures("ring stages=8 period=1.5e-9")
 
 
 def cal_log(weights, com_skew=0.05, mid_skew=-0.01):
