@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/tda_core.gds
 
-.PHONY: all build typ corners mc check test layout snapshot crossings flow cal datasheet clean
+.PHONY: all build typ corners mc check test layout snapshot crossings flow cal cal-mc datasheet clean
 
 all: build
 
@@ -37,12 +37,12 @@ test: build
 	sh tests/ctrl/run.sh
 	sh tests/model/run.sh
 
-# signoff reads the drawn core but does not draw it. The configurations run side by side, because
-# the short one (the drawn core) fits in the cores that the macro's last long runs leave idle; each
-# log is printed whole once both have ended, and any failure fails the target.
+# signoff reads the drawn core but does not draw it. The configurations and the unit tests run side
+# by side, because the short ones fit in the cores that the macro's last long runs leave idle; each
+# log is printed whole once all have ended, and any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: build test $(CORE_GDS)
+check: build $(CORE_GDS)
 	@mkdir -p build/check
 	@pids=""; \
 	for config in $(CONFIGS); do \
@@ -50,8 +50,11 @@ check: build test $(CORE_GDS)
 	  echo "$(SIGNOFF) run $$config > build/check/$$name.log"; \
 	  $(SIGNOFF) run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	echo "$(MAKE) test > build/check/test.log"; \
+	$(MAKE) --no-print-directory test > build/check/test.log 2>&1 & pids="$$pids $$!"; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo; echo "== unit tests"; cat build/check/test.log; \
 	for config in $(CONFIGS); do \
 	  echo; echo "== $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
@@ -83,6 +86,10 @@ CORNER ?= typ
 
 cal: build $(CORE_GDS)
 	$(SIGNOFF) sim bench/cal.toml model_cal --corner $(CORNER) --out build/cal/$(CORNER)
+
+# the calibration in ten mismatch samples at slow_cold, each characterised, outside CI
+cal-mc: build $(CORE_GDS)
+	$(SIGNOFF) sim bench/cal.toml cal_mc --out build/cal_mc
 
 # reads the finished sign-off run in build/signoff, which make check leaves
 datasheet:
