@@ -1,10 +1,13 @@
 Controller reset test and flow
 ==============================
 
-The controller lanta_ctrl has two command benches of its own in signoff/lanta.toml. ctrl_reset
-simulates it in Icarus around reset, and ctrl_flow takes it through the kit's stock
-OpenROAD-flow-scripts flow for ihp-sg13g2. Neither has a process corner, so their rows stand at
-typ only. The flow times its own slow and fast corners.
+The controller lanta_ctrl has two command benches of its own. ctrl_reset simulates it in Icarus
+around reset and is part of signoff/lanta.toml. ctrl_flow takes it through the kit's stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 and times its own slow and fast corners. It is not in the
+configuration now, because the controller with its power-up calibration does not route on the
+present die and a flow of its size does not fit the CI budget (design notes, 'Size and run time
+of the calibration benches'); ``make flow`` runs it. Neither bench has a process corner, so their
+rows stand at typ only.
 
 Reset test
 ----------

@@ -583,3 +583,82 @@ for tda_offset that starts false position as soon as a bracket exists was compar
 present one on the log law of equation 3.6 of the programmable-gain thesis (Toff of 12, 20 and 27
 ps, offsets from -25 to 25 ps, a short script outside the repository): it took 4.2 to 5.2 runs a
 sample on average against 4.8, so no gain, and the search stays.
+
+Whole-macro run time, third cut
+-------------------------------
+
+The unit capacitors of the calibration delay were single kit devices repeated by subcircuit, 568
+of the macro's 2,700 transistors. Each bit's units are now one kit device with m (the kit's
+mismatch scales with m), which leaves 359 transistors in the calibration delay and 2,187 in the
+macro. The macro deck at typical ran in 729 s against 893 s for the same deck before the change,
+both started together on an idle machine, with the same figures (code_error 0.23792, ``signoff
+sim`` at typical). cal_check and rings at typical gave the same figures as before.
+
+The burst of the macro deck now starts 8 ns before the controller raises ARM again and holds 28
+clock periods instead of 40, which still covers its reading's release. At typical and slow_cold
+ARM rose 8.1 ns into the burst, the one reading was held, and every code was as before
+(``signoff sim`` of the macro deck at each corner).
+
+The energy bench's step bound went from 50 ps to 0.5 ns, which only fills the flat parts: 5.7049
+pJ against 5.7059 pJ, in 374 s against 517 s with the other change above (both ``signoff sim`` at
+typical, started together). The offset runs set a truncation bound of 1 after each reset: three
+samples moved by at most 0.13 ps and ran in 60% of the time. The same bound in tda_gain and
+tda_lin4 moved their figures too far (gain at setting 62 from 41.29 to 40.75, and the ratio
+deviation of tda_lin4 from 0.62% to 7.5%, because its small-signal slope comes from a 1 ps
+difference), so those benches keep 0.1.
+
+Block characterisation for the model
+------------------------------------
+
+bench/lanta_char.py writes the model's parameter file. The amplifier chain runs one short
+transient per point, three input skews a setting below setting 40 and four from there up, at
+the nine settings 0, 8, ..., 56 and 62. One transient holding every launch was tried first: its
+readings disagreed with the single runs at most settings, and a time measured late in a long
+transient keeps fewer digits, so it was dropped. At typical the fitted gain ran from 3.66 at
+setting 0 to 41.5 at setting 62, and Toff from 127 ps at setting 40 down to 30 ps at setting 62.
+Up to setting 32 the chain shows no expansion within +-20 ps (it is slightly compressive), and the
+fit ends at its largest Toff, 1000 ps, which the model reads as linear.
+
+In a slow_cold mismatch sample the probe at +2.8 ps of setting 62 sat close to the sample's tie,
+and the latches had not resolved when a 6 ns run ended. The runs now last 10 ns, an unresolved
+point is left out, and the settings from 40 up take a probe on each side, so that three points
+remain.
+
+The line is characterised from one start edge, with START and STOP together: both half-stage
+taps, the word at zero and DONE. A ring run took about 70 s of the line's 117 s, so the ring
+periods follow from the stage delay, with the closing gate and the entry counted as 11 stage
+delays, which the rings bench's 8-stage period at typical matches within 1% (1508.6 ps against
+27 stages of 55.3 ps). The controller's tap comes from the difference of the two periods, so the
+model's tap equals the start edge's. The calibration delay runs its launches and then its path P
+ring in one transient. A characterisation takes about 6 minutes a corner.
+
+Calibration on the model
+------------------------
+
+With the typical characterisation the model's calibration kept settings 2, 18, 37 and 56, whose
+law gains are within 2.2% of 4, 8, 16 and 32, in 11.6 ms at 100 MHz and 10 s of Icarus time
+(``signoff sim`` of cal_check at typical). The whole macro at setting 56 then read 2 ps 0.56
+codes from the value that the tap delay gives, and its gain between 0 and 2 ps was within 0.7% of
+the model's. The offset after calibration on the model is 0.37 ps at gain 4, against the stretch
+row's 0.2 ps: the offset step reads the common edge in whole taps, and the chain's output offset
+of 1.5 ps at setting 2 is a fifth of a tap at gain 4, so no launch leaves the zero word. The
+controller was first written for a register write of CONTROL bit 0 only during its quiet phase;
+cal_check loads the kept setting and enters measure mode directly, so bit 2 ends the calibration
+as well.
+
+Size and run time of the calibration benches
+--------------------------------------------
+
+The controller with the power-up calibration synthesised to about 140,000 um2 with 1,463
+flip-flops. Sharing one ring counter, one adder and one accumulator between the steps and keeping
+the bit weights as narrow changes from mid-code brought it to 103,600 um2 with 855 flip-flops
+and the same results in ctrl_bench. The stock flow then stopped in global routing with congestion
+(GRT-0116) on a 490 um die, after 4.7 CPU-minutes, so the flow is not in the CI configuration; it
+routed the first controller (239 flip-flops, 270 um die) with 2.73 ns of setup and 0.043 ns of hold
+slack in 4.4 to 5.0 CPU-minutes.
+
+cal_mc characterises each of its ten mismatch samples, about 6.5 CPU-minutes each, so it would
+take about 65 of CI's 200 CPU-minutes, which the other benches leave no room for. It runs outside
+CI with ``make cal-mc``. A planted circuit fault aimed at a cal_check row would rerun cal_check at
+the four corners, about 38 CPU-minutes, and is not planted for the same reason. A lighter delay
+line would help both: its flip-flops are most of the macro's transistors.

@@ -154,7 +154,11 @@ Second review
      - Estimate the input-referred jitter from .noise, add it to the model's launches, and average
        launches near each transition.
      - cal_mc
-     - Open. The full calibration and the model are not built.
+     - Built. The characterisation estimates the input-referred jitter from .noise of the buffer's
+       first stage (0.046 ps at typical, 0.071 ps in a slow_cold sample), the model adds it to
+       every launch with a fixed seed, and the controller repeats the launches near each
+       transition up to 8 times and decides by majority. cal_mc runs outside CI (``make
+       cal-mc``), because its ten characterised samples do not fit the CI budget.
    * - R15
      - Rows stated on extracted transistors would be judged on the schematic core, because the only
        configuration is of kind models.
@@ -236,20 +240,25 @@ Third review
      - blocks calibration_gain_error
      - Gain from transitions a whole stage apart.
      - cal_mc at slow_cold
-     - Open. The full calibration and cal_mc are not built.
+     - Built. The controller takes the gain from pairs of transitions a whole stage apart. On the
+       model at typical the four targets landed within 2.2% (cal_check, ``signoff sim`` at
+       typical); cal_mc runs outside CI.
    * - R23
      - A straight-line model misses the transistors by more than 5% within +-2 ps when Toff is
        near 4 ps.
      - blocks model_agreement_g32
      - Equation 3.6 of the programmable-gain thesis in the model, with a, b and Toff per setting.
      - cal_check model_gain_error_pct
-     - Open. The model is not built.
+     - Built. At the gain-32 setting the model's gain between 0 and 2 ps was within 0.7% of the
+       whole macro's at typical (cal_check, ``signoff sim`` at typical).
    * - R24
      - Characterising every setting would take 15 minutes a sample.
      - degrades CI
      - Fit the gain law from every eighth setting and both ends, check it at the chosen settings.
      - README bench table
-     - Open. The characterisation is not built.
+     - Built. The amplifier chain runs 31 transients at nine settings, the line one start edge and
+       the calibration delay one transient, about 6 minutes a corner; cal_check checks the law at
+       the kept gain-32 setting against the whole macro.
    * - R25
      - The gain law moves as a whole over the crossings: ff at 1.32 V and 105 C with wcs
        capacitors gave 31.6 at setting 62, and ss at 1.08 V and -40 C with bcs capacitors 4.9 at

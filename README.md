@@ -9,10 +9,13 @@ after the controller raises ARM and holds the amplifier input high until ARM fal
 input clocks give one held reading per arm. An output stage turns the two resolution events into
 a START step and a STOP pulse. START runs down a 16-stage inverter-pair delay line with a
 flip-flop on every inverter output, so the 32-bit thermometer word has a tap (LSB) of half a
-stage and reads 16 ones at zero skew. A calibration controller in SystemVerilog loads settings
-through a register port, measures the offset with a common edge from a switched MOS-capacitor
-calibration delay, and corrects the reading. The amplifier core is drawn, and every bench of the
-macro simulates its extracted netlist.
+stage and reads 16 ones at zero skew. A calibration controller in SystemVerilog counts the line's
+rings and those of a switched MOS-capacitor calibration delay against CLK_REF at power-up, launches
+known skews through that delay to keep, for each target gain of 4, 8, 16 and 32, the closest load
+setting and its offset, and corrects the reading. A real-number SystemVerilog model of the macro
+(model/lanta_model.sv) takes its parameters from block simulations at each corner and runs the
+same controller. The amplifier core is drawn, and every bench of the macro simulates its extracted
+netlist.
 
 ```
  IN1, IN2 ──┐                                                    ┌─> Q[31:0], DONE ──> controller
@@ -100,14 +103,21 @@ make check    # build from source, unit tests, and signoff run on every configur
 `make layout` draws the amplifier core into build/layout/tda_core.gds and extracts it into
 build/extracted/tda_core.spice, and `make snapshot` redraws doc/tda_core_layout.png. `make
 crossings` runs the amplifier's short benches at the crossings of the specification's ranges
-(bench/crossings.toml), outside CI. `make cal`
-and `make datasheet` stop with a message, because the model with its calibration and the
-datasheet are not built yet.
+(bench/crossings.toml), outside CI.
+
+`make cal CORNER=typ` characterises the blocks at one corner (typ, slow, fast or slow_cold) into
+the model's parameter file, build/cal/CORNER/spec/model_cal/CORNER/model.params, runs the model's
+power-up calibration with it and prints the tap delay and the setting and gain kept for each
+target. It takes about 7 minutes. `make cal-mc` does the same for ten mismatch samples at
+slow_cold (about 65 CPU-minutes, outside CI). `make flow` takes the controller through the stock
+OpenROAD flow in /tmp/lanta_ctrl_flow, and `make datasheet` writes doc/datasheet.md and its plots
+from the last `make check`.
 
 Tools needed, all present on the project's machine image: ngspice 45 with XSPICE and `ngspice
 vlnggen`, Verilator 5, Icarus Verilog, KLayout with the IHP SG13G2 PCells, Magic and Netgen (used
-by `signoff` for extraction and LVS), patch, Python 3 with pytest, GNU make, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run`
+by `signoff` for extraction and LVS), OpenROAD-flow-scripts with Yosys for `make flow`, patch,
+GNU time, Python 3 with pytest and matplotlib, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. The last line of `signoff run`
 is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list in `signoff/pending`, which CI prints.
 
@@ -116,12 +126,14 @@ pending list in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit file per block, and lanta.spice, the top level included by the benches |
-| bench/ | ngspice decks, the gain-32 read bench, and the measurement script |
+| bench/ | ngspice decks, the characterisation, the model's calibration run, the gain-32 read, the controller's benches, the measurement script, and crossings.toml and cal.toml for the runs outside CI |
 | rtl/ | the controller and its co-simulation wrapper |
+| model/ | the real-number model of the macro |
 | layout/ | the klayout.db script of the amplifier core, and its snapshot script |
-| signoff/ | lanta.toml, tda_core.toml (the drawn core), crossings.toml, the limits copies, and the pending list |
-| tests/ | unit tests of the measurement script and the controller, planted faults |
-| doc/ | design review, design notes, and the layout picture |
+| flow/ | the controller's OpenROAD flow configuration and script |
+| signoff/ | lanta.toml, tda_core.toml (the drawn core), the limits copies, and the pending list |
+| tests/ | unit tests of the scripts, the controller and the model, test inputs, planted faults |
+| doc/ | datasheet and its generator, design review, design notes, model and flow notes, and the layout picture |
 
 ## Drawn core
 
@@ -136,7 +148,7 @@ The core measures about 84 um by 78 um.
 ![Drawn amplifier core](doc/tda_core_layout.png)
 
 signoff/tda_core.toml (kind analog) runs the kit's DRC, LVS and capacitance extraction, and the
-gain row on the extracted core at the four corners. signoff/lanta.toml and signoff/crossings.toml
+gain row on the extracted core at the four corners. signoff/lanta.toml and bench/crossings.toml
 give tda_core its layout, so each of their benches simulates the extracted core. The other four
 blocks are still simulated from their schematics with estimated wire loads.
 
