@@ -3,7 +3,7 @@
 
 The blocks are characterised at the corner into the model's parameter file, the model runs its
 power-up calibration, and the whole macro on transistors then reads 0 and +2 ps at the kept
-gain-32 setting. The +2 ps word is judged against the tap delay of the same run, and the gain
+gain-32 setting, after a first reading that the controller discards. The +2 ps word is judged against the tap delay of the same run, and the gain
 between the two readings against the model's law at the same inputs, which the fit did not use.
 """
 
@@ -25,11 +25,12 @@ SKEW = 2e-12
 # mode, which ends the calibration
 WRITE_SETTING = 80e-9
 WRITE_CONTROL = 120e-9
-# a first reading at zero skew, which the controller discards and which gives the output offset,
-# then +skew, the judged reading; the gain is taken between the two
-READINGS = (300e-9, 390e-9)
-SKEWS = (0.0, SKEW)
-STOP = 450e-9
+# a first reading, which the controller discards because the inputs have just been switched, a
+# reading at zero skew for the output offset, then +skew, the judged one; the gain is taken
+# between the last two
+READINGS = (300e-9, 390e-9, 480e-9)
+SKEWS = (0.0, 0.0, SKEW)
+STOP = 540e-9
 HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9
@@ -122,7 +123,8 @@ def deck(header, netlist, root, setting, solver=SOLVERS[0]):
     lines.append(f"tran 2n {stop:.6e} uic")
     lines.append("meas tran vd find v(vdda) at=50n")
     lines.append("let half = vd / 2")
-    for skew, at in reads:
+    for index, (skew, at) in enumerate(reads):
+        tag = "discard" if index == 0 else "read"
         td = f"{at - 1e-9:.6e}"
         lines.append(f"meas tran t1 when v(in1)=$&half rise=1 td={td}")
         lines.append(f"meas tran t2 when v(in2)=$&half rise=1 td={td}")
@@ -138,7 +140,7 @@ def deck(header, netlist, root, setting, solver=SOLVERS[0]):
         for bit in range(32):
             lines.append(f"meas tran q{bit}v find v(q{bit}) at=$&sample")
             fields.append(f"q{bit}=$&q{bit}v")
-        lines.append(f'echo "read skew={skew:.3e} tin=$&tin tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
+        lines.append(f'echo "{tag} skew={skew:.3e} tin=$&tin tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"

@@ -662,3 +662,19 @@ take about 65 of CI's 200 CPU-minutes, which the other benches leave no room for
 CI with ``make cal-mc``. A planted circuit fault aimed at a cal_check row would rerun cal_check at
 the four corners, about 38 CPU-minutes, and is not planted for the same reason. A lighter delay
 line would help both: its flip-flops are most of the macro's transistors.
+
+Model agreement at the slow corners
+-----------------------------------
+
+cal_check at each corner (``signoff sim``, one corner a run) read 2 ps within 0.56, 0.16, 0.28
+and 0.39 codes of the tap delay's value at typ, slow, fast and slow_cold, and the model's gain at
+the kept gain-32 setting was within 0.7% of the whole macro's at typ and 1.5% at fast. At slow
+and slow_cold the whole macro's gain between 0 and 2 ps was 34.2 and 34.5, against 31.4 and 31.7
+in the model, 8.2% and 7.9% apart. Two causes were found. The first reading after measure mode
+is entered is discarded by the controller, and the first cut of cal_check took the output offset
+from it; it now reads zero skew a second time. At slow the whole macro reads -116 ps at zero skew,
+about 3.5 ps of input offset that the amplifier fixture of the characterisation does not show
+(its output offset at setting 56 is -0.4 ps), so the macro's readings sit on another part of the
+law. The run's relative tolerance of 5e-4 adds to the gain: with 1e-4 the same decks gave 33.1
+and 33.2 (5.2% and 4.5% from the model) in 43% more time. The cause of the offset in the whole
+macro is not found yet, and the row stays pending.
