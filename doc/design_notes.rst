@@ -657,9 +657,12 @@ and the same results in ctrl_bench. The stock flow then stopped in global routin
 routed the first controller (239 flip-flops, 270 um die) with 2.73 ns of setup and 0.043 ns of hold
 slack in 4.4 to 5.0 CPU-minutes.
 
-cal_mc characterises each of its ten mismatch samples, about 6.5 CPU-minutes each, so it would
-take about 65 of CI's 200 CPU-minutes, which the other benches leave no room for. It runs outside
-CI with ``make cal-mc``. A planted circuit fault aimed at a cal_check row would rerun cal_check at
+cal_mc characterises each of its ten mismatch samples: ``make cal-mc`` took 48 CPU-minutes (14.6
+minutes on 4 cores). With the 168 CPU-minutes of the CI run of commit a935cbe that passes 200,
+and because its rows come before those of the macro runs, it would also start them about 6
+minutes later, past the 30-minute wall time. It runs outside CI. In that run 7 of the 10 samples
+converged; in the other 3 the gain at setting 0 was 4.22 to 4.36, so gain 4 landed 5.5 to 9.0%
+off and the controller set CAL_FAIL. A planted circuit fault aimed at a cal_check row would rerun cal_check at
 the four corners, about 38 CPU-minutes, and is not planted for the same reason. A lighter delay
 line would help both: its flip-flops are most of the macro's transistors.
 

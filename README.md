@@ -29,68 +29,75 @@ netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-9fcebff, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
-slow_cold. Every bench of that configuration simulates the extracted amplifier core, with the
-buffers, the output stage, the delay line and the calibration delay from their schematics with
-estimated wire loads. signoff labels such a run "on the schematic" because four blocks are not
-drawn. The gain row on the extracted core alone comes from signoff/tda_core.toml in the same run
-(below the table).
+a935cbe, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+slow_cold. Every transistor bench of that configuration simulates the extracted amplifier core,
+with the buffers, the output stage, the delay line and the calibration delay from their
+schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
+blocks are not drawn. The calibration rows come from the real-number model with the parameters
+that cal_check characterises at each corner, and the controller's rows from logic simulations.
+The gain row on the extracted core alone comes from signoff/tda_core.toml in the same run (below
+the table). doc/datasheet.md is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.12 |  | fast | 38.12 | 52.262 | met on the schematic |
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
-| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9554 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9554 | 8.9554 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.79506 | codes | typ | 0.18015 | 0.79506 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9093 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9093 | 8.9093 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.55786 | codes | typ | 0.18459 | 0.55786 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
-| Model gain against extracted transistors at gain 32 | at most 5 |  | % |  |  |  | not measured |
-| Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
-| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7059 | pJ | typ | 5.7059 | 5.7059 | met on the schematic |
+| Model gain against extracted transistors at gain 32 | at most 5 | 8.161 | % | slow | 0.76291 | 8.161 | missed on the schematic |
+| Input-referred offset after calibration, on the model | at most 0.2 | 0.7619 | ps | slow | 0.25795 | 0.7619 | missed on the schematic (stretch) |
+| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
 | Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.23792 | codes | typ | 0.23792 | 0.23792 | met on the schematic |
 | Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49059 | codes | slow | 0.07677 | 0.49059 | met on the schematic |
 | Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.72375 | ns | slow | 0.33188 | 0.72375 | met on the schematic |
-| Failed self-checks of the controller bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Self-checks that the controller bench ran | at least 100 |  |  |  |  |  | not measured |
-| Controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Failed self-checks of the controller bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Self-checks that the controller bench ran | at least 100 | 208 |  | typ | 208 | 208 | met |
+| Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
 
 The drawn core's own configuration (`signoff run signoff/tda_core.toml`, same run) passed DRC,
-LVS and extraction, and gave a gain at setting 62 of 41.3, 42.8, 38.1 and 52.3 on the extracted core at typ, slow,
-fast and slow_cold, and its planted layout fault was caught by LVS. It reads signoff PASS.
+LVS and extraction, gave a gain at setting 62 of 38.1 to 52.3 on the extracted core over the four
+corners, and its planted layout fault was caught by LVS. It reads SIGNOFF PASS. Both planted
+faults of signoff/lanta.toml (a winner flag of latch B, and the calibrated offset stored with its
+sign inverted, which ctrl_bench catches) were caught.
 
 Further figures of the same run:
 
 | Figure | typ | slow | fast | slow_cold |
 |---|---|---|---|---|
-| gain at setting 62, least over +-2 ps (tda_gain) | 41.3 | 42.8 | 38.1 | 52.3 |
 | gain at setting 0 (tda_lin4) | 3.69 | 3.57 | 3.63 | 4.21 |
-| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.97 | 0, 4.21 |
-| ratio deviation over +-12 ps at that setting (tda_lin4) | 0.64% | 1.69% | 0.38% | 1.19% |
-| macro: output skew for 5 ps, reading (ones) and CODE | 21.3 ps, 17, 1 | 22.5 ps, 17, 1 | 19.9 ps, 17, 1 | 26.9 ps, 17, 1 |
+| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.96 | 0, 4.22 |
+| macro: output skew for 5 ps, and CODE | 21.3 ps, 1 | 22.5 ps, 1 | 19.9 ps, 1 | 26.9 ps, 1 |
 | macro: CODE at +50 and -50 ps (taps) | 7, -7 | 5, -3 | 11, -10 | 5, -5 |
 | macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 |
-| macro: burst of 500 MHz clocks, readings, all held, worst code error | 1, yes, 0.28 | 1, yes, 0.46 | 1, yes, 0.08 | 1, yes, 0.39 |
-| macro: ARM low as the burst starts, and its rise into the burst | yes, 28.1 ns | yes, 28.1 ns | yes, 28.1 ns | yes, 28.1 ns |
+| macro: burst of 500 MHz clocks, readings, held, code error | 1, yes, 0.28 | 1, yes, 0.46 | 1, yes, 0.08 | 1, yes, 0.39 |
 | stage delay from the rings, (P16 - P8)/16 | 55.3 ps | 87.4 ps | 36.5 ps | 87.5 ps |
 | tap (LSB, half a stage) | 28.0 ps | 44.2 ps | 18.4 ps | 44.4 ps |
-| ring tap less the tap of a START edge | -0.17 ps | -0.23 ps | -0.13 ps | -0.31 ps |
 | prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.09, 13.0 MHz | 31.99, 31.4 MHz | 32.22, 12.9 MHz |
-| calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.4, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
-| gain-32 stand-in: setting, gain, reading error (cal_check) | 53, 28.4, 0.80 | 53, 31.9, 0.38 | 53, 26.4, 0.18 | 44, 28.8, 0.42 |
+| calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.5, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
+| model calibration: settings kept for gain 4, 8, 16, 32 (cal_check) | 2, 18, 38, 56 | 3, 19, 37, 55 | 2, 20, 39, 58 | 0, 14, 31, 50 |
+| model law at those settings | 4.01, 7.92, 16.1, 31.6 | 3.98, 8.12, 15.9, 31.4 | 3.95, 8.16, 15.7, 32.0 | 4.12, 8.03, 16.3, 31.7 |
+| whole macro at the gain-32 setting: gain between 0 and 2 ps, reading error | 31.9, 0.56 | 34.2, 0.18 | 31.6, 0.28 | 34.5, 0.40 |
 
-The offset step stored an offset of 0 taps at every corner, and OVER is set at +-200 ps at every
-corner, from both latches deciding alike or from a full or empty word. The input-referred offset
-sigma misses its row after three redesign attempts (design notes), and the gain at setting 0 is
-above the plan's 3.8 at slow_cold. The resolution at gain 32 (a stretch row) is missed at the
-slow corners, where the tap is 44 ps. At the crossings of the specification's ranges (`make
-crossings`, outside CI) the gain at setting 62 is 30.9 at ff, 1.32 V, 105 C with wcs passives,
-and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; both stand in the
-pending list.
+The offset step stored an offset of 0 taps at every corner. The input-referred offset sigma misses
+its row after three redesign attempts (design notes). The model's gain at the gain-32 setting
+agrees with the whole macro within 0.8% at typ and 1.5% at fast but misses the 5% row at slow and
+slow_cold, where the whole macro reads about 3.5 ps of input offset that the characterised
+amplifier does not show (design notes, 'Model agreement at the slow corners'). The resolution at
+gain 32 and the offset after calibration (stretch rows) are missed at the slow corners. The
+calibration over mismatch samples (cal_mc) and the controller's flow (ctrl_flow) run outside CI
+for their run time, so their rows are not measured there. In `make cal-mc` (ten samples at
+slow_cold, commit a935cbe's benches) the calibration converged in 7 samples, and in the other 3
+the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5% off. At the crossings of the
+specification's ranges (`make crossings`, outside CI) the gain at setting 62 is 30.9 at ff,
+1.32 V, 105 C with wcs passives, and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs
+passives; both stand in the pending list.
 
 ## Set-up
 
@@ -109,7 +116,7 @@ crossings` runs the amplifier's short benches at the crossings of the specificat
 the model's parameter file, build/cal/CORNER/spec/model_cal/CORNER/model.params, runs the model's
 power-up calibration with it and prints the tap delay and the setting and gain kept for each
 target. It takes about 7 minutes. `make cal-mc` does the same for ten mismatch samples at
-slow_cold (about 65 CPU-minutes, outside CI). `make flow` takes the controller through the stock
+slow_cold (about 48 CPU-minutes, outside CI). `make flow` takes the controller through the stock
 OpenROAD flow in /tmp/lanta_ctrl_flow, and `make datasheet` writes doc/datasheet.md and its plots
 from the last `make check`.
 
@@ -154,35 +161,37 @@ blocks are still simulated from their schematics with estimated wire loads.
 
 ## Benches
 
-Times are the wall time of each run in the sign-off run of commit 9fcebff (`.ci/run` on a clean
-clone), with one thread a run. The two configurations run side by side, so in the first minutes
-more runs than the 8 cores shared the machine, and the amplifier runs of that time took longer
-than their CPU time; later a run's time is close to its CPU time. The CPU-minutes are the runs'
-times added up.
+Times are the wall time of each run in the sign-off run of commit a935cbe (`.ci/run` on a clean
+clone), with one thread a run. The two configurations and the unit tests run side by side on the
+8 cores. The CPU-minutes are the runs' times added up.
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.18 us, sparse solver | 4 corners | 14.2 to 16.2 min | 60.5 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
-| cal_check | command, whole macro in one transient, three settings | 4 corners | 9.5 to 10.0 min | 38.8 | code_error, trim setting and gain |
-| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 6.1 to 7.3 min | 27.3 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
-| energy | deck, one arm, measurement and release at setting 62 | typ | 9.3 min | 9.3 | energy_pj, leakage_uw |
-| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.8 to 1.2 min | 28.1 | offset_ps |
-| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 3.6 to 4.6 min | 16.6 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
-| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 1.5 to 2.0 min | 7.2, and the fault's rerun within the 77 s of the faults check | gain_min, races_lost |
-| tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | 1.7 to 2.1 min for the gain runs, seconds for the rest | 7.9 | drc, lvs, gain_min |
+| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.175 us, sparse solver | 4 corners | 12.0 to 13.9 min | 50.4 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
+| cal_check | command: characterisation, the model's calibration in Icarus, the whole macro at the gain-32 setting | 4 corners | 8.6 to 9.6 min | 36.8 | code_error, model_gain_error_pct, offset_after_cal_ps, the kept settings |
+| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 5.3 to 6.4 min | 23.6 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
+| energy | deck, one arm, measurement and release at setting 62 | typ | 6.4 min | 6.4 | energy_pj, leakage_uw |
+| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.5 to 0.9 min | 18.8 | offset_ps |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 3.8 to 5.0 min | 17.4 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 2.0 to 2.2 min | 8.3, and the fault's rerun within the 87 s of the faults check | gain_min, races_lost |
+| ctrl_bench | command, the controller around the model in Icarus, two calibrations | one run | 0.5 min | 0.5 | failures, checks |
+| ctrl_reset | command, the controller in Icarus around reset | one run | 1 s | 0 | unknown_outputs |
+| tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | about 2 min for the gain runs, seconds for the rest | 8 | drc, lvs, gain_min |
+
+Two benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
+cal-mc`), whose ten mismatch samples are each characterised in about 4.8 CPU-minutes (48 in all,
+14.6 minutes on 4 cores), and ctrl_flow (`make flow`), the stock flow of a controller that is now
+about 103,600 um2 (design notes, 'Size and run time of the calibration benches').
 
 Every configuration uses ngspice's KLU solver except the macro deck, which sets the sparse solver
 for itself, because under KLU its slow_cold run stopped with a time step too small during the
 supply ramp (design notes, 'Whole-macro run time, second cut').
 
-The whole `.ci/run` of commit 9fcebff on a clean clone with an empty HOME, under
-`/usr/bin/time -v`, exited 0 after 33.6 minutes of wall time and 192.5 CPU-minutes of user time.
-The last check before submission, the same on commit 8d2e641 (which changes only comments and
-documents after 9fcebff), gave the same results table and exited 0 after 33.6 minutes and 195.4
-CPU-minutes of user time. The CPU time is inside the plan's 200 CPU-minutes; the wall time is over
-its 30 minutes. signoff starts its runs in the order of the rows, which puts the four macro runs
-last: they started 14 to 16 minutes into the sign-off run and took 14 to 16 minutes each. The
-run before, of commit 2c33727, took 37.4 minutes and 227 CPU-minutes.
+The whole `.ci/run` of commit a935cbe on a clean clone with an empty HOME, under
+`/usr/bin/time -v`, exited 0 after 29.7 minutes of wall time and 167.9 CPU-minutes of user time,
+inside the plan's 30 minutes and 200 CPU-minutes. signoff starts its runs in the order of the
+rows, which puts the four macro runs last: they started 11.5 to 14 minutes into the sign-off run.
+The run before, of commit 8d2e641, took 33.6 minutes and 195.4 CPU-minutes.
 
 ## Registers
 
