@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write tests/cases/typical_handmade.params, the model's hand-made typical-like test input."""
 
-import math
 import os
 
 SETTINGS = 63
