@@ -170,12 +170,8 @@ def main():
 
     # characterisation and the model's calibration
     try:
-        values, _ = lc.characterise(folder, header, netlist, root, os.environ.get("SIGNOFF_CORNER", "unnamed"))
-        parameters = os.path.join(folder, "model.params")
-        text = lc.format_parameters(values)
-        with open(parameters, "w") as handle:
-            handle.write(text)
-        status, tap, targets = cal.calibrate(folder, parameters, root)
+        name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        text, (status, tap, targets) = cal.characterise_and_calibrate(folder, header, netlist, root, name)
         law = lc.read_law(text)
     except (cal.CalError, lc.CharError, lm.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -21,11 +21,7 @@ def main():
     root = os.getcwd()
     name = f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}_seed_{os.environ.get('SIGNOFF_SEED', 'none')}"
     try:
-        values, _ = lc.characterise(folder, header, netlist, root, name)
-        parameters = os.path.join(folder, "model.params")
-        with open(parameters, "w") as handle:
-            handle.write(lc.format_parameters(values))
-        status, tap, targets = cal.calibrate(folder, parameters, root)
+        _, (status, tap, targets) = cal.characterise_and_calibrate(folder, header, netlist, root, name)
     except (cal.CalError, lc.CharError, lm.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

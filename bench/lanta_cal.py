@@ -82,6 +82,16 @@ def calibrate(folder, parameters, root, seed=1):
     return parse(text)
 
 
+def characterise_and_calibrate(folder, header, netlist, root, name):
+    """Characterises the blocks into folder/model.params, then calibrates the model with it.
+    Returns the parameter file's text and the parsed calibration."""
+    values, _ = lc.characterise(folder, header, netlist, root, name)
+    text = lc.format_parameters(values)
+    with open(os.path.join(folder, "model.params"), "w") as handle:
+        handle.write(text)
+    return text, calibrate(folder, os.path.join(folder, "model.params"), root)
+
+
 def print_calibration(status, tap, targets):
     print(f"calibration: {status['ms']:.3f} ms at 100 MHz, CAL_DONE {int(status['done'])}, "
           f"CAL_FAIL {int(status['fail'])}")
@@ -100,7 +110,7 @@ def main(argv):
     try:
         if len(argv) == 2:
             folder = os.environ.get("SIGNOFF_DIR") or os.path.dirname(os.path.abspath(argv[1]))
-            parameters = os.path.abspath(argv[1])
+            status, tap, targets = calibrate(folder, os.path.abspath(argv[1]), root)
         else:
             folder = os.environ.get("SIGNOFF_DIR")
             header = os.environ.get("SIGNOFF_HEADER")
@@ -110,11 +120,7 @@ def main(argv):
                       file=sys.stderr)
                 return 2
             name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-            values, _ = lc.characterise(folder, header, netlist, root, name)
-            parameters = os.path.join(folder, "model.params")
-            with open(parameters, "w") as handle:
-                handle.write(lc.format_parameters(values))
-        status, tap, targets = calibrate(folder, parameters, root)
+            _, (status, tap, targets) = characterise_and_calibrate(folder, header, netlist, root, name)
     except (CalError, lc.CharError, lm.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -255,15 +255,14 @@ def gain32_read(text, target, skew, law):
     keys = (0.0, round(skew / PS, 3))
     if any(key not in reads for key in keys):
         raise MeasureError("the reads of zero and of the skew are needed")
-    low, high = (reads[key] for key in keys)
-    zero = low
+    zero, high = (reads[key] for key in keys)
     if high["tap"] <= 0:
         raise MeasureError("tap delay is not positive")
-    spread = high["tin"] - low["tin"]
+    spread = high["tin"] - zero["tin"]
     if spread <= 0:
         raise MeasureError("the input skews are not in order")
-    gain = (high["tout"] - low["tout"]) / spread
-    model = (law(high["tin"] / PS) - law(low["tin"] / PS)) / (spread / PS)
+    gain = (high["tout"] - zero["tout"]) / spread
+    model = (law(high["tin"] / PS) - law(zero["tin"] / PS)) / (spread / PS)
     bits = word_bits(high, high["vdd"])
     ones = thermometer_ones(bits)
     expected = MIDDLE + (zero["tout"] + target * skew) / high["tap"]

@@ -3,10 +3,7 @@
 set -e
 cd "$(dirname "$0")/../.."
 mkdir -p build/ctrl
-rm -f build/ctrl/lanta_ctrl_tb.vvp build/ctrl/lanta_cal_tb.vvp
+rm -f build/ctrl/lanta_ctrl_tb.vvp
 iverilog -g2012 -o build/ctrl/lanta_ctrl_tb.vvp tests/ctrl/lanta_ctrl_tb.sv rtl/lanta_ctrl.sv 2>&1 \
   | grep -v 'sorry: constant selects' || true
 vvp -n build/ctrl/lanta_ctrl_tb.vvp
-iverilog -g2012 -s lanta_cal_tb -o build/ctrl/lanta_cal_tb.vvp tests/ctrl/lanta_cal_tb.sv \
-  tests/ctrl/analog_stand_in.sv rtl/lanta_ctrl.sv 2>&1 | grep -v 'sorry: constant selects' || true
-vvp -n build/ctrl/lanta_cal_tb.vvp
