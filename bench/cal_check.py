@@ -171,8 +171,8 @@ def main():
     # characterisation and the model's calibration
     try:
         name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        text, (status, tap, targets) = cal.characterise_and_calibrate(folder, header, netlist, root, name)
-        law = lc.read_law(text)
+        values, (status, tap, targets) = cal.characterise_and_calibrate(folder, header, netlist, root, name)
+        law = {setting: (gain, offset, toff) for setting, gain, offset, toff in values["law"]}
     except (cal.CalError, lc.CharError, lm.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

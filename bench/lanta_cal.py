@@ -84,12 +84,11 @@ def calibrate(folder, parameters, root, seed=1):
 
 def characterise_and_calibrate(folder, header, netlist, root, name):
     """Characterises the blocks into folder/model.params, then calibrates the model with it.
-    Returns the parameter file's text and the parsed calibration."""
+    Returns the characterised values and the parsed calibration."""
     values, _ = lc.characterise(folder, header, netlist, root, name)
-    text = lc.format_parameters(values)
     with open(os.path.join(folder, "model.params"), "w") as handle:
-        handle.write(text)
-    return text, calibrate(folder, os.path.join(folder, "model.params"), root)
+        handle.write(lc.format_parameters(values))
+    return values, calibrate(folder, os.path.join(folder, "model.params"), root)
 
 
 def print_calibration(status, tap, targets):

@@ -541,28 +541,6 @@ def format_parameters(parameters):
     return "\n".join(lines) + "\n"
 
 
-def read_law(text):
-    """The law lines of a parameter file, as {setting: (gain, offset_ps, toff_ps)}."""
-    table = {}
-    for line in text.splitlines():
-        words = line.split("#")[0].split()
-        if not words or words[0] != "law":
-            continue
-        if len(words) != 5:
-            raise CharError(f"a law line needs four fields: {line.strip()!r}")
-        try:
-            setting = int(words[1])
-            gain, offset, toff = (float(word) for word in words[2:])
-        except ValueError:
-            raise CharError(f"unreadable law line {line.strip()!r}") from None
-        if setting in table:
-            raise CharError(f"setting {setting} appears twice")
-        table[setting] = (gain, offset, toff)
-    if sorted(table) != list(range(SETTINGS)):
-        raise CharError("the law needs every setting from 0 to 62 once")
-    return table
-
-
 def main(argv):
     if len(argv) != 2:
         print("usage: lanta_char.py PARAMETER_FILE", file=sys.stderr)

@@ -181,19 +181,6 @@ def test_parameter_file_has_every_entry_once():
     assert len(singles) == len(set(singles)) == 14
 
 
-def test_read_law_round_trip_and_refusals():
-    law = [(s, 4.0 + s, 0.5, 30.0) for s in range(63)]
-    text = "corner typ\n" + "\n".join(f"law {s} {g} {b} {t}" for s, g, b, t in law) + "\n"
-    table = lc.read_law(text)
-    assert table[62] == (66.0, 0.5, 30.0)
-    with pytest.raises(lc.CharError):
-        lc.read_law(text.replace("law 5 9.0 0.5 30.0\n", ""))
-    with pytest.raises(lc.CharError):
-        lc.read_law(text + "law 5 9.0 0.5 30.0\n")
-    with pytest.raises(lc.CharError):
-        lc.read_law(text.replace("law 7 11.0", "law 7 eleven"))
-
-
 def test_amp_fits_leaves_out_an_unresolved_point_and_needs_three():
     rows = []
     for setting in lc.FIT_SETTINGS:
