@@ -615,7 +615,8 @@ transient per point, three input skews a setting below setting 40 and four from 
 the nine settings 0, 8, ..., 56 and 62. One transient holding every launch was tried first: its
 readings disagreed with the single runs at most settings, and a time measured late in a long
 transient keeps fewer digits, so it was dropped. At typical the fitted gain ran from 3.66 at
-setting 0 to 41.5 at setting 62, and Toff from 127 ps at setting 40 down to 30 ps at setting 62.
+setting 0 to 41.5 at setting 62, and Toff from 127 ps at setting 40 down to 30 ps at setting 62
+(``signoff sim`` at typical of a development command bench that runs bench/lanta_char.py).
 Up to setting 32 the chain shows no expansion within +-20 ps (it is slightly compressive), and the
 fit ends at its largest Toff, 1000 ps, which the model reads as linear.
 
@@ -625,7 +626,7 @@ point is left out, and the settings from 40 up take a probe on each side, so tha
 remain.
 
 The line is characterised from one start edge, with START and STOP together: both half-stage
-taps, the word at zero and DONE. A ring run took about 70 s of the line's 117 s, so the ring
+taps, the word at zero and DONE. A ring run took about 70 s of the line's 117 s (the development deck at typical), so the ring
 periods follow from the stage delay, with the closing gate and the entry counted as 11 stage
 delays, which the rings bench's 8-stage period at typical matches within 1% (1508.6 ps against
 27 stages of 55.3 ps). The controller's tap comes from the difference of the two periods, so the
@@ -650,12 +651,14 @@ Size and run time of the calibration benches
 --------------------------------------------
 
 The controller with the power-up calibration synthesised to about 140,000 um2 with 1,463
-flip-flops. Sharing one ring counter, one adder and one accumulator between the steps and keeping
-the bit weights as narrow changes from mid-code brought it to 103,600 um2 with 855 flip-flops
-and the same results in ctrl_bench. The stock flow then stopped in global routing with congestion
-(GRT-0116) on a 490 um die, after 4.7 CPU-minutes, so the flow is not in the CI configuration; it
-routed the first controller (239 flip-flops, 270 um die) with 2.73 ns of setup and 0.043 ns of hold
-slack in 4.4 to 5.0 CPU-minutes.
+flip-flops (yosys with the typical library). Sharing one ring counter, one adder and one
+accumulator between the steps and keeping the bit weights as narrow changes from mid-code brought
+it to 103,600 um2 with 855 flip-flops (the flow's synthesis) and the same results in ctrl_bench.
+The stock flow then stopped in global routing with congestion (GRT-0116) on a 490 um die, after
+4.7 CPU-minutes (``signoff sim`` of ctrl_flow on a development branch), so the flow is not in the
+CI configuration. It routed the first controller (239 flip-flops, 270 um die) with 2.73 ns of
+setup and 0.043 ns of hold slack in 4.4 to 5.0 CPU-minutes (``signoff sim`` of ctrl_flow, four
+runs).
 
 cal_mc characterises each of its ten mismatch samples: ``make cal-mc`` took 48 CPU-minutes (14.6
 minutes on 4 cores). With the 168 CPU-minutes of the CI run of commit a935cbe that passes 200,
@@ -681,3 +684,28 @@ about 3.5 ps of input offset that the amplifier fixture of the characterisation 
 law. The run's relative tolerance of 5e-4 adds to the gain: with 1e-4 the same decks gave 33.1
 and 33.2 (5.2% and 4.5% from the model) in 43% more time. The cause of the offset in the whole
 macro is not found yet, and the row stays pending.
+
+Lighter sampling flip-flops, tried
+----------------------------------
+
+The line's flip-flops (26 and 28 transistors) are most of the delay line's 1,278 transistors, so
+two lighter flip-flops were compared with it in a development deck outside the repository: one
+flip-flop driven from a tap-like inverter and clocked by a branch driver with seven more
+flip-flops on it, with the D edge moved by bisection until the decision flipped, at typical. The
+present flip-flop needs its D edge 44 ps before the clock for a rising D and 36 ps for a falling
+one, 8 ps apart. A true single-phase flip-flop took a rising D up to 42 ps after the clock, because
+its first stage can still pull its node low once the clock is high, and a falling D 38 ps before
+it, 80 ps apart. A clocked-inverter master with a static slave was 24 to 62 ps apart with the
+sizings tried, and only came to 8 ps with a 2.4 um input stack, which triples the load on each
+tap and would miss the 45 ps tap budget at the slow corners. The present flip-flop stays.
+
+Characterisation and calibration scripts
+----------------------------------------
+
+The first line deck read an all-zero word at zero skew: the stop latch of the replica line is
+reset by a falling START, which a run starting from zero never gives, so the flip-flop clocks
+never rose. The deck now gives a short START pulse before the measured edges. The first cal_check
+deck wrote the kept setting at 70 ns, one clock edge before the controller's reset synchroniser
+released it, and the write was lost, so the whole macro read at setting 0 with a gain of 3.8; the
+writes now come at 80 and 120 ns, as in the macro deck. A mismatch sample's name with blanks in it
+broke the corner line of the parameter file, which the model refused; the name is now one word.

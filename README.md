@@ -29,7 +29,7 @@ netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-a935cbe, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+2c533c9, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
 slow_cold. Every transistor bench of that configuration simulates the extracted amplifier core,
 with the buffers, the output stage, the delay line and the calibration delay from their
 schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
@@ -47,7 +47,7 @@ the table). doc/datasheet.md is generated from the same run.
 | A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.55786 | codes | typ | 0.18459 | 0.55786 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
-| Model gain against extracted transistors at gain 32 | at most 5 | 8.161 | % | slow | 0.76291 | 8.161 | missed on the schematic |
+| Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 0.76291 | 8.1609 | missed on the schematic |
 | Input-referred offset after calibration, on the model | at most 0.2 | 0.7619 | ps | slow | 0.25795 | 0.7619 | missed on the schematic (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
@@ -161,19 +161,19 @@ blocks are still simulated from their schematics with estimated wire loads.
 
 ## Benches
 
-Times are the wall time of each run in the sign-off run of commit a935cbe (`.ci/run` on a clean
+Times are the wall time of each run in the sign-off run of commit 2c533c9 (`.ci/run` on a clean
 clone), with one thread a run. The two configurations and the unit tests run side by side on the
 8 cores. The CPU-minutes are the runs' times added up.
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.175 us, sparse solver | 4 corners | 12.0 to 13.9 min | 50.4 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
-| cal_check | command: characterisation, the model's calibration in Icarus, the whole macro at the gain-32 setting | 4 corners | 8.6 to 9.6 min | 36.8 | code_error, model_gain_error_pct, offset_after_cal_ps, the kept settings |
-| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 5.3 to 6.4 min | 23.6 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
-| energy | deck, one arm, measurement and release at setting 62 | typ | 6.4 min | 6.4 | energy_pj, leakage_uw |
-| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.5 to 0.9 min | 18.8 | offset_ps |
-| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 3.8 to 5.0 min | 17.4 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
-| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 2.0 to 2.2 min | 8.3, and the fault's rerun within the 87 s of the faults check | gain_min, races_lost |
+| macro | deck, whole macro with the controller in Verilator through d_cosim, 1.175 us, sparse solver | 4 corners | 11.4 to 12.6 min | 47.3 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
+| cal_check | command: characterisation, the model's calibration in Icarus, the whole macro at the gain-32 setting | 4 corners | 9.4 to 10.4 min | 39.6 | code_error, model_gain_error_pct, offset_after_cal_ps, the kept settings |
+| rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 5.8 to 7.1 min | 26.5 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
+| energy | deck, one arm, measurement and release at setting 62 | typ | 7.0 min | 7.0 | energy_pj, leakage_uw |
+| tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.4 to 0.8 min | 18.2 | offset_ps |
+| tda_lin4 | deck, trim search for gain 4, then +-12 ps | 4 corners | 3.2 to 4.5 min | 15.4 | ratio_dev_pct, gain4_error_pct, gain_setting0 |
+| tda_gain | deck, setting 62, seven skews within +-2 ps | 4 corners, and the fault's rerun | 1.6 to 1.9 min | 7.3, and the fault's rerun within the 61 s of the faults check | gain_min, races_lost |
 | ctrl_bench | command, the controller around the model in Icarus, two calibrations | one run | 0.5 min | 0.5 | failures, checks |
 | ctrl_reset | command, the controller in Icarus around reset | one run | 1 s | 0 | unknown_outputs |
 | tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | about 2 min for the gain runs, seconds for the rest | 8 | drc, lvs, gain_min |
@@ -187,11 +187,13 @@ Every configuration uses ngspice's KLU solver except the macro deck, which sets 
 for itself, because under KLU its slow_cold run stopped with a time step too small during the
 supply ramp (design notes, 'Whole-macro run time, second cut').
 
-The whole `.ci/run` of commit a935cbe on a clean clone with an empty HOME, under
-`/usr/bin/time -v`, exited 0 after 29.7 minutes of wall time and 167.9 CPU-minutes of user time,
+The whole `.ci/run` of commit 2c533c9 on a clean clone with an empty HOME, under
+`/usr/bin/time -v`, exited 0 after 28.2 minutes of wall time and 165.9 CPU-minutes of user time,
 inside the plan's 30 minutes and 200 CPU-minutes. signoff starts its runs in the order of the
-rows, which puts the four macro runs last: they started 11.5 to 14 minutes into the sign-off run.
-The run before, of commit 8d2e641, took 33.6 minutes and 195.4 CPU-minutes.
+rows, which puts the four macro runs last: they started 12.3 to 14.6 minutes into the sign-off
+run. The same run of commit a935cbe, before the last review changes to the scripts, took 29.7
+minutes and 167.9 CPU-minutes, and the run of commit 8d2e641 before this work 33.6 minutes and
+195.4 CPU-minutes.
 
 ## Registers
 
