@@ -39,6 +39,24 @@ MODEL_ROWS = {
     "model_agreement_g32": "model against the {netlist}",
 }
 
+# rows whose bench runs outside CI, with the result of its last run there
+FLOW_STOPS = "fails: the stock flow stops in global routing (make flow)"
+OUTSIDE_CI = {
+    "calibration_converges":
+        "missed outside CI (make cal-mc of commit a935cbe: 7 of 10 samples converge)",
+    "calibration_gain_error":
+        "missed outside CI (make cal-mc of commit a935cbe: worst 8.95%, gain 4 in sample 3)",
+    "logic_setup_slack": FLOW_STOPS,
+    "logic_hold_slack": FLOW_STOPS,
+    "logic_route": FLOW_STOPS,
+}
+NOT_MEASURED = "not measured"
+
+# the energy bench's cycle, from bench/energy.sp
+ENERGY_CYCLE = ("per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog "
+                "blocks' static draw of {leakage:.3g} uW (leakage_uw of the same run), which a "
+                "longer cycle adds for the extra time")
+
 
 class InputError(Exception):
     pass
@@ -161,7 +179,31 @@ def source(name, samples):
     return netlist
 
 
-def results(rows, values_path, table_path):
+def read_figure(path, name):
+    """The one 'name = number' line of a bench's log."""
+    lines = [line for line in read_text(path).splitlines()
+             if line.split("=", 1)[0].strip() == name]
+    if len(lines) != 1:
+        fail(path, f"{len(lines)} lines of {name} instead of one")
+    value = lines[0].split("=", 1)[1].strip()
+    if not value:
+        fail(path, f"'{lines[0].strip()}' is not '{name} = X'")
+    return number(path, name, value)
+
+
+def status_text(row, entry, table_path, leakage):
+    status = re.sub(r" on the [a-z ]+?(?= \(|$)", "", entry["Status"])
+    if row["name"] in OUTSIDE_CI:
+        if status != NOT_MEASURED:
+            fail(table_path, f"row '{row['name']}' is measured, but the generator lists it as "
+                             "run outside CI")
+        return OUTSIDE_CI[row["name"]]
+    if row["name"] == "energy" and entry["Worst"]:
+        return f"{status}, {ENERGY_CYCLE.format(leakage=leakage)}"
+    return status
+
+
+def results(rows, values_path, table_path, leakage=None):
     values = read_values(values_path)
     table = read_table(table_path)
     names = {row["name"] for row in rows}
@@ -180,9 +222,9 @@ def results(rows, values_path, table_path):
         samples = values.get(row["name"], [])
         if entry["Worst"] and not samples:
             fail(values_path, f"has no value of row '{row['name']}', which the table shows")
-        status = re.sub(r" on the [a-z ]+?(?= \(|$)", "", entry["Status"])
         lines.append((row["about"], limit_text(row), entry["Worst"], row.get("unit", ""),
-                      entry["Where"], source(row["name"], samples), status))
+                      entry["Where"], source(row["name"], samples),
+                      status_text(row, entry, table_path, leakage)))
     return lines, values
 
 
@@ -551,7 +593,8 @@ amplifier core together with the buffers, the output stage, the delay line and t
 delay from their schematics with estimated wire loads, which sign-off reports as schematic because
 these four blocks are not drawn. Extracted core marks the drawn core's own configuration, and
 model marks a figure of the real-number model. A stretch row gates nothing, and a row that was not
-measured has no worst."""
+measured has no worst. The calibration over mismatch samples and the controller's flow run outside
+CI, and their rows give the result of the last run there."""
 
 
 def markdown_table(header, rows):
@@ -577,8 +620,9 @@ def build(arguments):
     core = os.path.join(arguments.run, "tda_core", "spec")
 
     # inputs
+    leakage = read_figure(os.path.join(lanta, "energy", "typ", "run.log"), "leakage_uw")
     results_lanta, values = results(rows, os.path.join(lanta, "values.csv"),
-                                    os.path.join(lanta, "table.md"))
+                                    os.path.join(lanta, "table.md"), leakage)
     results_core, _ = results(core_rows, os.path.join(core, "values.csv"),
                               os.path.join(core, "table.md"))
     params = {}

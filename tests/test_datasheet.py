@@ -106,7 +106,6 @@ def test_results_show_limits_worst_and_source(sheet):
 
 def test_results_sources(sheet):
     rows = results_table(sheet[1])
-    assert rows["Calibration on the model converges in every mismatch sample"]["source"] == "model"
     assert rows["Model gain against extracted transistors at gain 32"]["source"] == \
         "model against the schematic"
     core = rows["Gain at the largest load code, inputs within +-2 ps, on the extracted core"]
@@ -115,6 +114,23 @@ def test_results_sources(sheet):
     assert (after["worst"], after["source"], after["status"]) == ("", "", "not measured (stretch)")
     assert rows["Tap delay over 32, the resolution at the highest gain"]["status"] == \
         "missed (stretch)"
+
+
+def test_rows_run_outside_ci(sheet):
+    rows = results_table(sheet[1])
+    converges = rows["Calibration on the model converges in every mismatch sample"]
+    assert (converges["worst"], converges["status"]) == ("", ds.OUTSIDE_CI["calibration_converges"])
+    assert converges["status"].startswith("missed outside CI (make cal-mc")
+    route = rows["Routing violations of the controller"]
+    assert route["status"].startswith("fails: ")
+    bench = rows["Failed self-checks of the controller bench around the model"]
+    assert bench["status"] == "not measured"
+
+
+def test_energy_names_its_cycle_and_static_draw(sheet):
+    energy = results_table(sheet[1])["Energy of the analog blocks per measurement, calibration path idle"]
+    assert energy["status"].startswith("met, per measurement in a 40 ns arm-to-arm cycle")
+    assert "static draw of 3.25 uW (leakage_uw of the same run)" in energy["status"]
 
 
 def test_every_limits_row_once(sheet):
@@ -188,7 +204,16 @@ BROKEN = {
                             "fast/calibration.txt"),
     "missing offsets": ("remove", "lanta/spec/tda_offset", None, "tda_offset"),
     "garbled value": ("edit", "lanta/spec/values.csv", ("energy,typ,5.6,", "energy,typ,5.6x,"),
-                      "values.csv: line 29"),
+                      "values.csv: line 23"),
+    "missing energy log": ("remove", "lanta/spec/energy/typ/run.log", None, "typ/run.log"),
+    "garbled leakage": ("edit", "lanta/spec/energy/typ/run.log", ("3.25000e+00", "3.25000e+00 uW"),
+                        "typ/run.log: line leakage_uw"),
+    "no leakage": ("edit", "lanta/spec/energy/typ/run.log", ("leakage_uw", "idle_uw"),
+                   "0 lines of leakage_uw"),
+    "outside-CI row measured": ("edit", "lanta/spec/table.md",
+                                ("in every mismatch sample | at least 1 |  |  |  |  |  | not measured",
+                                 "in every mismatch sample | at least 1 |  |  |  |  |  | met"),
+                                "row 'calibration_converges' is measured"),
     "unknown netlist": ("edit", "lanta/spec/values.csv", ("5.6,pJ,schematic", "5.6,pJ,netlist"),
                         "unknown netlist"),
     "garbled table row": ("edit", "lanta/spec/table.md", ("| 5.6 | pJ |", "| 5.6 pJ |"),

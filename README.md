@@ -45,11 +45,11 @@ the table). doc/datasheet.md is generated from the same run.
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
 | Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9093 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9093 | 8.9093 | missed on the schematic |
 | A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.55786 | codes | typ | 0.18459 | 0.55786 | met on the schematic |
-| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
-| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
+| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit a935cbe: 7 of 10 samples converge) |
+| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit a935cbe: worst 8.95%, gain 4 in sample 3) |
 | Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 0.76291 | 8.1609 | missed on the schematic |
 | Input-referred offset after calibration, on the model | at most 0.2 | 0.7619 | ps | slow | 0.25795 | 0.7619 | missed on the schematic (stretch) |
-| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic |
+| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
 | Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.23792 | codes | typ | 0.23792 | 0.23792 | met on the schematic |
 | Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49059 | codes | slow | 0.07677 | 0.49059 | met on the schematic |
@@ -57,9 +57,9 @@ the table). doc/datasheet.md is generated from the same run.
 | Failed self-checks of the controller bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Self-checks that the controller bench ran | at least 100 | 208 |  | typ | 208 | 208 | met |
 | Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed controller | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed controller | at least 0 |  | ns |  |  |  | fails: the stock flow stops in global routing (make flow) |
+| Worst hold slack of the routed controller | at least 0 |  | ns |  |  |  | fails: the stock flow stops in global routing (make flow) |
+| Routing violations of the controller | at most 0 |  |  |  |  |  | fails: the stock flow stops in global routing (make flow) |
 
 The drawn core's own configuration (`signoff run signoff/tda_core.toml`, same run) passed DRC,
 LVS and extraction, gave a gain at setting 62 of 38.1 to 52.3 on the extracted core over the four
@@ -92,7 +92,8 @@ slow_cold, where the whole macro reads about 3.5 ps of input offset that the cha
 amplifier does not show (design notes, 'Model agreement at the slow corners'). The resolution at
 gain 32 and the offset after calibration (stretch rows) are missed at the slow corners. The
 calibration over mismatch samples (cal_mc) and the controller's flow (ctrl_flow) run outside CI
-for their run time, so their rows are not measured there. In `make cal-mc` (ten samples at
+for their run time, so CI does not measure their rows, and the table gives the result of their
+last run outside CI, in which both miss. In `make cal-mc` (ten samples at
 slow_cold, commit a935cbe's benches) the calibration converged in 7 samples, and in the other 3
 the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5% off. At the crossings of the
 specification's ranges (`make crossings`, outside CI) the gain at setting 62 is 30.9 at ff,

@@ -5,8 +5,8 @@
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.9 | % | slow | 0.4 | 1.9 | met on the schematic |
 | Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 1.5305 | ps | typ temp=-40 vdd=1.08, sigma of 12 samples | 1.5305 | 1.5305 | missed on the schematic |
 | A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.9 | codes | slow_cold | 0.2 | 0.9 | met on the schematic |
-| Calibration on the model converges in every mismatch sample | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met on the schematic |
-| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 | 3.4 | % | slow_cold sample 2 | 1.2 | 3.4 | met on the schematic |
+| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | not measured |
+| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | not measured |
 | Model gain against extracted transistors at gain 32 | at most 5 | 4.1 | % | slow | 1 | 4.1 | met on the schematic |
 | Input-referred offset after calibration, on the model | at most 0.2 |  | ps |  |  |  | not measured (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.6 | pJ | typ | 5.6 | 5.6 | met on the schematic |
