@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Gain-32 read on the whole macro with the setting that the model's calibration finds.
+"""Gain-32 read on the whole macro with the codes that the model's calibration finds.
 
 The blocks are characterised at the corner into the model's parameter file, the model runs its
-power-up calibration, and the whole macro on transistors then reads 0 and +2 ps at the kept
-gain-32 setting, after a first reading that the controller discards. The +2 ps word is judged against the tap delay of the same run, and the gain
-between the two readings against the model's law at the same inputs, which the fit did not use.
+power-up calibration, and the whole macro on transistors then reads 0 and +2 ps in measure mode
+with the gain-32 setting and offset that the model stored, after a first reading that the
+controller discards. CODE of the +2 ps reading is judged against 32 x 2 ps over the tap delay of
+the same run, and the gain between the two readings against the model's law at the same inputs,
+which the fit did not use.
 """
 
 import os
@@ -21,16 +23,21 @@ TARGET_INDEX = 3
 SKEW = 2e-12
 
 # register writes once the reset release has passed its synchroniser and while the power-up
-# calibration is in its quiet phase: the setting that the model calibration found, then measure
-# mode, which ends the calibration
+# calibration is in its quiet phase: the setting and the offset that the model calibration found,
+# then measure mode, which ends the calibration
 WRITE_SETTING = 80e-9
+WRITE_OFFSET = 100e-9
 WRITE_CONTROL = 120e-9
+# address and data are held 8 ns either side of the clock edge of their write, WE 5 ns
+WRITE_HOLD = 8e-9
 # a first reading, which the controller discards because the inputs have just been switched, a
 # reading at zero skew for the output offset, then +skew, the judged one; the gain is taken
 # between the last two
 READINGS = (300e-9, 390e-9, 480e-9)
 SKEWS = (0.0, 0.0, SKEW)
-STOP = 540e-9
+# CODE, VALID and OVER are read this long after each pair, before the next one
+SETTLE = 60e-9
+STOP = 545e-9
 HIGH = 40e-9
 RAMP = 15e-12
 EDGE = 0.1e-9
@@ -63,17 +70,19 @@ def edge_pwl(events):
     return "PWL(" + " ".join(points) + ")"
 
 
-def schedule(setting):
-    writes = [(WRITE_SETTING, 4 + TARGET_INDEX, setting), (WRITE_CONTROL, 0, 4)]
+def schedule(setting, offset_register):
+    writes = [(WRITE_SETTING, 4 + TARGET_INDEX, setting),
+              (WRITE_OFFSET, 12 + TARGET_INDEX, offset_register),
+              (WRITE_CONTROL, 0, 4)]
     in1 = list(READINGS)
     in2 = [at + skew for at, skew in zip(READINGS, SKEWS)]
     reads = list(zip(SKEWS, READINGS))
     return writes, in1, in2, reads, STOP
 
 
-def deck(header, netlist, root, setting, solver=SOLVERS[0]):
-    writes, in1, in2, reads, stop = schedule(setting)
-    lines = ["cal_check: 2 ps read on the whole macro at the calibrated gain-32 setting"]
+def deck(header, netlist, root, setting, offset_register, solver=SOLVERS[0]):
+    writes, in1, in2, reads, stop = schedule(setting, offset_register)
+    lines = ["cal_check: 2 ps read on the whole macro with the calibrated gain-32 codes"]
     lines.append(f".include {header}")
     lines.append(f".include {netlist}")
     lines.append(".model adc_logic adc_bridge in_low={0.3*vdd_logic} in_high={0.7*vdd_logic} rise_delay=10p fall_delay=10p")
@@ -95,10 +104,10 @@ def deck(header, netlist, root, setting, solver=SOLVERS[0]):
     we = [(at - 5e-9, at + 5e-9) for at, _, _ in writes]
     lines.append(f"VWE we 0 {digital_pwl(we)}")
     for bit in range(4):
-        high = [(at - 10e-9, at + 10e-9) for at, address, _ in writes if address >> bit & 1]
+        high = [(at - WRITE_HOLD, at + WRITE_HOLD) for at, address, _ in writes if address >> bit & 1]
         lines.append(f"VA{bit} addr{bit} 0 {digital_pwl(high)}")
     for bit in range(16):
-        high = [(at - 10e-9, at + 10e-9) for at, _, data in writes if data >> bit & 1]
+        high = [(at - WRITE_HOLD, at + WRITE_HOLD) for at, _, data in writes if data >> bit & 1]
         lines.append(f"VW{bit} wdata{bit} 0 {digital_pwl(high)}")
 
     lines.append(f"VS1 src1 0 {edge_pwl(in1)}")
@@ -113,8 +122,9 @@ def deck(header, netlist, root, setting, solver=SOLVERS[0]):
     for bit in range(32):
         lines.append(f"CQ{bit} q{bit} 0 5f")
     saves = " ".join(f"v(q{bit})" for bit in range(32))
+    codes = " ".join(f"v(code{bit})" for bit in range(6))
     lines.append(f".save v(vdda) v(in1) v(in2) v(xlanta.start) v(xlanta.stop) v(xlanta.xtdl.t4) "
-                 f"v(xlanta.xtdl.t12) {saves}")
+                 f"v(xlanta.xtdl.t12) {saves} {codes} v(valid) v(over)")
     lines.append(".control")
     lines.append("set num_threads=1")
     # the judged figure compares the word with the output skew and tap of the same run, so the
@@ -140,7 +150,19 @@ def deck(header, netlist, root, setting, solver=SOLVERS[0]):
         for bit in range(32):
             lines.append(f"meas tran q{bit}v find v(q{bit}) at=$&sample")
             fields.append(f"q{bit}=$&q{bit}v")
-        lines.append(f'echo "{tag} skew={skew:.3e} tin=$&tin tout=$&tout tap=$&tap vdd=$&vd {" ".join(fields)}"')
+        # CODE in six-bit two's complement, with VALID and OVER
+        lines.append(f"let late = {at + SETTLE:.6e}")
+        lines.append("let code = 0")
+        for bit in range(6):
+            weight = -32 if bit == 5 else 2 ** bit
+            lines.append(f"meas tran c{bit}v find v(code{bit}) at=$&late")
+            lines.append(f"let code = code + (c{bit}v gt half) * {weight}")
+        lines.append("meas tran validv find v(valid) at=$&late")
+        lines.append("meas tran overv find v(over) at=$&late")
+        lines.append("let validbit = validv gt half")
+        lines.append("let overbit = overv gt half")
+        lines.append(f'echo "{tag} skew={skew:.3e} tin=$&tin tout=$&tout tap=$&tap vdd=$&vd '
+                     f'code=$&code valid=$&validbit over=$&overbit {" ".join(fields)}"')
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -184,12 +206,13 @@ def main():
                          f"offset_ps {point['offset_ps']:.6g}\n")
     model = cal.figures(status, tap, targets)
     setting = int(targets[int(TARGET_GAIN)]["setting"])
+    offset_register = int(targets[int(TARGET_GAIN)]["offset_register"])
 
     # the whole macro on transistors
     for attempt, solver in enumerate(SOLVERS):
         path = os.path.join(folder, f"cal_check{attempt}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(header, netlist, root, setting, solver))
+            handle.write(deck(header, netlist, root, setting, offset_register, solver))
         log = os.path.join(folder, f"cal_check{attempt}.log")
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -210,6 +233,7 @@ def main():
         print(f"error: {error}; see {log}", file=sys.stderr)
         return 1
     figures["setting"] = setting
+    figures["offset_register"] = offset_register
     figures["offset_after_cal_ps"] = model["offset_after_cal_ps"]
     lm.print_figures(figures)
     return 0

@@ -37,7 +37,7 @@ def parse(text):
         raise CalError("expected one tap line with ps and rings_ps")
     targets = {}
     for point in lm.read_points(text, "target"):
-        for key in ("gain", "setting", "measured", "law", "offset_taps", "offset_ps"):
+        for key in ("gain", "setting", "measured", "law", "offset_taps", "offset_register", "offset_ps"):
             if key not in point:
                 raise CalError(f"a target line has no {key}")
         target = int(round(point["gain"]))

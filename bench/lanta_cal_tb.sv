@@ -109,8 +109,8 @@ module lanta_cal_tb;
       // the input-referred offset after calibration: the centre of the corrected zero code
       centre = (bin_edge(setting, offset, macro.analog.law_gain[setting], 1.0)
                 + bin_edge(setting, offset, macro.analog.law_gain[setting], -1.0)) / 2.0;
-      $display("target gain=%0d setting=%0d measured=%0.4f law=%0.4f offset_taps=%0.4f offset_ps=%0.5f",
-               4 * (2 ** t), setting, gain, macro.analog.law_gain[setting], offset, centre);
+      $display("target gain=%0d setting=%0d measured=%0.4f law=%0.4f offset_taps=%0.4f offset_register=%0d offset_ps=%0.5f",
+               4 * (2 ** t), setting, gain, macro.analog.law_gain[setting], offset, data, centre);
     end
     $finish;
   end

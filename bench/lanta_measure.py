@@ -239,13 +239,14 @@ def bench_macro(text):
 
 
 def gain32_read(text, target, skew, law):
-    """The reading of a skew at the calibrated setting against the tap delay, and the transistor
-    gain between the readings at zero and at the skew against the model's law at the same inputs.
+    """CODE of the skew at the calibrated setting against target x skew over the tap delay, and
+    the transistor gain between the readings at zero and at the skew against the model's law at
+    the same inputs. A reading without VALID, or with OVER, counts as WORD.
 
     law(x) is the model's output skew in ps for an input skew of x ps."""
     reads = {}
     for read in read_points(text, "read"):
-        for key in ("skew", "tin", "tout", "tap", "vdd"):
+        for key in ("skew", "tin", "tout", "tap", "vdd", "code", "valid", "over"):
             if key not in read:
                 raise MeasureError(f"a read has no {key}")
         key = round(read["skew"] / PS, 3)
@@ -263,14 +264,14 @@ def gain32_read(text, target, skew, law):
         raise MeasureError("the input skews are not in order")
     gain = (high["tout"] - zero["tout"]) / spread
     model = (law(high["tin"] / PS) - law(zero["tin"] / PS)) / (spread / PS)
-    bits = word_bits(high, high["vdd"])
-    ones = thermometer_ones(bits)
-    expected = MIDDLE + (zero["tout"] + target * skew) / high["tap"]
-    error = float(WORD) if ones is None else abs(ones - expected)
+    ones = thermometer_ones(word_bits(high, high["vdd"]))
+    expected = target * skew / high["tap"]
+    good = high["valid"] == 1 and high["over"] == 0
     return {
-        "code_error": error,
-        "word_ones": -1 if ones is None else ones,
+        "code_error": abs(high["code"] - expected) if good else float(WORD),
+        "code": high["code"],
         "expected_code": expected,
+        "word_ones": -1 if ones is None else ones,
         "tap_ps": high["tap"] / PS,
         "transistor_gain": gain,
         "model_gain": model,

@@ -237,15 +237,17 @@ def test_command_line_prints_figures(tmp_path):
     assert "gain_min = 40" in result.stdout
 
 
-def gain32_log(gain, ones_high, tap_ps=50.0, zero_ps=10.0, skew=2.0, order=(0.0, 1.0)):
+def gain32_log(gain, code_high, tap_ps=50.0, zero_ps=10.0, skew=2.0, order=(0.0, 1.0),
+               valid=1, over=0):
     lines = []
     for sign in order:
         tin = sign * skew
         tout = (zero_ps + gain * tin) * PS
-        ones = ones_high if sign > 0 else 16
+        ones = 16 + code_high if sign > 0 else 16
+        code = code_high if sign > 0 else 0
         bits = " ".join(f"q{i}={1.2 if i < ones else 0}" for i in range(32))
         lines.append(f"read skew={tin * PS:.3e} tin={tin * PS:.6e} tout={tout:.6e} "
-                     f"tap={tap_ps * PS:.6e} vdd=1.2 {bits}")
+                     f"tap={tap_ps * PS:.6e} vdd=1.2 code={code} valid={valid} over={over} {bits}")
     return lines
 
 
@@ -255,21 +257,37 @@ def linear_law(gain):
 
 def test_gain32_read_against_the_tap_and_the_model():
     for order in ((0.0, 1.0), (1.0, 0.0)):
-        text = "\n".join(gain32_log(31.0, 18, order=order))
+        text = "\n".join(gain32_log(31.0, 2, order=order))
         figures = lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0 * 1.03))
-        # expected 16 + (10 + 64) / 50 = 17.48, reading 18
-        assert figures["expected_code"] == pytest.approx(17.48, rel=1e-6)
-        assert figures["code_error"] == pytest.approx(0.52, abs=1e-6)
+        # expected 32 x 2 / 50 = 1.28, CODE 2; the zero reading's 10 ps does not enter
+        assert figures["expected_code"] == pytest.approx(1.28, rel=1e-6)
+        assert figures["code_error"] == pytest.approx(0.72, abs=1e-6)
         assert figures["transistor_gain"] == pytest.approx(31.0, rel=1e-6)
         assert figures["model_gain_error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 
-def test_gain32_read_sees_a_halved_tap_a_doubled_model_and_a_missing_read():
-    text = "\n".join(gain32_log(31.0, 18, tap_ps=25.0))
-    assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0))["expected_code"] == pytest.approx(18.96, rel=1e-6)
+def test_gain32_read_sees_a_halved_tap_a_swapped_sign_and_a_doubled_model():
+    text = "\n".join(gain32_log(31.0, 2, tap_ps=25.0))
+    assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0))["code_error"] == pytest.approx(0.56, abs=1e-6)
+    text = "\n".join(gain32_log(31.0, -1))
+    assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(31.0))["code_error"] == pytest.approx(2.28, abs=1e-6)
+    text = "\n".join(gain32_log(31.0, 2))
     assert lm.gain32_read(text, 32.0, 2 * PS, linear_law(62.0))["model_gain_error_pct"] == pytest.approx(100.0)
-    lines = gain32_log(31.0, 18)
+
+
+def test_gain32_read_counts_an_invalid_or_over_reading_as_thirty_two():
+    assert lm.gain32_read("\n".join(gain32_log(31.0, 1, valid=0)), 32.0, 2 * PS,
+                          linear_law(31.0))["code_error"] == 32
+    assert lm.gain32_read("\n".join(gain32_log(31.0, 1, over=1)), 32.0, 2 * PS,
+                          linear_law(31.0))["code_error"] == 32
+
+
+def test_gain32_read_fails_on_a_missing_or_repeated_read_and_a_missing_code():
+    lines = gain32_log(31.0, 2)
     with pytest.raises(lm.MeasureError):
         lm.gain32_read("\n".join(lines[:1]), 32.0, 2 * PS, linear_law(31.0))
     with pytest.raises(lm.MeasureError):
         lm.gain32_read("\n".join(lines + lines[1:2]), 32.0, 2 * PS, linear_law(31.0))
+    with pytest.raises(lm.MeasureError):
+        lm.gain32_read("\n".join(line.replace(" code=", " kode=") for line in lines), 32.0,
+                       2 * PS, linear_law(31.0))
