@@ -2,9 +2,10 @@
 """Block characterisation of LANTA into the parameter file of the real-number model.
 
 Each block runs in one ngspice process for all its transients, so that a mismatch sample
-keeps one draw per block: the amplifier chain at every eighth setting and both ends, the
-delay line from one start edge, and the calibration delay with its ring. The input buffer's
-first stage gives the jitter estimate from .noise.
+keeps one draw per block: the amplifier chain at every eighth setting and both ends, then at
+every odd setting, the delay line from one start edge, and the calibration delay with its ring.
+The amplifier's two decks share one netlist and so one draw. The input buffer's first stage
+gives the jitter estimate from .noise.
 """
 
 import math
@@ -18,6 +19,9 @@ import lanta_measure as lm  # noqa: E402
 PS = 1e-12
 FIT_SETTINGS = (0, 8, 16, 24, 32, 40, 48, 56, 62)
 SETTINGS = 63
+# at an odd setting latch B holds one load unit more than latch A, which gives the law an output
+# offset of its own (about -120 ps at setting 55 at slow) that depends on which units switch
+ODD_SETTINGS = tuple(range(1, SETTINGS, 2))
 MID_CODE = 0x408
 CAL_BITS = 11
 RAMP_PS = 15.0
@@ -32,13 +36,17 @@ class CharError(Exception):
 
 # amplifier chain
 
+def outer_skew(setting):
+    """Half a low estimate of Toff, in ps."""
+    return 0.5 * 40.0 * (14.0 / 40.0) ** (setting / 62.0)
+
+
 def probe_skews(setting):
     """Input skews in ps: the outer ones at half a low estimate of Toff, on both sides, and an
     inner one, which with the pair fixes gain, offset and Toff. From setting 40 up an inner one on
     each side, because a mismatch sample's tie can sit close to one of them, where the latches
     resolve too late to be read."""
-    low_toff = 40.0 * (14.0 / 40.0) ** (setting / 62.0)
-    outer = 0.5 * low_toff
+    outer = outer_skew(setting)
     if setting >= 40:
         return (-outer, -0.4 * outer, 0.4 * outer, outer)
     return (-outer, 0.4 * outer, outer)
@@ -48,7 +56,15 @@ def amp_launches():
     return [(setting, skew) for setting in FIT_SETTINGS for skew in probe_skews(setting)]
 
 
-def amp_deck(header, netlist, root):
+def odd_launches(settings=ODD_SETTINGS, again=False):
+    """Zero skew at each odd setting, or the inner skews on both sides for a setting read again."""
+    if again:
+        return [(setting, sign * 0.4 * outer_skew(setting)) for setting in settings
+                for sign in (-1, 1)]
+    return [(setting, 0.0) for setting in settings]
+
+
+def amp_deck(header, netlist, root, launches):
     """One transient per launch, each short, because a time measured late in a long transient
     loses digits."""
     lines = ["LANTA characterisation, amplifier chain"]
@@ -58,7 +74,7 @@ def amp_deck(header, netlist, root):
     lines.append(f".include {root}/bench/tda_fixture.inc")
     lines.append(".control")
     lines.append("set num_threads=1")
-    for setting, skew in amp_launches():
+    for setting, skew in launches:
         lines.append(f"alterparam setting={setting}")
         lines.append(f"alterparam tin={skew * PS:.6e}")
         lines.append("reset")
@@ -166,25 +182,67 @@ def pchip(xs, ys, x):
     return h00 * ys[k] + h10 * h * tangents[k] + h01 * ys[k + 1] + h11 * h * tangents[k + 1]
 
 
-def law_table(fits):
-    """The law at every setting from the fitted ones: log gain by monotone cubic, the
-    output offset linear, log Toff linear."""
+def interpolated(fits):
+    """The law at every setting from the fitted ones: log gain by monotone cubic, the output
+    offset linear, log Toff linear. Returns {setting: (gain, offset, toff)}."""
     settings = sorted(fits)
     if settings[0] != 0 or settings[-1] != SETTINGS - 1:
         raise CharError("the fitted settings must include both ends")
     log_gain = [math.log(fits[s][0]) for s in settings]
     offsets = [fits[s][1] for s in settings]
     log_toff = [math.log(fits[s][2]) for s in settings]
-    table = []
+    law = {}
     for setting in range(SETTINGS):
         k = max(i for i in range(len(settings)) if settings[i] <= setting)
         if settings[k] == setting:
-            gain, offset, toff = fits[setting][:3]
-        else:
-            share = (setting - settings[k]) / (settings[k + 1] - settings[k])
-            gain = math.exp(pchip(settings, log_gain, setting))
-            offset = offsets[k] + share * (offsets[k + 1] - offsets[k])
-            toff = math.exp(log_toff[k] + share * (log_toff[k + 1] - log_toff[k]))
+            law[setting] = tuple(fits[setting][:3])
+            continue
+        share = (setting - settings[k]) / (settings[k + 1] - settings[k])
+        gain = math.exp(pchip(settings, log_gain, setting))
+        offset = offsets[k] + share * (offsets[k + 1] - offsets[k])
+        toff = math.exp(log_toff[k] + share * (log_toff[k + 1] - log_toff[k]))
+        law[setting] = (gain, offset, toff)
+    return law
+
+
+def odd_offsets(text, table):
+    """Output offset of each odd setting from its resolved points, with the gain and Toff that
+    the fitted settings give there. Returns the offsets and the odd settings with no point."""
+    points = lm.read_points(_resolved(text), "point")
+    estimates = {}
+    for point in points:
+        for key in ("setting", "tin", "tout", "wina", "winb", "vdd"):
+            if key not in point:
+                raise CharError(f"a point has no {key}")
+        setting = int(round(point["setting"]))
+        if setting not in ODD_SETTINGS:
+            raise CharError(f"setting {setting} is not odd")
+        half = point["vdd"] / 2
+        if not (point["wina"] < half and point["winb"] > half):
+            continue
+        gain, _, toff = table[setting]
+        skew = point["tin"] / PS
+        if abs(skew) >= toff:
+            raise CharError(f"{skew:.3f} ps is beyond Toff at setting {setting}")
+        estimates.setdefault(setting, []).append(point["tout"] / PS - law_shape(skew, gain, toff))
+    offsets = {setting: sum(values) / len(values) for setting, values in estimates.items()}
+    return offsets, [setting for setting in ODD_SETTINGS if setting not in offsets]
+
+
+def law_shape(skew, gain, toff):
+    return law(skew, gain, 0.0, toff)
+
+
+def law_table(fits, offsets):
+    """The law at every setting: the fitted settings as fitted, the other even ones interpolated,
+    and the odd ones with the interpolated gain and Toff and their own output offset."""
+    missing = [setting for setting in ODD_SETTINGS if setting not in offsets]
+    if missing:
+        raise CharError(f"no output offset at the odd settings {missing}")
+    table = []
+    for setting, (gain, offset, toff) in sorted(interpolated(fits).items()):
+        if setting in ODD_SETTINGS:
+            offset = offsets[setting]
         table.append((setting, gain, offset, toff))
     return table
 
@@ -515,12 +573,31 @@ def run_deck(folder, name, text):
     return output
 
 
+def characterise_odd(folder, header, netlist, root, fits):
+    """Output offsets of the odd settings. A mismatch sample can put a latch's tie near zero
+    skew, where the latches resolve too late to be read, so such a setting is read again at the
+    inner skews on both sides."""
+    table = interpolated(fits)
+    text = run_deck(folder, "char_odd", amp_deck(header, netlist, root, odd_launches()))
+    offsets, missing = odd_offsets(text, table)
+    if missing:
+        launches = odd_launches(missing, again=True)
+        text = run_deck(folder, "char_odd_again", amp_deck(header, netlist, root, launches))
+        more, missing = odd_offsets(text, table)
+        if missing:
+            raise CharError(f"no resolved point at the odd settings {missing}")
+        offsets.update(more)
+    return offsets
+
+
 def characterise(folder, header, netlist, root, name):
-    fits, chain = amp_fits(run_deck(folder, "char_amp", amp_deck(header, netlist, root)))
+    launches = amp_launches()
+    fits, chain = amp_fits(run_deck(folder, "char_amp", amp_deck(header, netlist, root, launches)))
+    offsets = characterise_odd(folder, header, netlist, root, fits)
     line = line_figures(run_deck(folder, "char_line", line_deck(header, netlist)))
     cal = cal_figures(run_deck(folder, "char_cal", cal_deck(header, netlist)))
     noise = noise_figures(run_deck(folder, "char_noise", noise_deck(header, netlist)))
-    parameters = {"corner": name, "law": law_table(fits), "chain_ps": chain}
+    parameters = {"corner": name, "law": law_table(fits, offsets), "chain_ps": chain}
     parameters.update(line)
     parameters.update(cal)
     parameters.update(noise)

@@ -47,9 +47,13 @@ def test_fit_refuses_too_few_or_one_sided_points():
         lc.fit_law([(-2.0, -60.0), (2.0, 60.0), (2.0, 61.0)])
 
 
+def odd_table(offset=-50.0):
+    return {s: offset - s for s in lc.ODD_SETTINGS}
+
+
 def test_law_table_keeps_fitted_settings_and_interpolates_between():
     fits = {s: (4.0 * math.exp(s / 25.0), 0.1 * s, 60.0 - 0.5 * s, 0.0) for s in lc.FIT_SETTINGS}
-    table = lc.law_table(fits)
+    table = lc.law_table(fits, odd_table())
     assert len(table) == 63
     assert [row[0] for row in table] == list(range(63))
     assert table[16][1] == pytest.approx(fits[16][0])
@@ -61,10 +65,64 @@ def test_law_table_keeps_fitted_settings_and_interpolates_between():
     assert gains == sorted(gains)
 
 
-def test_law_table_needs_both_ends():
+def test_law_table_takes_the_odd_settings_offsets_and_interpolates_their_gain():
+    fits = {s: (4.0 * math.exp(s / 25.0), 0.1 * s, 60.0 - 0.5 * s, 0.0) for s in lc.FIT_SETTINGS}
+    table = lc.law_table(fits, odd_table())
+    assert table[55][2] == pytest.approx(-105.0)
+    assert table[1][2] == pytest.approx(-51.0)
+    assert table[55][1] == pytest.approx(4.0 * math.exp(55 / 25.0), rel=1e-3)
+    assert table[54][2] == pytest.approx(5.4, rel=1e-6)
+
+
+def test_law_table_needs_both_ends_and_every_odd_setting():
     fits = {s: (10.0, 0.0, 50.0, 0.0) for s in lc.FIT_SETTINGS if s != 62}
     with pytest.raises(lc.CharError):
-        lc.law_table(fits)
+        lc.law_table(fits, odd_table())
+    fits = {s: (10.0, 0.0, 50.0, 0.0) for s in lc.FIT_SETTINGS}
+    offsets = odd_table()
+    del offsets[55]
+    with pytest.raises(lc.CharError, match="55"):
+        lc.law_table(fits, offsets)
+
+
+def odd_log(offsets, skew=0.0, apart=True):
+    lines = []
+    for setting, offset in offsets.items():
+        tout = lc.law(skew, 20.0, offset, 30.0)
+        wina, winb = (0.0, 1.2) if apart else (1.2, 1.2)
+        lines.append(f"point setting={setting} tin={skew}e-12 tout={tout}e-12 chain=9e-10 "
+                     f"wina={wina} winb={winb} vdd=1.2")
+    return "\n".join(lines)
+
+
+def test_odd_offsets_at_zero_and_off_zero_skew():
+    table = {s: (20.0, 0.0, 30.0) for s in range(63)}
+    offsets, missing = lc.odd_offsets(odd_log({55: -120.0, 3: 12.5}), table)
+    assert offsets == {55: pytest.approx(-120.0), 3: pytest.approx(12.5)}
+    assert 1 in missing and 55 not in missing and len(missing) == 29
+    # off zero the law's own slope comes out, a factor of 2 in gain would not
+    text = odd_log({55: -120.0}, skew=2.0) + "\n" + odd_log({55: -120.0}, skew=-2.0)
+    assert lc.odd_offsets(text, table)[0][55] == pytest.approx(-120.0)
+    doubled = {s: (40.0, 0.0, 30.0) for s in range(63)}
+    assert lc.odd_offsets(odd_log({55: -120.0}, skew=2.0), doubled)[0][55] == \
+        pytest.approx(-120.0 - 40.0, abs=0.1)
+
+
+def test_odd_offsets_leave_out_a_folded_point_and_refuse_an_even_setting():
+    table = {s: (20.0, 0.0, 30.0) for s in range(63)}
+    offsets, missing = lc.odd_offsets(odd_log({55: -120.0}, apart=False), table)
+    assert offsets == {} and 55 in missing
+    with pytest.raises(lc.CharError):
+        lc.odd_offsets(odd_log({54: -1.0}), table)
+    with pytest.raises(lm.MeasureError):
+        lc.odd_offsets("point setting=55 tin=0 tout=garbled", table)
+
+
+def test_odd_launches_read_again_on_both_sides():
+    assert lc.odd_launches() == [(s, 0.0) for s in range(1, 63, 2)]
+    again = lc.odd_launches([55], again=True)
+    assert [setting for setting, _ in again] == [55, 55]
+    assert again[0][1] == pytest.approx(-again[1][1]) and again[1][1] > 0
 
 
 def amp_log(rows):
