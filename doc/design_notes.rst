@@ -647,6 +647,33 @@ controller was first written for a register write of CONTROL bit 0 only during i
 cal_check loads the kept setting and enters measure mode directly, so bit 2 ends the calibration
 as well.
 
+Offset of the odd settings
+--------------------------
+
+The gain-32 read first wrote only the kept setting and judged the word against the macro's own
+zero reading, which hid an offset that the stored codes did not correct. Judged as CODE with the
+stored setting and offset against 32 x 2 ps over the tap, it read -1 against 1.46 at slow, 2.46
+codes off (``signoff sim`` of cal_check at slow, commit 6c86e6e). The model had kept setting 55
+with an offset of 0 taps. At an odd setting latch B holds one load unit more than latch A, and in
+the amplifier fixture at slow setting 55 reads -120 ps at zero skew, where 54 and 56 read about
+-1 ps, with a gain of 32 within +-4 ps. The odd offset grows from -28 ps at setting 1 to -162 ps
+at setting 61 and moves with the units that switch (setting 31 reads -90 ps, 39 reads -80 ps),
+so the law fitted at every eighth setting, whose offsets are interpolated, could not carry it.
+
+The characterisation now runs one transient at zero skew at each odd setting in the same fixture
+and netlist. With it the model's calibration kept the gain-32 codes 57 / -3 taps at typ, 55 / -3
+at slow, 58 / 0 at fast and 50 / -1 at slow_cold, and CODE at +2 ps read 0.30, 0.54, 0.52 and
+0.54 codes from 32 x 2 ps over the tap (``signoff sim`` of cal_check at each corner, commit
+1b46619). The 31 transients add about 3 minutes a corner. Ending them at 6 ns instead of 10 ns
+saved 3% of that time, because the latches' resolution takes it, and a relative tolerance of 1e-3
+saved 40% but moved the odd offsets by up to 6 ps, so neither was kept.
+
+The odd offsets also enter the offset after calibration, the stretch row. The offset is stored in
+whole taps, and at gain 4 a tap is about 11 ps at the input at slow, so setting 3 with -34 ps of
+output offset is left 2.5 ps off after its -1 tap (2.54 ps at slow, 0.37 ps at typ in the same
+runs). The model agreement at slow is unchanged, 8.2%: the whole macro's gain between 0 and 2 ps
+at setting 55 is 34.2, the fixture's 32.5 and the model's 31.4.
+
 Size and run time of the calibration benches
 --------------------------------------------
 
@@ -682,8 +709,8 @@ from it; it now reads zero skew a second time. At slow the whole macro reads -11
 about 3.5 ps of input offset that the amplifier fixture of the characterisation does not show
 (its output offset at setting 56 is -0.4 ps), so the macro's readings sit on another part of the
 law. The run's relative tolerance of 5e-4 adds to the gain: with 1e-4 the same decks gave 33.1
-and 33.2 (5.2% and 4.5% from the model) in 43% more time. The cause of the offset in the whole
-macro is not found yet, and the row stays pending.
+and 33.2 (5.2% and 4.5% from the model) in 43% more time. The offset is that of the odd setting
+55, which the model now carries ('Offset of the odd settings'), and the gain row stays pending.
 
 Lighter sampling flip-flops, tried
 ----------------------------------

@@ -249,16 +249,18 @@ Third review
      - blocks model_agreement_g32
      - Equation 3.6 of the programmable-gain thesis in the model, with a, b and Toff per setting.
      - cal_check model_gain_error_pct
-     - Built. At the gain-32 setting the model's gain between 0 and 2 ps was within 0.7% of the
-       whole macro's at typical (cal_check, ``signoff sim`` at typical).
+     - Built. At the gain-32 setting the model's gain between 0 and 2 ps was within 1.6% of the
+       whole macro's at typical and fast, and 8.2% and 7.9% off at slow and slow_cold (cal_check,
+       ``signoff sim`` of commit 1b46619 at each corner).
    * - R24
      - Characterising every setting would take 15 minutes a sample.
      - degrades CI
      - Fit the gain law from every eighth setting and both ends, check it at the chosen settings.
      - README bench table
-     - Built. The amplifier chain runs 31 transients at nine settings, the line one start edge and
-       the calibration delay one transient, about 6 minutes a corner; cal_check checks the law at
-       the kept gain-32 setting against the whole macro.
+     - Built. The amplifier chain runs 31 transients at nine settings and one at zero skew at each
+       odd setting, the line one start edge and the calibration delay one transient, about 9
+       minutes a corner; cal_check checks the law at the kept gain-32 setting against the whole
+       macro.
    * - R25
      - The gain law moves as a whole over the crossings: ff at 1.32 V and 105 C with wcs
        capacitors gave 31.6 at setting 62, and ss at 1.08 V and -40 C with bcs capacitors 4.9 at
@@ -268,3 +270,10 @@ Third review
        the crossings kept as rows.
      - signoff/crossings.toml (tda_gain and tda_lin4 at three crossings)
      - See the crossings entry of the design notes.
+   * - R26
+     - Slow: the model's gain-32 codes (setting 55, offset 0) read 2 ps 2.46 codes off, since
+       odd settings carry an offset the law lacked.
+     - blocks code_read_g32
+     - Odd settings characterised at zero skew.
+     - cal_check
+     - 0.30 to 0.54 codes.

@@ -39,18 +39,15 @@ for a negative one, and the output folds back:
 dTout is clipped to line_offset_ps +- 8 (tap_even_ps + tap_odd_ps), where the word is already
 full or empty.
 
-The first latch output leaves chain_ps after the later input edge, which sets WINA and WINB.
-START and STOP follow dTout apart, and DONE rises done_ps after STOP. Q takes the new word when
-STOP arrives and holds it until the next reading. ARM low drops START, STOP and DONE and cancels
-any event still pending.
-
-Flip-flop k of the line reads 1 when dTout - line_offset_ps exceeds its threshold
-
-    T(k) = D(k) - D(16) + tap_even_ps / 2,  D(k) = sum of the taps of inverters 0 to k
-
-with tap_even_ps for even inverters and tap_odd_ps for odd ones. The word therefore reads 16 ones
-for dTout within half a tap of line_offset_ps, and the taps alternate outward from there. With
-the taps of 28.0 and 27.6 ps the thresholds are +-14.0, +-41.6, +-69.6 ps and so on.
+The characterisation (``bench/lanta_char.py``) fits the law at settings 0, 8, 16 and so on to 56,
+and 62, each at three or four input skews, and interpolates A (log A by monotone cubic) and TOFF
+(log-linear) at every other setting. At an even setting both latches carry the same load, and B
+is interpolated linearly between the fitted ones. At an odd setting latch B carries one load unit
+more than latch A, which gives an output offset of its own that depends on which units switch,
+so B of every odd setting is read from a transient at zero skew. In cal_check at slow (``signoff
+sim`` of commit 1b46619) it ran from -28 ps at setting 1 to -162 ps at setting 61. A setting whose
+zero-skew launch does not resolve in range, as a mismatch sample can give, is read again at the
+inner skews on both sides.
 
 Rings
 -----
