@@ -43,9 +43,9 @@ MODEL_ROWS = {
 FLOW_STOPS = "fails: the stock flow stops in global routing (make flow)"
 OUTSIDE_CI = {
     "calibration_converges":
-        "missed outside CI (make cal-mc of commit a935cbe: 7 of 10 samples converge)",
+        "missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge)",
     "calibration_gain_error":
-        "missed outside CI (make cal-mc of commit a935cbe: worst 8.95%, gain 4 in sample 3)",
+        "missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3)",
     "logic_setup_slack": FLOW_STOPS,
     "logic_hold_slack": FLOW_STOPS,
     "logic_route": FLOW_STOPS,

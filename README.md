@@ -45,8 +45,8 @@ the table). doc/datasheet.md is generated from the same run.
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
 | Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9093 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9093 | 8.9093 | missed on the schematic |
 | A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.55786 | codes | typ | 0.18459 | 0.55786 | met on the schematic |
-| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit a935cbe: 7 of 10 samples converge) |
-| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit a935cbe: worst 8.95%, gain 4 in sample 3) |
+| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge) |
+| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3) |
 | Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 0.76291 | 8.1609 | missed on the schematic |
 | Input-referred offset after calibration, on the model | at most 0.2 | 0.7619 | ps | slow | 0.25795 | 0.7619 | missed on the schematic (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
@@ -94,7 +94,7 @@ gain 32 and the offset after calibration (stretch rows) are missed at the slow c
 calibration over mismatch samples (cal_mc) and the controller's flow (ctrl_flow) run outside CI
 for their run time, so CI does not measure their rows, and the table gives the result of their
 last run outside CI, in which both miss. In `make cal-mc` (ten samples at
-slow_cold, commit a935cbe's benches) the calibration converged in 7 samples, and in the other 3
+slow_cold, commit 1b46619's benches) the calibration converged in 7 samples, and in the other 3
 the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5% off. At the crossings of the
 specification's ranges (`make crossings`, outside CI) the gain at setting 62 is 30.9 at ff,
 1.32 V, 105 C with wcs passives, and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs
@@ -116,8 +116,8 @@ crossings` runs the amplifier's short benches at the crossings of the specificat
 `make cal CORNER=typ` characterises the blocks at one corner (typ, slow, fast or slow_cold) into
 the model's parameter file, build/cal/CORNER/spec/model_cal/CORNER/model.params, runs the model's
 power-up calibration with it and prints the tap delay and the setting and gain kept for each
-target. It takes about 7 minutes. `make cal-mc` does the same for ten mismatch samples at
-slow_cold (about 48 CPU-minutes, outside CI). `make flow` takes the controller through the stock
+target. It takes about 9 minutes. `make cal-mc` does the same for ten mismatch samples at
+slow_cold (about 80 CPU-minutes, outside CI). `make flow` takes the controller through the stock
 OpenROAD flow in /tmp/lanta_ctrl_flow, and `make datasheet` writes doc/datasheet.md and its plots
 from the last `make check`.
 
@@ -180,8 +180,8 @@ clone), with one thread a run. The two configurations and the unit tests run sid
 | tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | about 2 min for the gain runs, seconds for the rest | 8 | drc, lvs, gain_min |
 
 Two benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
-cal-mc`), whose ten mismatch samples are each characterised in about 4.8 CPU-minutes (48 in all,
-14.6 minutes on 4 cores), and ctrl_flow (`make flow`), the stock flow of a controller that is now
+cal-mc`), whose ten mismatch samples are each characterised in about 8 CPU-minutes (the run of
+commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), and ctrl_flow (`make flow`), the stock flow of a controller that is now
 about 103,600 um2 (design notes, 'Size and run time of the calibration benches').
 
 Every configuration uses ngspice's KLU solver except the macro deck, which sets the sparse solver
