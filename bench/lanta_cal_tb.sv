@@ -56,15 +56,21 @@ module lanta_cal_tb;
     return ones_of(macro.analog.thermometer(macro.analog.chain_law(setting, skew))) - 16 - offset;
   endfunction
 
-  // skew at which the rounded corrected reading leaves zero on the given side
+  // skew at which the rounded corrected reading leaves zero on the given side; a zero code that
+  // reaches the end of the law's range, where the word is clipped, ends there
   function automatic real bin_edge(input int setting, input real offset, input real gain, input real side);
     real near_edge;
     real far_edge;
     real middle;
+    real range_end;
     near_edge = 0.0;
+    range_end = 0.999 * macro.analog.law_toff[setting];
     far_edge = side * 2.0 * macro.analog.tap_even_ps / gain;
-    while ($floor(corrected(setting, far_edge, offset) + 0.5) == 0.0)
+    while ($floor(corrected(setting, far_edge, offset) + 0.5) == 0.0) begin
+      if (side * far_edge >= range_end) return side * range_end;
       far_edge = 2.0 * far_edge;
+      if (side * far_edge > range_end) far_edge = side * range_end;
+    end
     for (int step = 0; step < 40; step++) begin
       middle = (near_edge + far_edge) / 2.0;
       if ($floor(corrected(setting, middle, offset) + 0.5) == 0.0) near_edge = middle;
