@@ -380,6 +380,36 @@ by 0.75 to 1.45 times, so the bank needs a wider span (about 18 at typical) with
 most 5%. That needs a change of the drawn banks, which is not made yet, and both cases stand in
 the pending list.
 
+Gain law at every crossing of supply and temperature
+----------------------------------------------------
+
+tda_gain ran once at each crossing of 1.08 and 1.32 V with -40 and 105 C, with tt, ss and ff
+transistors and their own passives (``signoff sim`` of tda_gain on bench/crossings.toml, circuits
+of commit 1b46619; the three crossings that are sign-off corners from the sign-off run of commit
+2c533c9). Every run lost no race.
+
+=========  ==============  ==============  ===============  ===============
+Process    1.08 V, -40 C   1.08 V, 105 C   1.32 V, -40 C    1.32 V, 105 C
+=========  ==============  ==============  ===============  ===============
+tt         52.7            42.1            39.7             34.1
+ss, wcs    52.3            42.8            39.7             34.4
+ff, bcs    49.5            39.5            38.1             33.5
+=========  ==============  ==============  ===============  ===============
+
+The high supply with heat misses the 36 row with every process. The first attempt made the light
+load units 1.96 um square instead of 1.92 um (6.1 fF against 5.8 fF). The top of the law moves
+steeply with that size, because setting 62 brings the two sides of each latch close to balance:
+1.94 um gave 36.3 at ff, 1.32 V, 105 C, 2.0 um 48.5 and 2.1 um 110. With 1.96 um every crossing
+read 39.6 to 62.2, ff at 1.32 V and 105 C with wcs passives 36.7, and the drawn core passed DRC,
+LVS and its layout fault. In the whole sign-off run of the attempt (``signoff run`` in a
+development tree) the offset sigma read 8.82 ps, the model agreement 8.8% at slow, the gain-32
+read 0.48 to 0.70 codes and the energy 5.75 pJ. ``make cal-mc`` on the attempt converged in 6 of
+10 samples against 7, with a worst gain error of 8.67%. The failing samples miss gain 4 at
+setting 0, which the light units do not touch, but a changed netlist draws other samples, and
+the count fell by more than a tenth, so the attempt was left out. The macro's run at slow_cold
+also stopped with a time step too small at 3.79 ns of the supply ramp on the attempt's extracted
+core, and went through with rshunt=1e12 in a development copy.
+
 Third offset redesign attempt
 -----------------------------
 

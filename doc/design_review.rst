@@ -277,3 +277,9 @@ Third review
      - Odd settings characterised at zero skew.
      - cal_check
      - 0.30 to 0.54 codes.
+   * - R27
+     - At 1.32 V and 105 C the gain at setting 62 is 33.5 to 34.4 with every process.
+     - blocks gain_max_code at those crossings
+     - Larger light units met it but cost a calibration sample; left out.
+     - bench/crossings.toml
+     - Pending.

@@ -96,9 +96,10 @@ for their run time, so CI does not measure their rows, and the table gives the r
 last run outside CI, in which both miss. In `make cal-mc` (ten samples at
 slow_cold, commit 1b46619's benches) the calibration converged in 7 samples, and in the other 3
 the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5% off. At the crossings of the
-specification's ranges (`make crossings`, outside CI) the gain at setting 62 is 30.9 at ff,
-1.32 V, 105 C with wcs passives, and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs
-passives; both stand in the pending list.
+specification's ranges (`make crossings`, outside CI) the gain at setting 62 misses the 36 row
+at 1.32 V and 105 C with every process and its own passives (33.5 to 34.4) and with ff and wcs
+passives (30.9), and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; all
+stand in the pending list (design notes, 'Gain law at every crossing of supply and temperature').
 
 ## Set-up
 
