@@ -29,7 +29,7 @@ netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-2c533c9, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+f8f1cb8, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
 slow_cold. Every transistor bench of that configuration simulates the extracted amplifier core,
 with the buffers, the output stage, the delay line and the calibration delay from their
 schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
@@ -44,11 +44,11 @@ the table). doc/datasheet.md is generated from the same run.
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
 | Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9093 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9093 | 8.9093 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.55786 | codes | typ | 0.18459 | 0.55786 | met on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.54484 | codes | slow | 0.30112 | 0.54484 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge) |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3) |
-| Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 0.76291 | 8.1609 | missed on the schematic |
-| Input-referred offset after calibration, on the model | at most 0.2 | 0.7619 | ps | slow | 0.25795 | 0.7619 | missed on the schematic (stretch) |
+| Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 1.5396 | 8.1609 | missed on the schematic |
+| Input-referred offset after calibration, on the model | at most 0.2 | 2.5394 | ps | slow | 0.36837 | 2.5394 | missed on the schematic (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
 | Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.23792 | codes | typ | 0.23792 | 0.23792 | met on the schematic |
@@ -81,16 +81,19 @@ Further figures of the same run:
 | tap (LSB, half a stage) | 28.0 ps | 44.2 ps | 18.4 ps | 44.4 ps |
 | prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.09, 13.0 MHz | 31.99, 31.4 MHz | 32.22, 12.9 MHz |
 | calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.5, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
-| model calibration: settings kept for gain 4, 8, 16, 32 (cal_check) | 2, 18, 38, 56 | 3, 19, 37, 55 | 2, 20, 39, 58 | 0, 14, 31, 50 |
-| model law at those settings | 4.01, 7.92, 16.1, 31.6 | 3.98, 8.12, 15.9, 31.4 | 3.95, 8.16, 15.7, 32.0 | 4.12, 8.03, 16.3, 31.7 |
-| whole macro at the gain-32 setting: gain between 0 and 2 ps, reading error | 31.9, 0.56 | 34.2, 0.18 | 31.6, 0.28 | 34.5, 0.40 |
+| model calibration: settings kept for gain 4, 8, 16, 32 (cal_check) | 2, 18, 38, 57 | 3, 19, 37, 55 | 2, 19, 40, 58 | 0, 14, 30, 50 |
+| model law at those settings | 4.01, 7.92, 16.1, 33.1 | 3.98, 8.12, 15.9, 31.4 | 3.95, 7.88, 16.2, 32.0 | 4.12, 8.03, 15.7, 31.7 |
+| model calibration: offsets stored for gain 4, 8, 16, 32 (taps) | 0, 0, 0, -3 | -1, -1, -2, -3 | 0, -1, 0, 0 | -1, -1, -1, -1 |
+| whole macro with the gain-32 codes: CODE at +2 ps, its error, gain between 0 and 2 ps | 2, 0.30, 33.6 | 2, 0.54, 34.2 | 4, 0.52, 31.6 | 2, 0.54, 34.5 |
 
 The offset step stored an offset of 0 taps at every corner. The input-referred offset sigma misses
-its row after three redesign attempts (design notes). The model's gain at the gain-32 setting
-agrees with the whole macro within 0.8% at typ and 1.5% at fast but misses the 5% row at slow and
-slow_cold, where the whole macro reads about 3.5 ps of input offset that the characterised
-amplifier does not show (design notes, 'Model agreement at the slow corners'). The resolution at
-gain 32 and the offset after calibration (stretch rows) are missed at the slow corners. The
+its row after three redesign attempts (design notes). With the setting and offset that the model's
+calibration stored for gain 32, the whole macro reads 2 ps within 0.30 to 0.54 codes of
+32 x 2 ps over the tap at every corner. The model's gain at that setting agrees with the whole
+macro within 1.6% at typ and fast but misses the 5% row at slow and slow_cold. At slow the whole
+macro's gain between 0 and 2 ps at setting 55 is 34.2, the amplifier fixture's 32.5 and the
+model's 31.4 (design notes, 'Offset of the odd settings'). The resolution at gain 32 is missed at
+the slow corners and the offset after calibration at every corner (stretch rows). The
 calibration over mismatch samples (cal_mc) and the controller's flow (ctrl_flow) run outside CI
 for their run time, so CI does not measure their rows, and the table gives the result of their
 last run outside CI, in which both miss. In `make cal-mc` (ten samples at
@@ -164,13 +167,13 @@ blocks are still simulated from their schematics with estimated wire loads.
 ## Benches
 
 Times are the wall time of each run in the sign-off run of commit 2c533c9 (`.ci/run` on a clean
-clone), with one thread a run. The two configurations and the unit tests run side by side on the
+clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one thread a run. The two configurations and the unit tests run side by side on the
 8 cores. The CPU-minutes are the runs' times added up.
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
 | macro | deck, whole macro with the controller in Verilator through d_cosim, 1.175 us, sparse solver | 4 corners | 11.4 to 12.6 min | 47.3 | code_error, the word, CODE, VALID, OVER at +-50 and +-200 ps, the burst reading and its arming, offset code |
-| cal_check | command: characterisation, the model's calibration in Icarus, the whole macro at the gain-32 setting | 4 corners | 9.4 to 10.4 min | 39.6 | code_error, model_gain_error_pct, offset_after_cal_ps, the kept settings |
+| cal_check | command: characterisation with every odd setting, the model's calibration in Icarus, the whole macro with the gain-32 codes | 4 corners | 13.0 to 14.2 min | 55.2 | code_error, model_gain_error_pct, offset_after_cal_ps, the kept settings |
 | rings | deck, START edge, launches at three codes, 8-stage and 16-stage rings, prescaler, calibration ring | 4 corners | 5.8 to 7.1 min | 26.5 | start_ns, stage_ps, both taps, lsb_g32_ps, prescaler, calibration skews |
 | energy | deck, one arm, measurement and release at setting 62 | typ | 7.0 min | 7.0 | energy_pj, leakage_uw |
 | tda_offset | deck, bisection and false-position runs for zero output, setting 62 | 30 samples at 1.08 V, -40 C | 0.4 to 0.8 min | 18.2 | offset_ps |
@@ -189,13 +192,13 @@ Every configuration uses ngspice's KLU solver except the macro deck, which sets 
 for itself, because under KLU its slow_cold run stopped with a time step too small during the
 supply ramp (design notes, 'Whole-macro run time, second cut').
 
-The whole `.ci/run` of commit 2c533c9 on a clean clone with an empty HOME, under
-`/usr/bin/time -v`, exited 0 after 28.2 minutes of wall time and 165.9 CPU-minutes of user time,
-inside the plan's 30 minutes and 200 CPU-minutes. signoff starts its runs in the order of the
-rows, which puts the four macro runs last: they started 12.3 to 14.6 minutes into the sign-off
-run. The same run of commit a935cbe, before the last review changes to the scripts, took 29.7
-minutes and 167.9 CPU-minutes, and the run of commit 8d2e641 before this work 33.6 minutes and
-195.4 CPU-minutes.
+The whole `.ci/run` of commit f8f1cb8 on a clean clone with an empty HOME and the shared folder
+beside it, under `/usr/bin/time -v`, exited 0 after 33.9 minutes of wall time and 193.9
+CPU-minutes of user time. That is inside the plan's 200 CPU-minutes but over its 30 minutes, and
+stands as ci_budget in the pending list. The characterisation of the odd settings added about 3
+minutes to each cal_check run, and signoff starts its runs in the order of the rows, which puts
+the four macro runs last: they started 12.7 to 18.7 minutes into the run. The run of commit
+2c533c9, before the odd settings, took 28.2 minutes and 165.9 CPU-minutes.
 
 ## Registers
 
