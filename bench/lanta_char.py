@@ -583,10 +583,11 @@ def characterise_odd(folder, header, netlist, root, fits):
     if missing:
         launches = odd_launches(missing, again=True)
         text = run_deck(folder, "char_odd_again", amp_deck(header, netlist, root, launches))
-        more, missing = odd_offsets(text, table)
+        more, _ = odd_offsets(text, table)
+        offsets.update(more)
+        missing = [setting for setting in missing if setting not in offsets]
         if missing:
             raise CharError(f"no resolved point at the odd settings {missing}")
-        offsets.update(more)
     return offsets
 
 

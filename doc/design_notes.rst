@@ -766,3 +766,12 @@ deck wrote the kept setting at 70 ns, one clock edge before the controller's res
 released it, and the write was lost, so the whole macro read at setting 0 with a gain of 3.8; the
 writes now come at 80 and 120 ns, as in the macro deck. A mismatch sample's name with blanks in it
 broke the corner line of the parameter file, which the model refused; the name is now one word.
+
+The model calibration bench took the offset after calibration from the edges of the corrected zero
+code, found by doubling the skew until the reading left zero. In two mismatch samples of a
+development run the stored gain-32 offset was -16 taps, the zero code reached the clipped end of
+the word, and the search never ended (both stopped by hand after 35 minutes). The search now ends
+at the end of the law's range. The repeat of an odd setting that does not resolve at zero skew
+first counted every odd setting that the repeat did not read as missing, which would have stopped
+the characterisation of any such sample; a unit test with a stand-in deck covers it now.
+

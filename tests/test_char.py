@@ -249,3 +249,22 @@ def test_amp_fits_leaves_out_an_unresolved_point_and_needs_three():
     short = [row for row in rows if not (row[0] == 8 and row[1] > 0)]
     with pytest.raises(lc.CharError):
         lc.amp_fits(amp_log(short))
+
+
+def test_characterise_odd_reads_only_the_missing_settings_again(monkeypatch):
+    fits = {s: (20.0, 0.0, 30.0, 0.0) for s in lc.FIT_SETTINGS}
+    offsets = {s: -1.0 * s for s in lc.ODD_SETTINGS}
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(name)
+        if name == "char_odd":
+            first = {s: v for s, v in offsets.items() if s != 55}
+            return odd_log(first) + "\n" + odd_log({55: 0.0}, apart=False)
+        return odd_log({55: -55.0}, skew=2.0)
+
+    monkeypatch.setattr(lc, "run_deck", fake_run)
+    monkeypatch.setattr(lc, "amp_deck", lambda *args: "")
+    found = lc.characterise_odd("folder", "header", "netlist", "root", fits)
+    assert decks == ["char_odd", "char_odd_again"]
+    assert found[55] == pytest.approx(-55.0, abs=1e-6) and found[1] == pytest.approx(-1.0)
