@@ -197,8 +197,9 @@ beside it, under `/usr/bin/time -v`, exited 0 after 33.9 minutes of wall time an
 CPU-minutes of user time. That is inside the plan's 200 CPU-minutes but over its 30 minutes, and
 stands as ci_budget in the pending list. The characterisation of the odd settings added about 3
 minutes to each cal_check run, and signoff starts its runs in the order of the rows, which puts
-the four macro runs last: they started 12.7 to 18.7 minutes into the run. The run of commit
-2c533c9, before the odd settings, took 28.2 minutes and 165.9 CPU-minutes.
+the four macro runs last: they started 12.7 to 18.7 minutes into the run. The same run of commit
+5b18e2e on the same machine exited 0 after 42.7 minutes and 243.5 CPU-minutes, over both limits.
+The run of commit 2c533c9, before the odd settings, took 28.2 minutes and 165.9 CPU-minutes.
 
 ## Registers
 
