@@ -410,6 +410,23 @@ the count fell by more than a tenth, so the attempt was left out. The macro's ru
 also stopped with a time step too small at 3.79 ns of the supply ramp on the attempt's extracted
 core, and went through with rshunt=1e12 in a development copy.
 
+The second attempt took the smaller step, light units of 1.94 um. It met the row at every
+crossing, the least being 36.3 at ff, 1.32 V, 105 C (``signoff sim`` of tda_gain on
+bench/crossings.toml at nine crossings, development tree of commit 03093d8). ``make cal-mc``
+converged in 6 of 10 samples, with a worst gain error of 13.2%, and every failing sample again
+missed gain 4 at setting 0 (4.24 to 4.54). It was left out for the same reason as the first.
+
+The third attempt aimed at both ends of the law: fixed heavy loads of 10.2 um instead of 9.8 um,
+to lower the gain at setting 0 that the calibration misses, with light units of 2.0 um to keep
+the top. The fixed loads pull the whole law down more than the units lift its top, so it gave
+35.2 at ff, 1.32 V, 105 C, 35.8 at tt and 36.2 at ss (the same crossings bench, DRC and LVS of
+the drawn core clean). It was not run further.
+
+After three attempts the misses stand as listed, with 33.5 at ff, 1.32 V, 105 C on the present
+core. The best attempt, the first, met every crossing at 39.6 or more but cost the calibration
+over mismatch a sample. A law that is wide enough at the top and low enough at setting 0 needs
+more range in the bank than 31 light units give at these sizes.
+
 Third offset redesign attempt
 -----------------------------
 

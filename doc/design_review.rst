@@ -280,6 +280,7 @@ Third review
    * - R27
      - At 1.32 V and 105 C the gain at setting 62 is 33.5 to 34.4 with every process.
      - blocks gain_max_code at those crossings
-     - Larger light units met it but cost a calibration sample; left out.
+     - Three attempts: light units of 1.96 and 1.94 um met it but cost calibration samples;
+       heavier fixed loads gave 35.2. All left out.
      - bench/crossings.toml
-     - Pending.
+     - Pending after three attempts.
