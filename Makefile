@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORE_GDS := build/layout/tda_core.gds
 
-.PHONY: all build typ corners mc check test layout snapshot crossings flow cal cal-mc datasheet clean
+.PHONY: all build typ corners mc check test layout snapshot crossings arm-phase flow cal cal-mc datasheet clean
 
 all: build
 
@@ -74,6 +74,10 @@ snapshot: $(CORE_GDS)
 # the amplifier's short benches where the specification's ranges cross; outside CI
 crossings: build $(CORE_GDS)
 	$(SIGNOFF) run bench/crossings.toml
+
+# a 5 ps pair of running clocks captured at every phase of ARM, every corner; outside CI
+arm-phase: $(CORE_GDS)
+	$(SIGNOFF) run bench/arm_phase.toml
 
 # the controller's OpenROAD flow; the run folder must lie outside the repository
 FLOW_RUN ?= /tmp/lanta_ctrl_flow

@@ -14,6 +14,16 @@ class MeasureError(Exception):
     pass
 
 
+def finite_number(text, what):
+    try:
+        number = float(text)
+    except ValueError:
+        raise MeasureError(f"{what} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite")
+    return number
+
+
 def read_points(text, tag):
     points = []
     for line in text.splitlines():
@@ -25,13 +35,7 @@ def read_points(text, tag):
             key, sep, value = word.partition("=")
             if not sep or not key:
                 raise MeasureError(f"unreadable field {word!r} in {line.strip()!r}")
-            try:
-                number = float(value)
-            except ValueError:
-                raise MeasureError(f"{key} is not a number in {line.strip()!r}") from None
-            if not math.isfinite(number):
-                raise MeasureError(f"{key} is not finite in {line.strip()!r}")
-            point[key] = number
+            point[key] = finite_number(value, f"{key} in {line.strip()!r}")
         points.append(point)
     if not points:
         raise MeasureError(f"no '{tag}' lines")
@@ -279,12 +283,96 @@ def gain32_read(text, target, skew, law):
     }
 
 
+def read_table(text):
+    """Columns of a table that wrdata wrote with one time scale and the vector names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("the waveform table has no rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"row {number} has {len(words)} fields for {len(names)} names")
+        for name, word in zip(names, words):
+            columns[name].append(finite_number(word, f"{name} in row {number}"))
+    times = columns.get(names[0])
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("time does not increase")
+    return columns
+
+
+def crossings(times, values, level, rising):
+    found = []
+    for i in range(len(times) - 1):
+        a, b = values[i], values[i + 1]
+        if (rising and a < level <= b) or (not rising and a >= level > b):
+            found.append(times[i] + (level - a) / (b - a) * (times[i + 1] - times[i]))
+    return found
+
+
+def arm_readings(text):
+    """Output skew (STOP - START) of each ARM pulse, None where a pulse gave no reading."""
+    columns = read_table(text)
+    try:
+        times = columns["time"]
+        arm, start, stop = columns["v(arm)"], columns["v(start)"], columns["v(stop)"]
+        half = columns["v(vdda)"][-1] / 2
+    except KeyError as missing:
+        raise MeasureError(f"the table has no {missing.args[0]} column") from None
+    rises = crossings(times, arm, half, True)
+    falls = crossings(times, arm, half, False)
+    starts = crossings(times, start, half, True)
+    stops = crossings(times, stop, half, True)
+    readings = []
+    for rise in rises:
+        fall = next((t for t in falls if t > rise), None)
+        if fall is None:
+            raise MeasureError("the run ends while ARM is high")
+        start_in = [t for t in starts if rise < t < fall]
+        stop_in = [t for t in stops if rise < t < fall]
+        readings.append(stop_in[0] - start_in[0] if start_in and stop_in else None)
+    if len(readings) < 2:
+        raise MeasureError("fewer than two ARM pulses")
+    return readings
+
+
+def bench_arm_phase(text, tolerance=0.05):
+    readings = arm_readings(text)
+    reference = readings[0]
+    if reference is None:
+        raise MeasureError("the reference arm gave no reading")
+    if abs(reference) < 1 * PS:
+        raise MeasureError("the reference reading is under 1 ps")
+    wrong = 0
+    worst = 0.0
+    for reading in readings[1:]:
+        deviation = math.inf if reading is None else abs(reading / reference - 1)
+        worst = max(worst, deviation)
+        if deviation > tolerance:
+            wrong += 1
+    return {
+        "wrong": wrong,
+        "readings": len(readings) - 1,
+        "reference_ps": reference / PS,
+        "worst_pct": min(worst, 1e3) * 100,
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"gain": bench_gain, "lin4": bench_lin4, "offset": bench_offset, "macro": bench_macro}
+BENCHES = {
+    "gain": bench_gain,
+    "lin4": bench_lin4,
+    "offset": bench_offset,
+    "macro": bench_macro,
+    "arm_phase": bench_arm_phase,
+}
+
+# the file in the run folder that each bench reads
+SOURCES = {"arm_phase": "arm_phase.txt"}
 
 
 def main(argv):
@@ -298,7 +386,7 @@ def main(argv):
         if not folder:
             print("SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
-        path = os.path.join(folder, "run.log")
+        path = os.path.join(folder, SOURCES.get(argv[1], "run.log"))
     try:
         with open(path) as handle:
             text = handle.read()

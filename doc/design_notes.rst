@@ -792,3 +792,64 @@ at the end of the law's range. The repeat of an odd setting that does not resolv
 first counted every odd setting that the repeat did not read as missing, which would have stopped
 the characterisation of any such sample; a unit test with a stand-in deck covers it now.
 
+
+Capture at every phase of ARM
+-----------------------------
+
+In measure mode ARM rises on CLK_REF, so an edge pair can come at any time after it. The capture
+bench (bench/arm_phase.toml, ``make arm-phase``) runs the buffers, the extracted core and the
+output stage, with START and STOP loaded by the line's entry gates and ARM, SEL_CAL and the bank
+lines driven by sg13g2_buf_1 cells. Both inputs carry running clocks of 1 GHz or 500 MHz through
+50 ohm with 15 ps edges, IN1 5 ps first, and ARM steps over one clock period in 25 ps steps at
+settings 0 and 62. A reading counts as wrong when it lies more than 5% from the reading with ARM
+1 ns ahead of the pair, or when an arm gives none.
+
+ARM is low for 10 ns between arms, one CLK_REF cycle at 100 MHz. With 0.6 ns the light nodes of
+the latches had not recharged at setting 62 (1.16 V at typical) and every reading after the
+first was 48% off, and with 2.5 ns still 24%. The clocks run from a period before each arm to two
+periods after it and rest while ARM is low, which keeps the reset cheap. The configuration's
+tolerances are needed: with reltol 1e-3 and trtol 7 the reference and the later readings of one
+run differed by up to 27% at setting 0, where the same run with the configuration's tolerances
+agreed within 0.2%. Each of the 32 runs of a corner covers one eighth of a period with its own
+reference. The 32 runs at slow took 218 CPU-minutes on 8 cores shared with another run of the
+same size, so the four corners take several CPU-hours and the bench runs outside CI.
+
+On the present buffer at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
+commit 03093d8 with the bench) 39 of the 40 readings at 1 GHz and 21 of the 80 at 500 MHz were
+wrong, at both settings, mostly by 81 to 99% and once at 1 GHz by a factor of 8. The other
+corners were not run. The shared enable of the two entry gates rises about 0.4 ns after ARM,
+through the set NAND, the OPEN latch and an AND gate. An input that rises before it enters as the
+enable's own edge, common to both paths, and one that rises just after meets a gate still turning
+on.
+
+A mend was tried in a development tree and not landed. Each selected input passes a static mux
+and a delay of eight inverting stages before the gate that ARM opens, and the arming logic
+watches the mux output and the delayed copy. OPEN sets while ARM is high and both copies of both
+inputs are low, so that the next edge at the gate is a whole delay away, or as both delayed
+copies fall once ARM has been high during a delayed high level, so that it is a whole low phase
+away. A buffer after the latch drives the gates' enable. In a development deck with one pair the
+enable reached 90% 193, 307, 129 and 298 ps after ARM at typ, slow, fast and slow_cold, the
+delay was 369, 563, 252 and 517 ps, and the pins reached the core 0.59 ns after the edge at
+typical against 0.13 ns. At slow 31 of the 32 capture runs ended (the last was stopped for
+time). 29 read every arm within 2% of the reference, and at 1 GHz with ARM on the clock edge one
+arm read 5.2% off at setting 0 and 6.3% at setting 62. Three earlier cuts had failed there:
+
+* A four-stage delay with only the first set term. The delayed copy stayed high into the next
+  low phase of the mux output, the two were never low together at 1 GHz, and no arm gave a
+  reading. The second term removed the need for that overlap.
+* OPEN driving the gates directly. The term that had set it decided how stiff the enable was
+  while the pair passed, and path B, 5 ps later, saw the enable move. Every reading at 1 GHz was
+  7.6% off.
+* Rise and fall of unequal strength in the mux and the delay. The high phase grew by 40 ps along
+  the path and shrank the low phase left for the opening, and the readings at 1 GHz were 17 to
+  37% off.
+
+In the tree's sign-off run (``signoff run signoff/lanta.toml``, stopped once tda_gain, tda_lin4,
+energy and rings had ended) the benches kept the gain at setting 62 (38.7 to 54.2) and the gain-4 ratio
+(at most 1.5%), and showed that the fixture's gain at setting 0 at slow_cold had been lowered by
+the fault itself: with fully open gates it reads 4.34, not 4.21. The analog energy per
+measurement rose from 5.70 to 6.43 pJ against the 6 pJ row, because the eight stages and the
+stronger mux and merge gates switch about 90 fF more per path on each edge. The mend stays out
+until a delay that switches far less charge keeps the same margin. A delay of two long-channel
+stages (0.6 um by 0.5 um) kept the margin over the opening but still drew 6.25 pJ, and at 1 GHz
+and slow read one of five arms 88% off and the others 3% off.

@@ -284,3 +284,10 @@ Third review
        heavier fixed loads gave 35.2. All left out.
      - bench/crossings.toml
      - Pending after three attempts.
+   * - R28
+     - Running clocks, ARM at any phase: a pair meeting the opening entry gates reads wrong,
+       unflagged (slow: 39 of 40 arms at 1 GHz).
+     - blocks the held reading per arm
+     - Delay ahead of the gates tried; it costs 0.7 pJ, not landed.
+     - bench/arm_phase.toml
+     - Pending.

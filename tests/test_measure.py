@@ -291,3 +291,90 @@ def test_gain32_read_fails_on_a_missing_or_repeated_read_and_a_missing_code():
     with pytest.raises(lm.MeasureError):
         lm.gain32_read("\n".join(line.replace(" code=", " kode=") for line in lines), 32.0,
                        2 * PS, linear_law(31.0))
+
+
+# capture at every phase of ARM
+
+def arm_table(skews, vdd=1.2, arm_period=10e-9):
+    """A wrdata table: ARM high from 1 ns into each period for 6 ns, START at 3 ns, STOP after it."""
+    rows = []
+    ramp = 20e-12
+
+    def level(t, edges):
+        value = 0.0
+        for rise, fall in edges:
+            if rise <= t < fall:
+                value = vdd
+        return value
+
+    arm_edges, start_edges, stop_edges = [], [], []
+    for k, skew in enumerate(skews):
+        base = k * arm_period
+        arm_edges.append((base + 1e-9, base + 7e-9))
+        if skew is not None:
+            start, stop = (base + 3e-9, base + 3e-9 + skew) if skew >= 0 else (base + 3e-9 - skew, base + 3e-9)
+            start_edges.append((start, base + 7.2e-9))
+            stop_edges.append((stop, base + 7.2e-9))
+    times = sorted({round(t, 15) for edges in (arm_edges, start_edges, stop_edges)
+                    for pair in edges for edge in pair for t in (edge - ramp, edge + ramp)}
+                   | {0.0, len(skews) * arm_period})
+    rows.append("time v(arm) v(start) v(stop) v(vdda)")
+    for t in times:
+        rows.append(f"{t:.9e} {level(t, arm_edges):.6e} {level(t, start_edges):.6e} "
+                    f"{level(t, stop_edges):.6e} {vdd:.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_arm_phase_of_steady_readings():
+    figures = lm.bench_arm_phase(arm_table([200e-12, 204e-12, 197e-12, 200e-12]))
+    assert figures["wrong"] == 0
+    assert figures["readings"] == 3
+    assert figures["reference_ps"] == pytest.approx(200.0, abs=0.5)
+    assert figures["worst_pct"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_arm_phase_counts_a_halved_a_doubled_and_a_swapped_reading():
+    figures = lm.bench_arm_phase(arm_table([200e-12, 100e-12, 400e-12, -200e-12, 200e-12]))
+    assert figures["wrong"] == 3
+    assert figures["readings"] == 4
+
+
+def test_arm_phase_worst_in_either_order():
+    one = lm.bench_arm_phase(arm_table([100e-12, 103e-12, 91e-12]))
+    other = lm.bench_arm_phase(arm_table([100e-12, 91e-12, 103e-12]))
+    assert one["worst_pct"] == pytest.approx(9.0, abs=0.5)
+    assert other["worst_pct"] == pytest.approx(one["worst_pct"], abs=1e-6)
+    assert one["wrong"] == other["wrong"] == 1
+
+
+def test_arm_phase_counts_a_missing_reading():
+    figures = lm.bench_arm_phase(arm_table([200e-12, None, 200e-12]))
+    assert figures["wrong"] == 1
+
+
+def test_arm_phase_fails_on_a_missing_reference_or_a_garbled_table():
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase(arm_table([None, 200e-12]))
+    text = arm_table([200e-12, 200e-12])
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase(text.replace("v(stop)", "v(stob)"))
+    lines = text.splitlines()
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase("\n".join(lines[:5] + ["1e-9 0.5 nan 0 1.2"] + lines[5:]))
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase("\n".join(lines[:5] + ["1e-9 0.5"] + lines[5:]))
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase(lines[0])
+    with pytest.raises(lm.MeasureError):
+        lm.bench_arm_phase(arm_table([200e-12]))
+
+
+def test_arm_phase_command_line_reads_the_table(tmp_path):
+    (tmp_path / "arm_phase.txt").write_text(arm_table([200e-12, 150e-12]))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT, "arm_phase"], capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    assert "wrong = 1" in done.stdout
+    (tmp_path / "arm_phase.txt").unlink()
+    done = subprocess.run([sys.executable, SCRIPT, "arm_phase"], capture_output=True, text=True, env=env)
+    assert done.returncode != 0

@@ -115,7 +115,10 @@ make check    # build from source, unit tests, and signoff run on every configur
 `make layout` draws the amplifier core into build/layout/tda_core.gds and extracts it into
 build/extracted/tda_core.spice, and `make snapshot` redraws doc/tda_core_layout.png. `make
 crossings` runs the amplifier's short benches at the crossings of the specification's ranges
-(bench/crossings.toml), outside CI.
+(bench/crossings.toml), outside CI. `make arm-phase` runs a 5 ps pair of running clocks (1 GHz
+and 500 MHz) with ARM stepped over one clock period in 25 ps steps, at settings 0 and 62 and at
+every corner (bench/arm_phase.toml), outside CI, and counts the readings that differ by more than
+5% from the reading with ARM 1 ns ahead of the pair.
 
 `make cal CORNER=typ` characterises the blocks at one corner (typ, slow, fast or slow_cold) into
 the model's parameter file, build/cal/CORNER/spec/model_cal/CORNER/model.params, runs the model's
