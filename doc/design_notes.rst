@@ -817,8 +817,8 @@ same size, so the four corners take several CPU-hours and the bench runs outside
 On the present buffer at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
 commit 03093d8 with the bench) 39 of the 40 readings at 1 GHz and 21 of the 80 at 500 MHz were
 wrong, at both settings, mostly by 81 to 99% and once at 1 GHz by a factor of 8. The other
-corners were not run. The shared enable of the two entry gates rises about 0.4 ns after ARM,
-through the set NAND, the OPEN latch and an AND gate. An input that rises before it enters as the
+corners were not run. The shared enable of the two entry gates rises several gate delays after
+ARM, through the set NAND, the OPEN latch and an AND gate. An input that rises before it enters as the
 enable's own edge, common to both paths, and one that rises just after meets a gate still turning
 on.
 

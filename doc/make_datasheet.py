@@ -512,10 +512,11 @@ offset-corrected reading as CODE.
 
 The inputs may be single edges or running clocks. The buffers capture one rising edge each after
 ARM rises and hold the amplifier inputs until ARM falls, so every arm gives one held reading.
-The entry gates open about 0.4 ns after ARM at the slow corner, and a pair that reaches them
-while they open is read wrong with no flag. A single pair must therefore come at least 1 ns
-after ARM. With running clocks, whose phase to ARM is arbitrary, some readings are wrong: at the
-slow corner 39 of 40 arms at 1 GHz and 21 of 80 at 500 MHz (capture bench, `make arm-phase`).
+The entry gates open several gate delays after ARM, and a pair that reaches them while they
+open is read wrong with no flag. A single pair should therefore come 1 ns or more after ARM, as
+the capture bench's reference pair does. With running clocks, whose phase to ARM is arbitrary,
+some readings are wrong: at the slow corner 39 of 40 arms at 1 GHz and 21 of 80 at 500 MHz
+(capture bench, `make arm-phase`).
 
 ## Pins
 

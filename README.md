@@ -29,7 +29,7 @@ netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-f8f1cb8, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+2dd3e47, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
 slow_cold. Every transistor bench of that configuration simulates the extracted amplifier core,
 with the buffers, the output stage, the delay line and the calibration delay from their
 schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
@@ -102,7 +102,11 @@ the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5% off. At th
 specification's ranges (`make crossings`, outside CI) the gain at setting 62 misses the 36 row
 at 1.32 V and 105 C with every process and its own passives (33.5 to 34.4) and with ff and wcs
 passives (30.9), and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; all
-stand in the pending list (design notes, 'Gain law at every crossing of supply and temperature').
+stand in the pending list. Three redesign attempts of the load units are recorded there and left
+out (design notes, 'Gain law at every crossing of supply and temperature'). With running clocks
+the buffers read some arms wrong with no flag (39 of 40 at 1 GHz at slow, `make arm-phase`),
+which stands as capture_phase in the pending list (design notes, 'Capture at every phase of
+ARM').
 
 ## Set-up
 
@@ -186,22 +190,26 @@ clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one t
 | ctrl_reset | command, the controller in Icarus around reset | one run | 1 s | 0 | unknown_outputs |
 | tda_core.toml | DRC, LVS, extraction, tda_gain on the extracted core, layout fault | 4 corners | about 2 min for the gain runs, seconds for the rest | 8 | drc, lvs, gain_min |
 
-Two benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
+Three benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
 cal-mc`), whose ten mismatch samples are each characterised in about 8 CPU-minutes (the run of
-commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), and ctrl_flow (`make flow`), the stock flow of a controller that is now
-about 103,600 um2 (design notes, 'Size and run time of the calibration benches').
+commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), arm_phase
+(bench/arm_phase.toml, `make arm-phase`), whose 32 runs at slow took 218 CPU-minutes on 8 cores
+shared with another run of the same size, and ctrl_flow (`make flow`), the stock flow of a
+controller that is now about 103,600 um2 (design notes, 'Size and run time of the calibration
+benches').
 
 Every configuration uses ngspice's KLU solver except the macro deck, which sets the sparse solver
 for itself, because under KLU its slow_cold run stopped with a time step too small during the
 supply ramp (design notes, 'Whole-macro run time, second cut').
 
-The whole `.ci/run` of commit f8f1cb8 on a clean clone with an empty HOME and the shared folder
-beside it, under `/usr/bin/time -v`, exited 0 after 33.9 minutes of wall time and 193.9
-CPU-minutes of user time. That is inside the plan's 200 CPU-minutes but over its 30 minutes, and
-stands as ci_budget in the pending list. The characterisation of the odd settings added about 3
+The whole `.ci/run` of commit 2dd3e47 on a clean clone with an empty HOME and the shared folder
+beside it, under `/usr/bin/time -v`, with nothing else running on the 8 cores, exited 0 after
+31.5 minutes of wall time and 177.3 CPU-minutes of user and system time. That is inside the
+plan's 200 CPU-minutes but over its 30 minutes, and stands as ci_budget in the pending list. The characterisation of the odd settings added about 3
 minutes to each cal_check run, and signoff starts its runs in the order of the rows, which puts
-the four macro runs last: they started 12.7 to 18.7 minutes into the run. The same run of commit
-5b18e2e on the same machine exited 0 after 42.7 minutes and 243.5 CPU-minutes, over both limits.
+the four macro runs late: in the run of commit 2dd3e47 they started 11 to 17 minutes into it. The same run of commit
+5b18e2e on the same machine, beside other runs, exited 0 after 42.7 minutes and 243.5
+CPU-minutes, and that of commit f8f1cb8 after 33.9 minutes and 193.9 CPU-minutes.
 The run of commit 2c533c9, before the odd settings, took 28.2 minutes and 165.9 CPU-minutes.
 
 ## Registers
