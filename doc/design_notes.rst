@@ -804,23 +804,23 @@ lines driven by sg13g2_buf_1 cells. Both inputs carry running clocks of 1 GHz or
 settings 0 and 62. A reading counts as wrong when it lies more than 5% from the reading with ARM
 1 ns ahead of the pair, or when an arm gives none.
 
-ARM is low for 10 ns between arms, one CLK_REF cycle at 100 MHz. With 0.6 ns the light nodes of
-the latches had not recharged at setting 62 (1.16 V at typical) and every reading after the
-first was 48% off, and with 2.5 ns still 24%. The clocks run from a period before each arm to two
-periods after it and rest while ARM is low, which keeps the reset cheap. The configuration's
-tolerances are needed: with reltol 1e-3 and trtol 7 the reference and the later readings of one
-run differed by up to 27% at setting 0, where the same run with the configuration's tolerances
-agreed within 0.2%. Each of the 32 runs of a corner covers one eighth of a period with its own
-reference. The 32 runs at slow took 218 CPU-minutes on 8 cores shared with another run of the
+ARM is low for 10 ns between arms, one CLK_REF cycle at 100 MHz. In the development tree below,
+with ARM low for 2.5 ns the light nodes of the latches had not recharged at setting 62 (1.16 V
+at typical) and every reading after the first was 48% off, and with 0.6 ns no STOP came after
+the first arm. The clocks run from a period before each arm to two periods after it and rest
+while ARM is low, which keeps the reset cheap. The configuration's tolerances are needed: with
+reltol 1e-3 and trtol 7 the reference and the later readings of one run differed by up to 27% at
+setting 0, where the same runs with the configuration's tolerances agreed within 0.7%. Each of
+the 32 runs of a corner covers one eighth of a period with its own reference. The 32 runs at slow took 218 CPU-minutes on 8 cores shared with another run of the
 same size, so the four corners take several CPU-hours and the bench runs outside CI.
 
 On the present buffer at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
 commit 03093d8 with the bench) 39 of the 40 readings at 1 GHz and 21 of the 80 at 500 MHz were
 wrong, at both settings, mostly by 81 to 99% and once at 1 GHz by a factor of 8. The other
 corners were not run. The shared enable of the two entry gates rises several gate delays after
-ARM, through the set NAND, the OPEN latch and an AND gate. An input that rises before it enters as the
-enable's own edge, common to both paths, and one that rises just after meets a gate still turning
-on.
+ARM, through the set NAND, the OPEN latch and an AND gate. An input that rises before it enters
+as the enable's own edge, common to both paths, and one that rises just after meets a gate still
+turning on.
 
 A mend was tried in a development tree and not landed. Each selected input passes a static mux
 and a delay of eight inverting stages before the gate that ARM opens, and the arming logic
@@ -845,11 +845,14 @@ arm read 5.2% off at setting 0 and 6.3% at setting 62. Three earlier cuts had fa
   37% off.
 
 In the tree's sign-off run (``signoff run signoff/lanta.toml``, stopped once tda_gain, tda_lin4,
-energy and rings had ended) the benches kept the gain at setting 62 (38.7 to 54.2) and the gain-4 ratio
-(at most 1.5%), and showed that the fixture's gain at setting 0 at slow_cold had been lowered by
-the fault itself: with fully open gates it reads 4.34, not 4.21. The analog energy per
-measurement rose from 5.70 to 6.43 pJ against the 6 pJ row, because the eight stages and the
-stronger mux and merge gates switch about 90 fF more per path on each edge. The mend stays out
+energy and rings had ended) the benches kept the gain at setting 62 (38.7 to 54.2) and the
+gain-4 ratio (at most 1.5%), and the gain at setting 0 at slow_cold read 4.34 against 4.21. The
+amplifier fixture raises ARM 0.5 ns before the pair, which on the present buffer falls inside
+the opening at the slow corners: with ARM 0.95 ns ahead the present buffer also reads 4.36 at
+setting 0 at slow_cold (``signoff sim`` of tda_lin4 with that fixture in a development tree), so
+the fixture's figures at the slow corners are taken on a partly open gate. The analog energy
+per measurement rose from 5.70 to 6.43 pJ against the 6 pJ row, because the eight stages and
+the stronger mux and merge gates switch, by estimate, about 90 fF more per path on each edge. The mend stays out
 until a delay that switches far less charge keeps the same margin. A delay of two long-channel
 stages (0.6 um by 0.5 um) kept the margin over the opening but still drew 6.25 pJ, and at 1 GHz
 and slow read one of five arms 88% off and the others 3% off.
