@@ -811,8 +811,8 @@ the first arm. The clocks run from a period before each arm to two periods after
 while ARM is low, which keeps the reset cheap. The configuration's tolerances are needed: with
 reltol 1e-3 and trtol 7 the reference and the later readings of one run differed by up to 27% at
 setting 0, where the same runs with the configuration's tolerances agreed within 0.7%. Each of
-the 32 runs of a corner covers one eighth of a period with its own reference. The 32 runs at slow took 218 CPU-minutes on 8 cores shared with another run of the
-same size, so the four corners take several CPU-hours and the bench runs outside CI.
+the 32 runs of a corner covers one eighth of a period with its own reference. The 32 runs at slow on the buffer of commit 03093d8 took 218 CPU-minutes on 8 cores
+shared with another run of the same size, so the four corners take several CPU-hours and the bench runs outside CI.
 
 On the present buffer at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
 commit 03093d8 with the bench) 39 of the 40 readings at 1 GHz and 21 of the 80 at 500 MHz were
@@ -827,10 +827,11 @@ and a delay of eight inverting stages before the gate that ARM opens, and the ar
 watches the mux output and the delayed copy. OPEN sets while ARM is high and both copies of both
 inputs are low, so that the next edge at the gate is a whole delay away, or as both delayed
 copies fall once ARM has been high during a delayed high level, so that it is a whole low phase
-away. A buffer after the latch drives the gates' enable. In a development deck with one pair the
-enable reached 90% 193, 307, 129 and 298 ps after ARM at typ, slow, fast and slow_cold, the
+away. A buffer after the latch drives the gates' enable. In a development deck with one pair, in
+a development tree of commit 03093d8, the enable reached 90% 193, 307, 129 and 298 ps after ARM at typ, slow, fast and slow_cold, the
 delay was 369, 563, 252 and 517 ps, and the pins reached the core 0.59 ns after the edge at
-typical against 0.13 ns. At slow 31 of the 32 capture runs ended (the last was stopped for
+typical against 0.13 ns. At slow (``signoff sim bench/arm_phase.toml`` in that tree) 31 of the
+32 capture runs ended (the last was stopped for
 time). 29 read every arm within 2% of the reference, and at 1 GHz with ARM on the clock edge one
 arm read 5.2% off at setting 0 and 6.3% at setting 62. Three earlier cuts had failed there:
 
@@ -854,5 +855,6 @@ the fixture's figures at the slow corners are taken on a partly open gate. The a
 per measurement rose from 5.70 to 6.43 pJ against the 6 pJ row, because the eight stages and
 the stronger mux and merge gates switch, by estimate, about 90 fF more per path on each edge. The mend stays out
 until a delay that switches far less charge keeps the same margin. A delay of two long-channel
-stages (0.6 um by 0.5 um) kept the margin over the opening but still drew 6.25 pJ, and at 1 GHz
+stages (0.6 um by 0.5 um) kept the margin over the opening but still drew 6.25 pJ (energy bench
+at typ in a copy of that tree), and at 1 GHz
 and slow read one of five arms 88% off and the others 3% off.

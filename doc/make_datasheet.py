@@ -516,7 +516,7 @@ The entry gates open several gate delays after ARM, and a pair that reaches them
 open is read wrong with no flag. A single pair should therefore come 1 ns or more after ARM, as
 the capture bench's reference pair does. With running clocks, whose phase to ARM is arbitrary,
 some readings are wrong: at the slow corner 39 of 40 arms at 1 GHz and 21 of 80 at 500 MHz
-(capture bench, `make arm-phase`).
+(capture bench, `make arm-phase`, run at slow on the buffer of commit 03093d8).
 
 ## Pins
 

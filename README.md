@@ -104,7 +104,8 @@ at 1.32 V and 105 C with every process and its own passives (33.5 to 34.4) and w
 passives (30.9), and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; all
 stand in the pending list. Three redesign attempts of the load units are recorded there and left
 out (design notes, 'Gain law at every crossing of supply and temperature'). With running clocks
-the buffers read some arms wrong with no flag (39 of 40 at 1 GHz at slow, `make arm-phase`),
+the buffers read some arms wrong with no flag (39 of 40 at 1 GHz at slow, `make arm-phase` on
+the buffer of commit 03093d8),
 which stands as capture_phase in the pending list (design notes, 'Capture at every phase of
 ARM').
 
@@ -193,8 +194,8 @@ clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one t
 Three benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
 cal-mc`), whose ten mismatch samples are each characterised in about 8 CPU-minutes (the run of
 commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), arm_phase
-(bench/arm_phase.toml, `make arm-phase`), whose 32 runs at slow took 218 CPU-minutes on 8 cores
-shared with another run of the same size, and ctrl_flow (`make flow`), the stock flow of a
+(bench/arm_phase.toml, `make arm-phase`), whose 32 runs at slow on the buffer of commit 03093d8
+took 218 CPU-minutes on 8 cores shared with another run of the same size, and ctrl_flow (`make flow`), the stock flow of a
 controller that is now about 103,600 um2 (design notes, 'Size and run time of the calibration
 benches').
 
