@@ -211,7 +211,9 @@ minutes to each cal_check run, and signoff starts its runs in the order of the r
 the four macro runs late: in the run of commit 2dd3e47 they started 11 to 17 minutes into it. The same run of commit
 5b18e2e on the same machine, beside other runs, exited 0 after 42.7 minutes and 243.5
 CPU-minutes, and that of commit f8f1cb8 after 33.9 minutes and 193.9 CPU-minutes.
-The run of commit 618b767, which changed documents only, took 53.3 minutes and 192.5
+The same command on a clean clone of commit 7b867ec, with CI=true and an empty HOME but no shared
+folder beside it (so signoff left out the lock), exited 0 after 31.6 minutes of wall time and
+178.3 CPU-minutes of user time under `/usr/bin/time -v`. The run of commit 618b767, which changed documents only, took 53.3 minutes and 192.5
 CPU-minutes on the same machine: each run took about twice its earlier wall time for about the
 same CPU time, so the machine gave the run less than its 8 cores.
 The run of commit 2c533c9, before the odd settings, took 28.2 minutes and 165.9 CPU-minutes.
