@@ -506,10 +506,12 @@ def noise_deck(header, netlist):
     lines.append("VDDA vdda 0 {vdd}")
     lines.append("VIN src 0 dc 0.6 ac 1 PWL(0 0 1n 0 1.015n {vdd})")
     lines.append("RIN src in 50")
-    lines.append("XE y in vdda vdda 0 lanta_inbuf_entry")
-    # next stage gate load, the merge stage's timed devices
-    lines.append("XLP ly y vdda vdda sg13_lv_pmos w=4u l=0.2u")
-    lines.append("XLN ly y 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+    # the selected pin through the mux into the first inverter, measure mode
+    lines.append("XM m in vdda 0 0 0 vdda vdda 0 lanta_inbuf_mux")
+    lines.append("XE y m vdda 0 lanta_inbuf_first")
+    # next stage gate load, the first stage of the delay
+    lines.append("XLP ly y vdda vdda sg13_lv_pmos w=1u l=0.13u")
+    lines.append("XLN ly y 0 0 sg13_lv_nmos w=0.4u l=0.13u")
     lines.append(".control")
     lines.append("set num_threads=1")
     # KLU does not serve the noise analysis
