@@ -814,7 +814,7 @@ setting 0, where the same runs with the configuration's tolerances agreed within
 the 32 runs of a corner covers one eighth of a period with its own reference. The 32 runs at slow on the buffer of commit 03093d8 took 218 CPU-minutes on 8 cores
 shared with another run of the same size, so the four corners take several CPU-hours and the bench runs outside CI.
 
-On the present buffer at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
+On the buffer of commit 03093d8 at slow (``signoff sim bench/arm_phase.toml arm_phase --corner slow``,
 commit 03093d8 with the bench) 39 of the 40 readings at 1 GHz and 21 of the 80 at 500 MHz were
 wrong, at both settings, mostly by 81 to 99% and once at 1 GHz by a factor of 8. The other
 corners were not run. The shared enable of the two entry gates rises several gate delays after
@@ -822,8 +822,8 @@ ARM, through the set NAND, the OPEN latch and an AND gate. An input that rises b
 as the enable's own edge, common to both paths, and one that rises just after meets a gate still
 turning on.
 
-A mend was tried in a development tree and not landed. Each selected input passes a static mux
-and a delay of eight inverting stages before the gate that ARM opens, and the arming logic
+A first mend was tried in a development tree and not landed. Each selected input passed a static
+mux and a delay of eight inverting stages before the gate that ARM opens, and the arming logic
 watches the mux output and the delayed copy. OPEN sets while ARM is high and both copies of both
 inputs are low, so that the next edge at the gate is a whole delay away, or as both delayed
 copies fall once ARM has been high during a delayed high level, so that it is a whole low phase
@@ -848,13 +848,72 @@ arm read 5.2% off at setting 0 and 6.3% at setting 62. Three earlier cuts had fa
 In the tree's sign-off run (``signoff run signoff/lanta.toml``, stopped once tda_gain, tda_lin4,
 energy and rings had ended) the benches kept the gain at setting 62 (38.7 to 54.2) and the
 gain-4 ratio (at most 1.5%), and the gain at setting 0 at slow_cold read 4.34 against 4.21. The
-amplifier fixture raises ARM 0.5 ns before the pair, which on the present buffer falls inside
-the opening at the slow corners: with ARM 0.95 ns ahead the present buffer also reads 4.36 at
+amplifier fixture raises ARM 0.5 ns before the pair, which on the buffer of commit 03093d8 fell inside
+the opening at the slow corners: with ARM 0.95 ns ahead that buffer also reads 4.36 at
 setting 0 at slow_cold (``signoff sim`` of tda_lin4 with that fixture in a development tree), so
 the fixture's figures at the slow corners are taken on a partly open gate. The analog energy
 per measurement rose from 5.70 to 6.43 pJ against the 6 pJ row, because the eight stages and
-the stronger mux and merge gates switch, by estimate, about 90 fF more per path on each edge. The mend stays out
-until a delay that switches far less charge keeps the same margin. A delay of two long-channel
+the stronger mux and merge gates switch, by estimate, about 90 fF more per path on each edge. That mend stayed out,
+and the one below switches far less charge for the same margin. A delay of two long-channel
 stages (0.6 um by 0.5 um) kept the margin over the opening but still drew 6.25 pJ (energy bench
 at typ in a copy of that tree), and at 1 GHz
 and slow read one of five arms 88% off and the others 3% off.
+
+The mend that landed (commit f74a778) keeps the first mend's two set terms and buffered enable and
+moves the switched charge to where the pins pay for it or where it is small. Each path has a
+transmission-gate mux with its own select inverters, so the pin charges the mux node through the
+gate, then a first inverter, seven light stages (1 um over 0.4 um at 0.13 um), a 1.4 um stage and
+a 2 um stage. The gate that the buffered enable opens is a 1.5 um NAND, and after it a 2 um
+inverter and a NOR-type hold stage with a 3 um edge device drive the unchanged last stage, so
+only the last three stages are large. KEEP is a NOR of the hold stage's output and ARM inverted.
+The first set term watches the pin, the fifth delay stage and the delayed copy. The second
+watches an inverter on the seventh stage, which switches with the 1.4 um stage one stage ahead of
+the delayed copy and keeps the shared arming gates off the delay.
+
+In the development deck with one pair (buffers, extracted core and output stage, ARM from an
+sg13g2_buf_1, commit f74a778's buffer) the enable reached 90% 157, 251, 105 and 253 ps after ARM
+at typ, slow, fast and slow_cold, the delay from the first inverter to the gate was 290, 469, 189
+and 470 ps (1.80 to 1.87 times the opening), and the pins reached the core 0.49, 0.77, 0.32 and
+0.75 ns after the edge. A 100 ps high level at the pins left the delay 119 and 125 ps wide at typ
+and fast and did not leave it at slow and slow_cold; 200 ps left it 226 to 233 ps wide at every
+corner. With ARM raised while both pins were high, a low phase of 300 ps at the pins opened the
+gates to half the supply 68 to 196 ps before the next edge reached them, and one of 250 ps 14 ps
+before it at slow and 21 ps at slow_cold. A high level shorter than the gap between two of the
+first set term's taps (six stages, about 0.26 ns at slow) can lie between them while all three
+read low. The buffers' capture bar is therefore inputs high at least 0.3 ns and both low together
+at least 0.3 ns, against the plan's 100 ps and 200 ps.
+
+Cuts that failed on the way, each in a development deck:
+
+* A static AOI22 mux with 1 um two-stacks. Its output took about 100 ps to fall at typical, and a
+  100 ps high level did not leave the delay at any corner but fast. The transmission gate lets the
+  pin drive the mux node.
+* Two long-channel delay stages (0.5 um by 0.4 um). A 150 ps high level did not pass at slow and
+  slow_cold.
+* Delay stages with 0.2 um pmos (1 um over 0.5 um). A 100 ps high level at slow shrank to nothing
+  by the third stage. At 0.13 um it passed, and in a cut with eleven stages it left the delay 61 ps
+  wide with the nmos at 0.4 of the pmos against 35 ps at half.
+* The hold folded into the gate, Y = not (delayed edge and enable, or KEEP), with a 4 um two-stack
+  on the delayed edge. The edge then needed a tapered 4 um drive, and the buffers drew 0.73 pJ
+  against 0.48 pJ before (split-supply development deck at typ). The small gate and the taper
+  after it drew 0.68 pJ in that cut.
+* One pair of select inverters for both muxes. A pin's edge coupled through the transmission
+  gates' channels into the select line of the other path, and the gain at setting 62 fell to
+  31.7, 29.6, 34.9 and 26.2 at typ, slow, fast and slow_cold (tda_gain in a development tree).
+  With select inverters in each path the same run read 51.6 at slow_cold.
+* The second set term through a light inverter on the delayed copy and a 1.5 um set gate. After
+  a 200 ps low phase with ARM raised during the high level, OPEN reached half the supply at slow
+  and fell back, and no edge was taken; at typical the enable rose 45 ps after the next edge had
+  reached the gate. Taking the copy one stage earlier and a stronger latch and enable buffer
+  opened the gates 58 and 104 ps ahead at typ and fast; slow and slow_cold needed the 300 ps above.
+* The second set term on the 1.4 um stage's output itself, which then also drove the shared set
+  gates. Those gates coupled one path's edge into the other path's delay: at slow and 1 GHz every
+  arm after the reference read 12.7 ps at setting 0 and 130 ps at setting 62, against 23.2 and
+  258.5 ps for the reference (capture bench, parts 1 and 2). A separate inverter now drives them.
+* A first set term on the pin and the delayed copy alone. A high level shorter than the delay
+  could lie inside it while both read low; the middle tap limits that to half the delay.
+
+The buffers' energy per measurement in a split-supply development deck at typ (the energy
+bench's stimulus with the buffers on their own supply) is 0.703 pJ against 0.477 pJ before: the
+delay 0.169, the arming logic 0.146, the hold stage 0.088, the last stage 0.077, the gate and its
+inverter 0.069, the monitors 0.066, the enable 0.045, and the keep gates and the mux 0.043 pJ.

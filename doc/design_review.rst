@@ -285,9 +285,9 @@ Third review
      - bench/crossings.toml
      - Pending after three attempts.
    * - R28
-     - Running clocks, ARM at any phase: a pair meeting the opening entry gates reads wrong,
+     - Running clocks, ARM at any phase: a pair meeting the opening entry gates read wrong,
        unflagged (slow: 39 of 40 arms at 1 GHz).
      - blocks the held reading per arm
-     - Delay ahead of the gates tried; it costs 0.7 pJ, not landed.
+     - Light nine-stage delay ahead of a small gate.
      - bench/arm_phase.toml
-     - Pending.
+     - At slow, 0 of 20 arms wrong in 4 of 32 runs; the rest not run. Pending.

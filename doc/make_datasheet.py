@@ -512,11 +512,15 @@ offset-corrected reading as CODE.
 
 The inputs may be single edges or running clocks. The buffers capture one rising edge each after
 ARM rises and hold the amplifier inputs until ARM falls, so every arm gives one held reading.
-The entry gates open several gate delays after ARM, and a pair that reaches them while they
-open is read wrong with no flag. A single pair should therefore come 1 ns or more after ARM, as
-the capture bench's reference pair does. With running clocks, whose phase to ARM is arbitrary,
-some readings are wrong: at the slow corner 39 of 40 arms at 1 GHz and 21 of 80 at 500 MHz
-(capture bench, `make arm-phase`, run at slow on the buffer of commit 03093d8).
+Each edge reaches the gate that ARM opens only after a delay of nine stages, 0.19 to 0.47 ns over
+the corners, while the gates are fully open 0.11 to 0.25 ns after ARM, so ARM may rise at any
+phase of the inputs and a pair that follows it at once is taken whole. The inputs must be high at
+least 0.3 ns and both low together at least 0.3 ns, which running clocks up to about 1.6 GHz
+meet. A pin reaches the amplifier input 0.32 to 0.77 ns after its edge (0.49 ns at typical), the
+same on both paths (development deck of commit f74a778, design notes). At the slow corner the
+capture bench (`make arm-phase`) read 20 arms of 1 GHz clocks at settings 0 and 62, ARM at four
+phases of each eighth of the period, all within 1.1% of the reading with ARM 1 ns ahead (4 of its
+32 runs at slow, commit f74a778); its other runs and the other corners have not run.
 
 ## Pins
 

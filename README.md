@@ -103,11 +103,13 @@ specification's ranges (`make crossings`, outside CI) the gain at setting 62 mis
 at 1.32 V and 105 C with every process and its own passives (33.5 to 34.4) and with ff and wcs
 passives (30.9), and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; all
 stand in the pending list. Three redesign attempts of the load units are recorded there and left
-out (design notes, 'Gain law at every crossing of supply and temperature'). With running clocks
-the buffers read some arms wrong with no flag (39 of 40 at 1 GHz at slow, `make arm-phase` on
-the buffer of commit 03093d8),
-which stands as capture_phase in the pending list (design notes, 'Capture at every phase of
-ARM').
+out (design notes, 'Gain law at every crossing of supply and temperature'). The buffers take an
+edge pair whole at any phase of ARM when the inputs are high at least 0.3 ns and both low
+together at least 0.3 ns, against the plan's bar of 100 ps and 200 ps, which stands as
+capture_bar in the pending list. The capture bench (`make arm-phase`) has run 4 of its 32 runs at
+slow on the buffer of commit f74a778, which read all 20 arms within 1.1% of the reference, against
+39 of 40 arms wrong at 1 GHz on the buffer of commit 03093d8; capture_phase stays in the pending
+list until the bench has run at every corner (design notes, 'Capture at every phase of ARM').
 
 ## Set-up
 
@@ -194,8 +196,9 @@ clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one t
 Three benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
 cal-mc`), whose ten mismatch samples are each characterised in about 8 CPU-minutes (the run of
 commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), arm_phase
-(bench/arm_phase.toml, `make arm-phase`), whose 32 runs at slow on the buffer of commit 03093d8
-took 218 CPU-minutes on 8 cores shared with another run of the same size, and ctrl_flow (`make flow`), the stock flow of a
+(bench/arm_phase.toml, `make arm-phase`), whose runs at slow take 10 to 13 minutes each (32 runs a
+corner; the 32 at slow on the buffer of commit 03093d8 took 218 CPU-minutes on 8 cores shared with
+another run of the same size), and ctrl_flow (`make flow`), the stock flow of a
 controller that is now about 103,600 um2 (design notes, 'Size and run time of the calibration
 benches').
 
