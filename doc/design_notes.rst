@@ -917,3 +917,26 @@ The buffers' energy per measurement in a split-supply development deck at typ (t
 bench's stimulus with the buffers on their own supply) is 0.703 pJ against 0.477 pJ before: the
 delay 0.169, the arming logic 0.146, the hold stage 0.088, the last stage 0.077, the gate and its
 inverter 0.069, the monitors 0.066, the enable 0.045, and the keep gates and the mux 0.043 pJ.
+
+On this buffer the capture bench at slow (``signoff sim bench/arm_phase.toml arm_phase --corner
+slow``, commit f74a778's circuits) read all 240 readings of its 32 runs, at 1 GHz and 500 MHz and
+at settings 0 and 62, within 3.5% of each run's reference, and 11 of the 16 runs of 1 GHz clocks
+at slow_cold read 55 readings within 1.5%; the remaining slow_cold runs were stopped for time, and
+typ and fast were not run. Four runs at slow and 1 GHz took 4 to 5 minutes each side by side
+with nothing else running; beside a CI run the 32 runs at slow took 7 to 28 minutes each.
+
+In the clean-clone CI run of commit 8b6f635 the gain at setting 62 read 38.1 to 53.5, the gain-4
+ratio at most 1.05%, the energy 5.93 pJ and the gain at setting 0 at slow_cold 4.32, so gain 4
+lands 8.0% off there. That run failed for two reasons. The macro run at typ had not finished after
+signoff's 30 minutes, beside capture runs on the same cores; the macro bench now has 60 minutes,
+as cal_check does. In the offset bench one mismatch sample lay below -30 ps, outside the
+bisection's bracket, and in another the false-position steps came within 0.01 ps of each other,
+where the output skew jumped by 12 ps for 0.02 ps of input; the bench now bisects over +-60 ps
+and stops a step within 0.05 ps of an end of its bracket, and all 30 samples then gave a value
+(sigma 10.4 ps against 8.96 ps on the buffer of commit 03093d8). The model's agreement with the
+whole macro at the gain-32 setting moved from within 1.6% at typ and fast to 6.7% and 7.7%: the
+whole macro's gain at setting 57 at typ rose from 33.6 to 35.2, while the law fitted from the
+amplifier fixture stayed at 32.8 to 33.1. The cause is not isolated. One candidate is the
+buffer's longer path under the whole-macro deck's looser tolerances (a relative tolerance of
+5e-4); a rerun of that deck at typ with the configuration's tolerances was started and stopped
+for time before it ended.

@@ -518,9 +518,10 @@ phase of the inputs and a pair that follows it at once is taken whole. The input
 least 0.3 ns and both low together at least 0.3 ns, which running clocks up to about 1.6 GHz
 meet. A pin reaches the amplifier input 0.32 to 0.77 ns after its edge (0.49 ns at typical), the
 same on both paths (development deck of commit f74a778, design notes). At the slow corner the
-capture bench (`make arm-phase`) read 20 arms of 1 GHz clocks at settings 0 and 62, ARM at four
-phases of each eighth of the period, all within 1.1% of the reading with ARM 1 ns ahead (4 of its
-32 runs at slow, commit f74a778); its other runs and the other corners have not run.
+capture bench (`make arm-phase`) read all 240 readings of 1 GHz and 500 MHz clocks at settings 0
+and 62, with ARM stepped over the whole period, within 3.5% of the reading with ARM 1 ns ahead, and
+at slow_cold 55 readings of 1 GHz clocks within 1.5% (11 of its 16 runs at 1 GHz), both on the
+buffer of commit f74a778; typ and fast have not run.
 
 ## Pins
 

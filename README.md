@@ -29,7 +29,7 @@ netlist.
 ## Results
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
-2dd3e47, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
+317c5ca, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
 slow_cold. Every transistor bench of that configuration simulates the extracted amplifier core,
 with the buffers, the output stage, the delay line and the calibration delay from their
 schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
@@ -40,19 +40,19 @@ the table). doc/datasheet.md is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.12 |  | fast | 38.12 | 52.262 | met on the schematic |
+| Gain at the largest load code, inputs within +-2 ps | at least 36 | 38.142 |  | fast | 38.142 | 53.524 | met on the schematic |
 | Latch decisions against the built-in offset at the largest load code, inputs within +-2 ps | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.6856 | % | slow | 0.37667 | 1.6856 | met on the schematic |
-| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 8.9093 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 8.9093 | 8.9093 | missed on the schematic |
-| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.54484 | codes | slow | 0.30112 | 0.54484 | met on the schematic |
+| Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.0511 | % | fast | 0.3398 | 1.0511 | met on the schematic |
+| Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 10.449 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 10.449 | 10.449 | missed on the schematic |
+| A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.54421 | codes | slow_cold | 0.30164 | 0.54421 | met on the schematic |
 | Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge) |
 | Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3) |
-| Model gain against extracted transistors at gain 32 | at most 5 | 8.1609 | % | slow | 1.5396 | 8.1609 | missed on the schematic |
-| Input-referred offset after calibration, on the model | at most 0.2 | 2.5394 | ps | slow | 0.36837 | 2.5394 | missed on the schematic (stretch) |
-| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.7049 | pJ | typ | 5.7049 | 5.7049 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
+| Model gain against extracted transistors at gain 32 | at most 5 | 14.38 | % | slow_cold | 4.8671 | 14.38 | missed on the schematic |
+| Input-referred offset after calibration, on the model | at most 0.2 | 1.195 | ps | slow | 0.33801 | 1.195 | missed on the schematic (stretch) |
+| Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.9324 | pJ | typ | 5.9324 | 5.9324 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
 | Tap delay over 32, the resolution at the highest gain | at most 1 | 1.3889 | ps | slow_cold | 0.57598 | 1.3889 | missed on the schematic (stretch) |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.23792 | codes | typ | 0.23792 | 0.23792 | met on the schematic |
-| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.49059 | codes | slow | 0.07677 | 0.49059 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at typical | at most 1 | 0.21663 | codes | typ | 0.21663 | 0.21663 | met on the schematic |
+| Whole macro, 5 ps through 50 ohm with 15 ps edges at the lowest gain, at every corner | at most 1 | 0.43399 | codes | slow | 0.052984 | 0.43399 | met on the schematic |
 | Time from enable to the first full-swing edge of the slowest ring | at most 5 | 0.72375 | ns | slow | 0.33188 | 0.72375 | met on the schematic |
 | Failed self-checks of the controller bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Self-checks that the controller bench ran | at least 100 | 208 |  | typ | 208 | 208 | met |
@@ -62,7 +62,7 @@ the table). doc/datasheet.md is generated from the same run.
 | Routing violations of the controller | at most 0 |  |  |  |  |  | fails: the stock flow stops in global routing (make flow) |
 
 The drawn core's own configuration (`signoff run signoff/tda_core.toml`, same run) passed DRC,
-LVS and extraction, gave a gain at setting 62 of 38.1 to 52.3 on the extracted core over the four
+LVS and extraction, gave a gain at setting 62 of 38.1 to 53.5 on the extracted core over the four
 corners, and its planted layout fault was caught by LVS. It reads SIGNOFF PASS. Both planted
 faults of signoff/lanta.toml (a winner flag of latch B, and the calibrated offset stored with its
 sign inverted, which ctrl_bench catches) were caught.
@@ -71,28 +71,29 @@ Further figures of the same run:
 
 | Figure | typ | slow | fast | slow_cold |
 |---|---|---|---|---|
-| gain at setting 0 (tda_lin4) | 3.69 | 3.57 | 3.63 | 4.21 |
-| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.05 | 3, 4.07 | 2, 3.96 | 0, 4.22 |
-| macro: output skew for 5 ps, and CODE | 21.3 ps, 1 | 22.5 ps, 1 | 19.9 ps, 1 | 26.9 ps, 1 |
-| macro: CODE at +50 and -50 ps (taps) | 7, -7 | 5, -3 | 11, -10 | 5, -5 |
+| gain at setting 0 (tda_lin4) | 3.68 | 3.70 | 3.64 | 4.32 |
+| setting closest to gain 4, and its gain (tda_lin4) | 2, 4.02 | 2, 4.05 | 2, 3.98 | 0, 4.32 |
+| macro: output skew for 5 ps, and CODE | 21.9 ps, 1 | 25.0 ps, 1 | 19.5 ps, 1 | 29.4 ps, 1 |
+| macro: CODE at +50 and -50 ps (taps) | 7, -7 | 5, -4 | 11, -11 | 5, -5 |
 | macro: CODE and OVER at +200 and -200 ps | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 | 31/1, -32/1 |
-| macro: burst of 500 MHz clocks, readings, held, code error | 1, yes, 0.28 | 1, yes, 0.46 | 1, yes, 0.08 | 1, yes, 0.39 |
+| macro: burst of 500 MHz clocks, readings, held, code error | 1, yes, 0.21 | 1, yes, 0.39 | 1, yes, 0.24 | 1, yes, 0.18 |
 | stage delay from the rings, (P16 - P8)/16 | 55.3 ps | 87.4 ps | 36.5 ps | 87.5 ps |
 | tap (LSB, half a stage) | 28.0 ps | 44.2 ps | 18.4 ps | 44.4 ps |
 | prescaler ratio, and the 8-stage ring after it | 31.98, 20.7 MHz | 32.09, 13.0 MHz | 31.99, 31.4 MHz | 32.22, 12.9 MHz |
-| calibration skew at the lowest and highest code | 16.1, -16.1 ps | 23.5, -23.2 ps | 11.4, -11.6 ps | 22.1, -21.6 ps |
-| model calibration: settings kept for gain 4, 8, 16, 32 (cal_check) | 2, 18, 38, 57 | 3, 19, 37, 55 | 2, 19, 40, 58 | 0, 14, 30, 50 |
-| model law at those settings | 4.01, 7.92, 16.1, 33.1 | 3.98, 8.12, 15.9, 31.4 | 3.95, 7.88, 16.2, 32.0 | 4.12, 8.03, 15.7, 31.7 |
-| model calibration: offsets stored for gain 4, 8, 16, 32 (taps) | 0, 0, 0, -3 | -1, -1, -2, -3 | 0, -1, 0, 0 | -1, -1, -1, -1 |
-| whole macro with the gain-32 codes: CODE at +2 ps, its error, gain between 0 and 2 ps | 2, 0.30, 33.6 | 2, 0.54, 34.2 | 4, 0.52, 31.6 | 2, 0.54, 34.5 |
+| calibration skew at the lowest and highest code | 16.2, -16.2 ps | 23.5, -23.2 ps | 11.5, -11.7 ps | 22.2, -21.6 ps |
+| model calibration: settings kept for gain 4, 8, 16, 32 (cal_check) | 2, 19, 38, 57 | 2, 17, 36, 54 | 2, 20, 39, 57 | 0, 13, 30, 50 |
+| model law at those settings | 3.98, 8.11, 16.1, 32.8 | 3.99, 7.89, 16, 31.4 | 3.95, 8.14, 15.6, 30.2 | 4.24, 7.94, 15.8, 33.2 |
+| model calibration: offsets stored for gain 4, 8, 16, 32 (taps) | 0, -1, 0, -3 | 0, -1, 0, 0 | 0, 0, -1, -3 | -1, -2, -1, -1 |
+| whole macro with the gain-32 codes: CODE at +2 ps, its error, gain between 0 and 2 ps | 2, 0.30, 35.2 | 1, 0.46, 33.0 | 4, 0.52, 32.8 | 2, 0.54, 38.8 |
 
 The offset step stored an offset of 0 taps at every corner. The input-referred offset sigma misses
 its row after three redesign attempts (design notes). With the setting and offset that the model's
 calibration stored for gain 32, the whole macro reads 2 ps within 0.30 to 0.54 codes of
-32 x 2 ps over the tap at every corner. The model's gain at that setting agrees with the whole
-macro within 1.6% at typ and fast but misses the 5% row at slow and slow_cold. At slow the whole
-macro's gain between 0 and 2 ps at setting 55 is 34.2, the amplifier fixture's 32.5 and the
-model's 31.4 (design notes, 'Offset of the odd settings'). The resolution at gain 32 is missed at
+32 x 2 ps over the tap at every corner. The model's gain at that setting misses the whole
+macro's by 4.9% at slow, 6.7% at typ, 7.7% at fast and 14.4% at slow_cold against the 5% row: at
+typ the whole macro's gain between 0 and 2 ps at setting 57 is 35.2 and the model's 32.8, and
+before the buffer's delay ahead of its gates the two agreed within 1.6% at typ and fast (design
+notes, 'Capture at every phase of ARM'). The resolution at gain 32 is missed at
 the slow corners and the offset after calibration at every corner (stretch rows). The
 calibration over mismatch samples (cal_mc) and the controller's flow (ctrl_flow) run outside CI
 for their run time, so CI does not measure their rows, and the table gives the result of their
@@ -106,10 +107,11 @@ stand in the pending list. Three redesign attempts of the load units are recorde
 out (design notes, 'Gain law at every crossing of supply and temperature'). The buffers take an
 edge pair whole at any phase of ARM when the inputs are high at least 0.3 ns and both low
 together at least 0.3 ns, against the plan's bar of 100 ps and 200 ps, which stands as
-capture_bar in the pending list. The capture bench (`make arm-phase`) has run 4 of its 32 runs at
-slow on the buffer of commit f74a778, which read all 20 arms within 1.1% of the reference, against
-39 of 40 arms wrong at 1 GHz on the buffer of commit 03093d8; capture_phase stays in the pending
-list until the bench has run at every corner (design notes, 'Capture at every phase of ARM').
+capture_bar in the pending list. On the buffer of commit f74a778 the capture bench (`make arm-phase`) read all 240 readings at
+slow within 3.5% of the reference and 55 readings at slow_cold (11 of its 16 runs at 1 GHz) within
+1.5%, against 39 of 40 arms wrong at 1 GHz at slow on the buffer of commit 03093d8; typ and fast
+have not run, so capture_phase stays in the pending list (design notes, 'Capture at every phase of
+ARM').
 
 ## Set-up
 
@@ -178,7 +180,10 @@ blocks are still simulated from their schematics with estimated wire loads.
 
 Times are the wall time of each run in the sign-off run of commit 2c533c9 (`.ci/run` on a clean
 clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one thread a run. The two configurations and the unit tests run side by side on the
-8 cores. The CPU-minutes are the runs' times added up.
+8 cores. The CPU-minutes are the runs' times added up. These times predate the input buffer's
+delay ahead of its gates: in the clean-clone run of commit 317c5ca the macro runs at typ, slow and
+fast took 13 to 14 minutes, the offset bench bisects one step more, and the whole `.ci/run` took
+37.1 minutes and 220.1 CPU-minutes of user time (ci_budget in the pending list).
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
@@ -196,9 +201,10 @@ clone), and those of cal_check in the sign-off run of commit f8f1cb8, with one t
 Three benches run outside CI, because they do not fit its budget: cal_mc (bench/cal.toml, `make
 cal-mc`), whose ten mismatch samples are each characterised in about 8 CPU-minutes (the run of
 commit 1b46619 took 24 minutes and 122 CPU-minutes on 8 cores beside other runs), arm_phase
-(bench/arm_phase.toml, `make arm-phase`), whose runs at slow take 10 to 13 minutes each (32 runs a
-corner; the 32 at slow on the buffer of commit 03093d8 took 218 CPU-minutes on 8 cores shared with
-another run of the same size), and ctrl_flow (`make flow`), the stock flow of a
+(bench/arm_phase.toml, `make arm-phase`), whose 32 runs a corner took, at slow on the buffer of commit
+f74a778, 4 to 5 minutes each at 1 GHz four at a time with nothing else running and 7 to 28 minutes
+beside a CI run (the 32 at slow on the buffer of commit 03093d8 took 218 CPU-minutes on 8 cores
+shared with another run of the same size), and ctrl_flow (`make flow`), the stock flow of a
 controller that is now about 103,600 um2 (design notes, 'Size and run time of the calibration
 benches').
 
