@@ -914,7 +914,7 @@ Cuts that failed on the way, each in a development deck:
   could lie inside it while both read low; the middle tap limits that to half the delay.
 
 The buffers' energy per measurement in a split-supply development deck at typ (the energy
-bench's stimulus with the buffers on their own supply) is 0.703 pJ against 0.477 pJ before: the
+bench's stimulus with the buffers on their own supply, commit f74a778's buffer) is 0.703 pJ against 0.477 pJ before: the
 delay 0.169, the arming logic 0.146, the hold stage 0.088, the last stage 0.077, the gate and its
 inverter 0.069, the monitors 0.066, the enable 0.045, and the keep gates and the mux 0.043 pJ.
 
