@@ -43,14 +43,28 @@ MODEL_ROWS = {
 FLOW_STOPS = "fails: the stock flow stops in global routing (make flow)"
 OUTSIDE_CI = {
     "calibration_converges":
-        "missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge)",
+        "missed outside CI (make cal-mc of commit 1b46619, before the present input buffer: "
+        "7 of 10 samples converge)",
     "calibration_gain_error":
-        "missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3)",
+        "missed outside CI (make cal-mc of commit 1b46619, before the present input buffer: "
+        "worst 8.95%, gain 4 in sample 3)",
     "logic_setup_slack": FLOW_STOPS,
     "logic_hold_slack": FLOW_STOPS,
     "logic_route": FLOW_STOPS,
 }
 NOT_MEASURED = "not measured"
+
+# the gain row at the crossing of 1.32 V and 105 C, which no sign-off corner has (bench/crossings.toml)
+HIGH_HOT_ROW = "gain_max_code"
+HIGH_HOT_STATUS = "at the corners above; not met at 1.32 V and 105 C (below the table)"
+HIGH_HOT_NOTE = (
+    "At 1.32 V and 105 C, a crossing of the operating conditions that the corners above leave out, "
+    "the gain at the largest load code is 33.5 to 34.4 with every process and its own passives "
+    "(30.9 with ff transistors and wcs passives), below the 36 row (make crossings, outside CI, "
+    "circuits of commit 1b46619, before the present input buffer).")
+
+# the one status line of a calibration log, from bench/lanta_cal.py
+CAL_STATUS = re.compile(r"calibration: .* CAL_DONE ([01]), CAL_FAIL ([01])")
 
 # the energy bench's cycle, from bench/energy.sp
 ENERGY_CYCLE = ("per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog "
@@ -191,19 +205,23 @@ def read_figure(path, name):
     return number(path, name, value)
 
 
-def status_text(row, entry, table_path, leakage):
+def status_text(row, entry, table_path, leakage, extra):
     status = re.sub(r" on the [a-z ]+?(?= \(|$)", "", entry["Status"])
     if row["name"] in OUTSIDE_CI:
         if status != NOT_MEASURED:
             fail(table_path, f"row '{row['name']}' is measured, but the generator lists it as "
                              "run outside CI")
-        return OUTSIDE_CI[row["name"]]
-    if row["name"] == "energy" and entry["Worst"]:
-        return f"{status}, {ENERGY_CYCLE.format(leakage=leakage)}"
+        status = OUTSIDE_CI[row["name"]]
+    elif row["name"] == "energy" and entry["Worst"]:
+        status = f"{status}, {ENERGY_CYCLE.format(leakage=leakage)}"
+    elif row["name"] == HIGH_HOT_ROW:
+        status = f"{status} {HIGH_HOT_STATUS}"
+    if row["name"] in extra:
+        status = f"{status}; {extra[row['name']]}"
     return status
 
 
-def results(rows, values_path, table_path, leakage=None):
+def results(rows, values_path, table_path, leakage=None, extra=None):
     values = read_values(values_path)
     table = read_table(table_path)
     names = {row["name"] for row in rows}
@@ -224,7 +242,7 @@ def results(rows, values_path, table_path, leakage=None):
             fail(values_path, f"has no value of row '{row['name']}', which the table shows")
         lines.append((row["about"], limit_text(row), entry["Worst"], row.get("unit", ""),
                       entry["Where"], source(row["name"], samples),
-                      status_text(row, entry, table_path, leakage)))
+                      status_text(row, entry, table_path, leakage, extra or {})))
     return lines, values
 
 
@@ -303,6 +321,46 @@ def read_calibration(path):
     if missing:
         fail(path, f"missing target {', '.join(missing)}")
     return found
+
+
+def read_cal_status(path):
+    """CAL_DONE and CAL_FAIL from the one status line of a calibration log."""
+    lines = [line.strip() for line in read_text(path).splitlines()
+             if line.startswith("calibration:")]
+    if len(lines) != 1:
+        fail(path, f"{len(lines)} calibration status lines instead of one")
+    match = CAL_STATUS.fullmatch(lines[0])
+    if match is None:
+        fail(path, f"'{lines[0]}' is not 'calibration: ... CAL_DONE D, CAL_FAIL F'")
+    return {"done": match[1] == "1", "fail": match[2] == "1"}
+
+
+def gain_errors(calibration):
+    """(error in %, target, setting, gain) of each target, largest error first."""
+    errors = [(abs(gain / target - 1) * 100, target, setting, gain)
+              for target, (setting, gain, _) in calibration.items()]
+    return sorted(errors, reverse=True)
+
+
+def without_mismatch(corners, calibration, status):
+    """Status texts of the calibration rows from the run's own calibration at each corner."""
+    stopped = []
+    for corner in corners:
+        if status[corner]["done"] and not status[corner]["fail"]:
+            continue
+        error, target, setting, gain = gain_errors(calibration[corner])[0]
+        flags = "sets CAL_FAIL" if status[corner]["fail"] else "does not set CAL_DONE"
+        stopped.append(f"{flags} at {corner}, where gain {target} is kept at setting {setting} "
+                       f"with a measured gain of {gain:.3g}, {error:.1f}% off")
+    if stopped:
+        converges = "without mismatch, the calibration of this run " + ", and ".join(stopped)
+    else:
+        converges = "without mismatch, the calibration of this run converges at every corner"
+    worst = max((gain_errors(calibration[corner])[0], corner) for corner in corners)
+    (error, target, _, _), corner = worst
+    gain_error = (f"without mismatch, the worst of this run is {error:.1f}% "
+                  f"(gain {target} at {corner})")
+    return {"calibration_converges": converges, "calibration_gain_error": gain_error}
 
 
 def read_offsets(folder):
@@ -550,6 +608,8 @@ The results below were taken at these corners:
 
 {results}
 
+{high_hot}
+
 ## Model
 
 The real-number model model/lanta_model.sv carries the macro's signal ports (the supplies are left
@@ -604,7 +664,8 @@ delay from their schematics with estimated wire loads, which sign-off reports as
 these four blocks are not drawn. Extracted core marks the drawn core's own configuration, and
 model marks a figure of the real-number model. A stretch row gates nothing, and a row that was not
 measured has no worst. The calibration over mismatch samples and the controller's flow run outside
-CI, and their rows give the result of the last run there."""
+CI, and their rows give the result of the last run there; the calibration rows add the model
+calibration of this run at each corner without mismatch (cal_check)."""
 
 
 def markdown_table(header, rows):
@@ -631,16 +692,19 @@ def build(arguments):
 
     # inputs
     leakage = read_figure(os.path.join(lanta, "energy", "typ", "run.log"), "leakage_uw")
-    results_lanta, values = results(rows, os.path.join(lanta, "values.csv"),
-                                    os.path.join(lanta, "table.md"), leakage)
-    results_core, _ = results(core_rows, os.path.join(core, "values.csv"),
-                              os.path.join(core, "table.md"))
     params = {}
     calibration = {}
+    cal_status = {}
     for corner in corner_names:
         folder = os.path.join(lanta, "cal_check", corner)
         params[corner] = read_params(os.path.join(folder, "model.params"))
         calibration[corner] = read_calibration(os.path.join(folder, "calibration.txt"))
+        cal_status[corner] = read_cal_status(os.path.join(folder, "run.log"))
+    extra = without_mismatch(corner_names, calibration, cal_status)
+    results_lanta, values = results(rows, os.path.join(lanta, "values.csv"),
+                                    os.path.join(lanta, "table.md"), leakage, extra)
+    results_core, _ = results(core_rows, os.path.join(core, "values.csv"),
+                              os.path.join(core, "table.md"))
     offsets = read_offsets(os.path.join(lanta, "tda_offset"))
     offset_row = next((row for row in rows if row["name"] == "offset_sigma"), None)
     if offset_row is None or not values.get("offset_sigma"):
@@ -684,7 +748,7 @@ def build(arguments):
     text = TEMPLATE.format(
         commit=commit, config=config, pins=PINS, registers=REGISTERS,
         corners=corner_table(corners), results_intro=RESULTS_INTRO,
-        results=markdown_table(header, results_lanta + results_core),
+        results=markdown_table(header, results_lanta + results_core), high_hot=HIGH_HOT_NOTE,
         transfer=names["transfer"], gain_law=names["gain_law"], offsets=names["offsets"],
         layout=os.path.relpath(arguments.layout, arguments.out),
         transfer_caption=transfer_caption, gain_law_caption=gain_law_caption,

@@ -109,7 +109,8 @@ def test_results_sources(sheet):
     assert rows["Model gain against extracted transistors at gain 32"]["source"] == \
         "model against the schematic"
     core = rows["Gain at the largest load code, inputs within +-2 ps, on the extracted core"]
-    assert (core["worst"], core["source"], core["status"]) == ("38.1", "extracted core", "met")
+    assert (core["worst"], core["source"]) == ("38.1", "extracted core")
+    assert core["status"].startswith("met at the corners above")
     after = rows["Input-referred offset after calibration, on the model"]
     assert (after["worst"], after["source"], after["status"]) == ("", "", "not measured (stretch)")
     assert rows["Tap delay over 32, the resolution at the highest gain"]["status"] == \
@@ -119,12 +120,35 @@ def test_results_sources(sheet):
 def test_rows_run_outside_ci(sheet):
     rows = results_table(sheet[1])
     converges = rows["Calibration on the model converges in every mismatch sample"]
-    assert (converges["worst"], converges["status"]) == ("", ds.OUTSIDE_CI["calibration_converges"])
+    assert converges["worst"] == ""
+    assert converges["status"].startswith(ds.OUTSIDE_CI["calibration_converges"] + "; ")
     assert converges["status"].startswith("missed outside CI (make cal-mc")
     route = rows["Routing violations of the controller"]
     assert route["status"].startswith("fails: ")
     bench = rows["Failed self-checks of the controller bench around the model"]
     assert bench["status"] == "not measured"
+
+
+def test_calibration_rows_add_this_runs_calibration(sheet):
+    rows = results_table(sheet[1])
+    converges = rows["Calibration on the model converges in every mismatch sample"]["status"]
+    assert converges.endswith("; without mismatch, the calibration of this run sets CAL_FAIL at "
+                              "slow_cold, where gain 4 is kept at setting 0 with a measured gain "
+                              "of 4.2, 5.0% off")
+    error = rows["Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch "
+                 "sample"]["status"]
+    assert error.endswith("; without mismatch, the worst of this run is 5.0% (gain 4 at slow_cold)")
+
+
+def test_gain_row_names_the_hot_high_crossing(sheet):
+    rows = results_table(sheet[1])
+    for about in ("Gain at the largest load code, inputs within +-2 ps",
+                  "Gain at the largest load code, inputs within +-2 ps, on the extracted core"):
+        assert rows[about]["status"] == ("met at the corners above; not met at 1.32 V and 105 C "
+                                         "(below the table)")
+    after_table = sheet[1].split("## Results", 1)[1].split("\n## ", 1)[0].rsplit("|\n", 1)[1]
+    assert after_table.strip() == ds.HIGH_HOT_NOTE
+    assert "33.5 to 34.4" in ds.HIGH_HOT_NOTE and "below the 36 row" in ds.HIGH_HOT_NOTE
 
 
 def test_energy_names_its_cycle_and_static_draw(sheet):
@@ -184,6 +208,36 @@ def test_calibration_result():
     assert found[32][0] == 50
 
 
+def test_calibration_status_line():
+    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "slow_cold", "run.log"))
+    assert status == {"done": True, "fail": True}
+    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "typ", "run.log"))
+    assert status == {"done": True, "fail": False}
+
+
+def test_calibration_without_mismatch_in_both_orders():
+    good = {"done": True, "fail": False}
+    calibration = {
+        "a": {4: (2, 4.1, 0.0), 8: (19, 8.0, 0.0), 16: (38, 16.0, 0.0), 32: (57, 30.4, 0.0)},
+        "b": {4: (0, 4.24, 0.0), 8: (13, 8.0, 0.0), 16: (30, 16.0, 0.0), 32: (50, 32.0, 0.0)},
+    }
+    for corners in (["a", "b"], ["b", "a"]):
+        status = {"a": good, "b": {"done": True, "fail": True}}
+        texts = ds.without_mismatch(corners, calibration, status)
+        assert texts["calibration_converges"] == (
+            "without mismatch, the calibration of this run sets CAL_FAIL at b, where gain 4 is "
+            "kept at setting 0 with a measured gain of 4.24, 6.0% off")
+        assert texts["calibration_gain_error"] == (
+            "without mismatch, the worst of this run is 6.0% (gain 4 at b)")
+        status = {"a": good, "b": good}
+        texts = ds.without_mismatch(corners, calibration, status)
+        assert texts["calibration_converges"] == (
+            "without mismatch, the calibration of this run converges at every corner")
+    # within a corner the worst target is taken, whichever order the targets come in
+    assert ds.gain_errors({32: (57, 30.4, 0.0), 4: (2, 4.1, 0.0)})[0][1] == 32
+    assert ds.gain_errors({4: (2, 4.1, 0.0), 32: (57, 30.4, 0.0)})[0][1] == 32
+
+
 def test_source_in_both_orders():
     layout = ("typ", 1.0, "", "layout")
     schematic = ("fast", 2.0, "", "schematic")
@@ -236,6 +290,13 @@ BROKEN = {
                             "typ/calibration.txt: line"),
     "missing target": ("edit", "lanta/spec/cal_check/typ/calibration.txt",
                        ("target 8 ", "# target 8 "), "missing target 8"),
+    "missing calibration log": ("remove", "lanta/spec/cal_check/slow/run.log", None,
+                                "slow/run.log: cannot be read"),
+    "garbled calibration status": ("edit", "lanta/spec/cal_check/fast/run.log",
+                                   ("CAL_FAIL 0", "CAL_FAIL no"), "fast/run.log: 'calibration:"),
+    "no calibration status": ("edit", "lanta/spec/cal_check/typ/run.log",
+                              ("calibration: ", "status: "),
+                              "typ/run.log: 0 calibration status lines"),
     "garbled offset": ("edit", "lanta/spec/tda_offset/typ_temp_-40_vdd_1.08_sample_3/post.log",
                        ("offset_ps = 2.0", "offset_ps = two"), "sample_3/post.log"),
 }

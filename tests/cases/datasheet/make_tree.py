@@ -51,6 +51,11 @@ for corner, (_, _, _, _, tap_even, tap_odd) in CORNERS.items():
         gain = law(corner, setting)[0]
         found.append(f"target {target} setting {setting} gain {gain:.4f} offset_ps 0.12\n")
     write(os.path.join(SPEC, "cal_check", corner, "calibration.txt"), "".join(found))
+    # the calibration's status line as bench/lanta_cal.py prints it; slow_cold fails
+    fail = int(corner == "slow_cold")
+    write(os.path.join(SPEC, "cal_check", corner, "run.log"),
+          HEADER + "calibration: 11.500 ms at 100 MHz, CAL_DONE 1, CAL_FAIL "
+          f"{fail}\ntap delay: {tap_even:.3f} ps (rings of the parameter file {tap_even:.3f} ps)\n")
 
 for sample, offset in enumerate(OFFSETS, start=1):
     folder = os.path.join(SPEC, "tda_offset", f"typ_temp_-40_vdd_1.08_sample_{sample}")

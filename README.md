@@ -45,8 +45,8 @@ the table). doc/datasheet.md is generated from the same run.
 | Output-to-input ratio against the small-signal gain at gain 4, inputs within +-8 ps | at most 10 | 1.0511 | % | fast | 0.3398 | 1.0511 | met on the schematic |
 | Input-referred offset before calibration, mismatch sigma at 1.08 V and -40 C | at most 0.8 | 10.449 | ps | typ temp=-40 vdd=1.08, sigma of 30 samples | 10.449 | 10.449 | missed on the schematic |
 | A 2 ps skew at gain 32 on transistors with the codes the model calibration finds, against the tap delay | at most 1 | 0.54421 | codes | slow_cold | 0.30164 | 0.54421 | met on the schematic |
-| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit 1b46619: 7 of 10 samples converge) |
-| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit 1b46619: worst 8.95%, gain 4 in sample 3) |
+| Calibration on the model converges in every mismatch sample | at least 1 |  |  |  |  |  | missed outside CI (make cal-mc of commit 1b46619, before the present input buffer: 7 of 10 samples converge) |
+| Worst calibrated gain against its target of 4, 8, 16 or 32, in every mismatch sample | at most 5 |  | % |  |  |  | missed outside CI (make cal-mc of commit 1b46619, before the present input buffer: worst 8.95%, gain 4 in sample 3) |
 | Model gain against extracted transistors at gain 32 | at most 5 | 14.38 | % | slow_cold | 4.8671 | 14.38 | missed on the schematic |
 | Input-referred offset after calibration, on the model | at most 0.2 | 1.195 | ps | slow | 0.33801 | 1.195 | missed on the schematic (stretch) |
 | Energy of the analog blocks per measurement, calibration path idle | at most 6 | 5.9324 | pJ | typ | 5.9324 | 5.9324 | met on the schematic, per measurement in a 40 ns arm-to-arm cycle at setting 62, including the analog blocks' static draw of 16.4 uW (leakage_uw of the same run), which a longer cycle adds for the extra time |
