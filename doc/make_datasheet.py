@@ -699,7 +699,7 @@ def build(arguments):
         folder = os.path.join(lanta, "cal_check", corner)
         params[corner] = read_params(os.path.join(folder, "model.params"))
         calibration[corner] = read_calibration(os.path.join(folder, "calibration.txt"))
-        cal_status[corner] = read_cal_status(os.path.join(folder, "run.log"))
+        cal_status[corner] = read_cal_status(os.path.join(folder, "command.log"))
     extra = without_mismatch(corner_names, calibration, cal_status)
     results_lanta, values = results(rows, os.path.join(lanta, "values.csv"),
                                     os.path.join(lanta, "table.md"), leakage, extra)

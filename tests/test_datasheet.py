@@ -209,9 +209,9 @@ def test_calibration_result():
 
 
 def test_calibration_status_line():
-    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "slow_cold", "run.log"))
+    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "slow_cold", "command.log"))
     assert status == {"done": True, "fail": True}
-    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "typ", "run.log"))
+    status = ds.read_cal_status(os.path.join(CASE, SPEC, "cal_check", "typ", "command.log"))
     assert status == {"done": True, "fail": False}
 
 
@@ -290,13 +290,13 @@ BROKEN = {
                             "typ/calibration.txt: line"),
     "missing target": ("edit", "lanta/spec/cal_check/typ/calibration.txt",
                        ("target 8 ", "# target 8 "), "missing target 8"),
-    "missing calibration log": ("remove", "lanta/spec/cal_check/slow/run.log", None,
-                                "slow/run.log: cannot be read"),
-    "garbled calibration status": ("edit", "lanta/spec/cal_check/fast/run.log",
-                                   ("CAL_FAIL 0", "CAL_FAIL no"), "fast/run.log: 'calibration:"),
-    "no calibration status": ("edit", "lanta/spec/cal_check/typ/run.log",
+    "missing calibration log": ("remove", "lanta/spec/cal_check/slow/command.log", None,
+                                "slow/command.log: cannot be read"),
+    "garbled calibration status": ("edit", "lanta/spec/cal_check/fast/command.log",
+                                   ("CAL_FAIL 0", "CAL_FAIL no"), "fast/command.log: 'calibration:"),
+    "no calibration status": ("edit", "lanta/spec/cal_check/typ/command.log",
                               ("calibration: ", "status: "),
-                              "typ/run.log: 0 calibration status lines"),
+                              "typ/command.log: 0 calibration status lines"),
     "garbled offset": ("edit", "lanta/spec/tda_offset/typ_temp_-40_vdd_1.08_sample_3/post.log",
                        ("offset_ps = 2.0", "offset_ps = two"), "sample_3/post.log"),
 }

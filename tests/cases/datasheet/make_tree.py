@@ -53,7 +53,7 @@ for corner, (_, _, _, _, tap_even, tap_odd) in CORNERS.items():
     write(os.path.join(SPEC, "cal_check", corner, "calibration.txt"), "".join(found))
     # the calibration's status line as bench/lanta_cal.py prints it; slow_cold fails
     fail = int(corner == "slow_cold")
-    write(os.path.join(SPEC, "cal_check", corner, "run.log"),
+    write(os.path.join(SPEC, "cal_check", corner, "command.log"),
           HEADER + "calibration: 11.500 ms at 100 MHz, CAL_DONE 1, CAL_FAIL "
           f"{fail}\ntap delay: {tap_even:.3f} ps (rings of the parameter file {tap_even:.3f} ps)\n")
 
