@@ -792,6 +792,12 @@ at the end of the law's range. The repeat of an odd setting that does not resolv
 first counted every odd setting that the repeat did not read as missing, which would have stopped
 the characterisation of any such sample; a unit test with a stand-in deck covers it now.
 
+The datasheet generator's first reading of the calibration's status (CAL_DONE, CAL_FAIL) took it
+from run.log in each cal_check folder, as the test tree had it, but signoff writes a command
+bench's output to command.log; in the sign-off run of commit 807226d (clean-clone CI) run.log was
+not there and the generator would have stopped. The generator and its test tree now read
+command.log, and a missing or garbled status line fails the generator.
+
 
 Capture at every phase of ARM
 -----------------------------
