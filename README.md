@@ -30,8 +30,9 @@ netlist.
 
 The table is spec/table.md of the sign-off run (`signoff run signoff/lanta.toml`) of commit
 807226d, made by `.ci/run` on a clean clone with an empty HOME, at the corners typ, slow, fast and
-slow_cold. Its circuits and benches are those of commit 317c5ca, whose run gave the same table. Every transistor bench of that configuration simulates the extracted amplifier core,
-with the buffers, the output stage, the delay line and the calibration delay from their
+slow_cold. Its circuits and benches are those of commit 317c5ca, whose run gave the same table,
+as did the clean-clone run of commit 36b474b. Every transistor bench of that configuration
+simulates the extracted amplifier core, with the buffers, the output stage, the delay line and the calibration delay from their
 schematics with estimated wire loads. signoff labels such a run "on the schematic" because four
 blocks are not drawn. The calibration rows come from the real-number model with the parameters
 that cal_check characterises at each corner, and the controller's rows from logic simulations.
@@ -101,8 +102,8 @@ last run outside CI, in which both miss. In `make cal-mc` (ten samples at
 slow_cold, commit 1b46619's benches, before the present input buffer) the calibration converged in
 7 samples, and in the other 3 the gain at setting 0 was 4.22 to 4.36, so gain 4 landed more than 5%
 off. On the present circuit the calibration at slow_cold sets CAL_FAIL without any mismatch:
-cal_check keeps setting 0 for gain 4 with a measured gain of 4.23, 5.8% off (model law 4.24, clean-clone CI run of
-commit 807226d). At the crossings of the
+cal_check keeps setting 0 for gain 4 with a measured gain of 4.23, 5.8% off (model law 4.24,
+clean-clone CI run of commit 807226d). At the crossings of the
 specification's ranges (`make crossings`, outside CI) the gain at setting 62 misses the 36 row
 at 1.32 V and 105 C with every process and its own passives (33.5 to 34.4) and with ff and wcs
 passives (30.9), and the gain at setting 0 is 4.94 at ss, 1.08 V, -40 C with bcs passives; all
@@ -189,7 +190,11 @@ fast took 13 to 14 minutes, the offset bench bisects one step more, and the whol
 37.1 minutes and 220.1 CPU-minutes of user time (ci_budget in the pending list). The same
 circuits and benches in the clean-clone run of commit 807226d, in a later session with nothing
 else running, took 43.9 minutes and 251.1 CPU-minutes of user time, with macro runs of
-16.4 to 19.2 minutes.
+16.4 to 19.2 minutes. The last clean-clone run, of commit 36b474b in the same session, under
+`/usr/bin/time -v` with the shared folder beside it, an empty HOME and nothing else running,
+exited 0 after 45.2 minutes of wall time and 264.4 CPU-minutes of user time (0.6 of system
+time), with macro runs of 17.8 to 19.6 minutes. Both are over the plan's 30 minutes and 200
+CPU-minutes, and ci_budget stays in the pending list.
 
 | Bench | Kind | Runs | Time per run | CPU-minutes | What it prints |
 |---|---|---|---|---|---|
